@@ -1,0 +1,18 @@
+* ============================================================================
+* laor_amp.spice   core and replica biases, the drawn cell
+* ============================================================================
+
+.subckt laor_amp G OUT NREF NB ENB TRIM2 TRIM1 TRIM0 VDD VSS
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+xcore   G  PG OUT VDD VSS                        laor_core
+
+* ----------------------------------------------------------------------------
+* Replica biases
+* ----------------------------------------------------------------------------
+xnbias  NREF G ENB VDD VSS                       laor_nbias
+xpbias  NB PG TRIM2 TRIM1 TRIM0 ENB VDD VSS      laor_pbias
+
+.ends laor_amp

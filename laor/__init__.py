@@ -1,0 +1,9 @@
+# ============================================================================
+# __init__.py   laor measurement package
+# ============================================================================
+"""Measurement tools for the laor 915 MHz receive gain stage.
+
+rawfile   ngspice raw file reader
+twotone   two-tone IIP3 from a transient record
+worst     worst-case picker over corners
+"""
