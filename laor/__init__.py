@@ -6,4 +6,6 @@
 rawfile   ngspice raw file reader
 twotone   two-tone IIP3 from a transient record
 worst     worst-case picker over corners
+netlist   include expansion and instance removal
+ds_benefit   IIP3 with and without the core PMOS
 """

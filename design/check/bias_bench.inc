@@ -26,7 +26,7 @@ iref      0       iref     10u
 rref      0       iref     10Meg
 
 * ----------------------------------------------------------------------------
-* Cells; the choke is its 5.14 ohm DC resistance
+* Cells; the choke is its 4.08 ohm DC resistance
 * ----------------------------------------------------------------------------
 xbias     iref en nref_b nb enb vdd_b 0                laor_bias
 vnref     nref_b  nref     0
@@ -34,5 +34,5 @@ xnbias    nref g enb vdd 0                             laor_nbias
 xpbias    nb pg trim2 trim1 trim0 enb vdd_p 0          laor_pbias
 xcore     g pg out vdd_c 0                             laor_core
 vchoke    vdd     choke    0
-rchoke    choke   out      5.14
+rchoke    choke   out      4.08
 

@@ -42,7 +42,7 @@ foreach state 1 0
   alter ven dc = $&ven
   op
   let inref  = i(vnref) * 1e6
-  let inmos  = @n.xcore.xmn.nsg13_lv_nmos[ids] * 1e3
+  let inmos  = (@n.xcore.xmn1.nsg13_lv_nmos[ids] + @n.xcore.xmn2.nsg13_lv_nmos[ids] + @n.xcore.xmn3.nsg13_lv_nmos[ids] + @n.xcore.xmn4.nsg13_lv_nmos[ids] + @n.xcore.xmn5.nsg13_lv_nmos[ids]) * 1e3
   let ratio  = inmos * 1e3 / inref
   let ipmos  = @n.xcore.xmp.nsg13_lv_pmos[ids] * 1e6
   let irep   = i(vpbias) * 1e6

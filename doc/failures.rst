@@ -1,0 +1,72 @@
+.. ===========================================================================
+.. failures.rst   design failures met on the way, with cause and fix
+.. ===========================================================================
+
+laor design failures
+====================
+
+Each failure below was met while the first cut was sized. The first five
+came from sizing sweeps of a stand-in netlist (ideal bias sources or ideal
+replica currents in place of the bias cells) run outside the project; the
+run that now covers each one is named with it.
+
+1. Failures
+-----------
+
+The table lists each failure with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix, and the run that covers it
+   * - F1
+     - Rollett K fell to 0.99 near 0.8 GHz with a plain common-source core,
+       and to 0.47 with C_c = 1 pF and C_b = 0.3 pF.
+     - The gate-drain capacitance of a 1000 um core and the series C_c, C_b
+       path couple OUT back to G.
+     - A cascode (five 100 um cells, gate on VDD) between the core drain and
+       OUT, and C_c cut to 250 fF, C_b to 15 fF. K is 1.39 at tt in the
+       sparam bench.
+   * - F2
+     - The first PMOS (40 um, about 0.17 mA) made IM3 worse: -40 dBc against
+       -59 dBc for the NMOS alone.
+     - The PMOS path over-cancelled by about 20 dB. The NMOS cubic term left
+       at the stage output is far smaller than the device's own a3, because
+       the output and cascode compress a little.
+     - PMOS cut to 8 um at about 23 uA, drive set by C_c and C_b from
+       two-tone runs at -30 dBm. ds_benefit covers it.
+   * - F3
+     - More PMOS current (60 uA and up in 8 um) made IIP3 worse although
+       the net IM3 stayed expansive.
+     - Toward strong inversion the PMOS third-order coefficient falls through
+       zero and changes sign, so it adds to the NMOS term.
+     - The PMOS runs in moderate inversion (gm/ID near 16 /V). ds_benefit
+       and twotone at every corner cover it.
+   * - F4
+     - NF read 5.1 dB at ss_hot with one 1000 um core device.
+     - The kit's RF MOS model puts about 40 ohm of gate contact resistance
+       in each instance, whatever its finger count (the input resistance at
+       915 MHz read 42 ohm for 250, 500 and 1000 fingers). Its noise was
+       half the source's.
+     - The core is five 200 um cells in parallel and the cascode five
+       100 um cells. The gate match then takes its real part from R_G
+       (396 ohm). The noise bench covers it.
+   * - F5
+     - A mirror ratio of 31.25 by fingers gave 3.1 mA in the core, not
+       2.5 mA.
+     - The replica runs at V_DS = V_GS (0.45 V) and the core drain at
+       0.64 V. DIBL gives the core about 25 % more current a finger.
+     - The current is taken as it is (3.3 mA total, limit 8.5 mA) and the
+       match and PMOS were sized at it. The core current moves from about
+       1.8 mA (ss, 1.08 V) to 3.6 mA (ff, 1.32 V) because the cascode gate
+       follows VDD and the diode replica does not. A cascoded replica is
+       the planned cure.
+   * - F6
+     - The supply current of the first function run included the bench's
+       10 uA reference.
+     - The reference source hung from VDD.
+     - The reference has a supply of its own in every bench.
