@@ -70,3 +70,11 @@ The table lists each failure with its cause and fix.
        10 uA reference.
      - The reference source hung from VDD.
      - The reference has a supply of its own in every bench.
+   * - F7
+     - The noise bench read NF 0.15 dB high at ss_hot (4.29 against 4.13 dB).
+     - The source resistor carried an instance temp= of 16.85 C to make it
+       noise at 290 K. ngspice gave it the noise of about 317 K instead.
+     - The source resistor is noiseless (noisy=0) and F = 1 + the
+       input-referred noise over 4 k 290 K 50 ohm. A hand calculation from
+       the total input noise, less the source's noise at 105 C, gives the
+       same 4.13 dB. The noise bench covers it.
