@@ -38,7 +38,9 @@ The cells are listed below.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/laor.toml` on 2026-12-22.
+The figures below come from `signoff run signoff/laor.toml`, run by `make check`
+in a clean clone on 2026-12-22, on the commit that made the noise bench's source
+resistor noiseless.
 Every one is from the leaf schematics with estimated wire loads: laor_amp is
 not drawn yet, so no figure is from an extracted layout, and the
 specification's extracted rows are met on the schematic only.
@@ -48,7 +50,7 @@ specification's extracted rows are met on the schematic only.
 | S21 at 915 MHz (dB) | >= 10 | 15.06 | 13.56 | 13.31 | 16.54 | 16.51 | schematic |
 | IIP3, -30 dBm tones (dBm) | >= -8 | 3.11 | -4.78 | 0.18 | -0.34 | -1.44 | schematic |
 | IIP3 over PMOS removed (dB) | >= 3 | 5.85 | | | | | schematic |
-| NF at 915 MHz (dB) | <= 5 | 3.67 | 3.16 | 4.29 | 3.11 | 4.19 | schematic |
+| NF at 915 MHz (dB) | <= 5 | 3.49 | 2.96 | 4.13 | 2.91 | 4.04 | schematic |
 | S11, 902 to 928 MHz (dB) | <= -8 | -11.97 | -11.77 | -12.73 | -11.16 | -11.48 | schematic |
 | Rollett K, 0.1 to 6 GHz | > 1 | 1.39 | 1.69 | 1.53 | 1.33 | 1.19 | schematic |
 | \|delta\|, 0.1 to 6 GHz | < 1 | 0.928 | 0.922 | 0.920 | 0.938 | 0.937 | schematic |
