@@ -1,13 +1,19 @@
 # ============================================================================
-# replica_loop.py   loop gain of the NMOS replica by double injection
+# replica_loop.py   loop gain of a replica bias by double injection
 # ============================================================================
-"""Opens the loop of the NMOS replica at the gate of XMR in laor_nbias with
-a series voltage probe and a shunt current probe, runs bench/replica_loop.sp
-on the whole stage and prints its loop figures. Exits non-zero when the
-probe does not go in at exactly one instance or a simulation fails."""
+"""Opens the loop of a replica bias at the gate of its replica with a series
+voltage probe and a shunt current probe, runs bench/replica_loop.sp on the
+whole stage and prints its loop figures:
+
+    python3 -m laor.replica_loop                  NMOS replica, XMR of laor_nbias
+    python3 -m laor.replica_loop --loop pmos      PMOS replica, XMR of laor_pbias
+
+Exits non-zero when the probe does not go in at exactly one instance or a
+simulation fails."""
 
 from __future__ import annotations
 
+import argparse
 import cmath
 import math
 import sys
@@ -20,11 +26,22 @@ from laor.netlist import NetlistError, expand_includes, find_instance
 # Settings
 # ----------------------------------------------------------------------------
 BENCH    = Path("bench/replica_loop.sp")
-CELL     = "laor_nbias"
-INSTANCE = "XMR"
 GATE     = 2                  # terminal index of the gate: d g s b
 PROBE    = "LOOP_PROBE"
 MINUTES  = 10
+
+
+class Loop:
+    """Where a replica loop opens, and the prefix of its figures."""
+
+    def __init__(self, cell: str, instance: str, path: str, prefix: str):
+        self.cell, self.instance, self.path, self.prefix = cell, instance, path, prefix
+
+
+LOOPS = {
+    "nmos": Loop("laor_nbias", "XMR", "xdut.xamp.xnbias", "replica_loop"),
+    "pmos": Loop("laor_pbias", "XMR", "xdut.xamp.xpbias", "pmos_replica_loop"),
+}
 
 
 def insert_probe(text: str, subckt: str, instance: str, terminal: int) -> tuple[str, str]:
@@ -47,21 +64,32 @@ def insert_probe(text: str, subckt: str, instance: str, terminal: int) -> tuple[
     return "\n".join(lines) + "\n", net
 
 
-def main() -> int:
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="laor.replica_loop")
+    parser.add_argument("--loop", choices=sorted(LOOPS), default="nmos")
+    loop   = LOOPS[parser.parse_args(argv).loop]
     root   = Path.cwd()
     run_folder, header, cells = signoff_inputs()
-    folder = run_folder / "replica_loop"
+    folder = run_folder / loop.prefix
     body   = expand_includes(root / BENCH, root).split("\n", 1)[1]
 
-    opened, net = insert_probe(cells, CELL, INSTANCE, GATE)
-    print(f"probe: {INSTANCE} gate moved from {net} to {PROBE}", file=sys.stderr)
+    opened, net = insert_probe(cells, loop.cell, loop.instance, GATE)
+    print(f"probe: {loop.instance} of {loop.cell}, gate moved from {net} to {PROBE}",
+          file=sys.stderr)
 
+    # The bench reads the probe's place from these variables.
+    where = [".control",
+             f"set loop_vsource = v.{loop.path}.vloop",
+             f"set loop_isource = i.{loop.path}.iloop",
+             f"set loop_gate    = {loop.path}.{net.lower()}",
+             f"set loop_probe   = {loop.path}.{PROBE.lower()}",
+             ".endc"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(opened)
-    ngspice(folder, "\n".join(["laor replica loop", header, ".include cells.spice", body]),
-            MINUTES)
+    ngspice(folder, "\n".join(["laor replica loop", header, ".include cells.spice",
+                               *where, body]), MINUTES)
 
-    figures = loop_figures(read_loop(folder / "replica_loop.txt"))
+    figures = loop_figures(read_loop(folder / "replica_loop.txt"), loop.prefix)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0
@@ -83,7 +111,8 @@ def read_loop(path: Path) -> list[tuple[float, complex]]:
     return rows
 
 
-def loop_figures(rows: list[tuple[float, complex]]) -> dict[str, float]:
+def loop_figures(rows: list[tuple[float, complex]],
+                 prefix: str = "replica_loop") -> dict[str, float]:
     """Signed low-frequency gain, and the unity-gain crossing of least
     phase margin with that margin.
 
@@ -100,9 +129,9 @@ def loop_figures(rows: list[tuple[float, complex]]) -> dict[str, float]:
         if 180 - lag < margin:
             margin = 180 - lag
             unity  = math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0)))
-    return {"replica_loop_gain": rows[0][1].real,
-            "replica_loop_unity_mhz": unity / 1e6,
-            "replica_loop_pm_deg": margin}
+    return {f"{prefix}_gain": rows[0][1].real,
+            f"{prefix}_unity_mhz": unity / 1e6,
+            f"{prefix}_pm_deg": margin}
 
 
 if __name__ == "__main__":

@@ -13,13 +13,17 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from laor.netlist import NetlistError  # noqa: E402
-from laor.replica_loop import PROBE, insert_probe, loop_figures  # noqa: E402
+from laor.replica_loop import LOOPS, PROBE, insert_probe, loop_figures  # noqa: E402
 
 CELLS = """* cells
 .subckt laor_nbias NREF G VC ENB VDD VSS
 XMRC NREF VC REPLICA_X VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 XMR REPLICA_X REPLICA_GATE VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16 m=1
 XMSHIFT REPLICA_GATE REPLICA_GATE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+.ends
+.subckt laor_pbias NB PG TRIM2 TRIM1 TRIM0 ENB VDD VSS
+XMR REPLICA_DRAIN PR PS PS sg13_lv_pmos w=88u l=0.13u ng=44 m=1
+XMSENSE SENSE_CASCODE GATE_BIAS SENSE VSS sg13_lv_nmos w=8u l=2u ng=4 m=1
 .ends
 .subckt laor_core G PG OUT VC VDD VSS
 XMR X G VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -59,3 +63,19 @@ def test_single_pole_margin():
 def test_loop_under_unity_has_no_crossing():
     rows = [(f, cmath.rect(0.5, -f / 1e9)) for f in (1e3, 1e6, 1e9)]
     assert loop_figures(rows)["replica_loop_pm_deg"] == 180
+
+
+def test_pmos_loop_opens_the_pmos_replica_gate():
+    loop = LOOPS["pmos"]
+    opened, net = insert_probe(CELLS, loop.cell, loop.instance, 2)
+    assert net == "PR"
+    lines = opened.splitlines()
+    assert f"XMR REPLICA_DRAIN {PROBE} PS PS sg13_lv_pmos w=88u l=0.13u ng=44 m=1" in lines
+    assert f"XMR REPLICA_X {PROBE} VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16 m=1" not in lines
+
+
+def test_figures_carry_the_loop_prefix():
+    rows = [(f, 10 / (1 + 1j * f / 1e6)) for f in (10 ** (3 + k / 50) for k in range(300))]
+    figures = loop_figures(rows, LOOPS["pmos"].prefix)
+    assert set(figures) == {"pmos_replica_loop_gain", "pmos_replica_loop_unity_mhz",
+                            "pmos_replica_loop_pm_deg"}
