@@ -75,6 +75,7 @@ set track_pitch     1.4
 set track_width     0.6
 set gate_bus_w      6.0    ;# G, metal3 under the core row, TopMetal1 over it
 set rail_w          3.0    ;# VSS and OUT metal4 rails of the core block
+set wide_space      0.24   ;# M3.e, M4.e: beside a line over 0.39 um wide
 
 # Channel tracks, bottom to top. A MOS gate's track lies above its source
 # and drain tracks; VSS lies between OUT and G as their shield. NREF comes
@@ -403,11 +404,15 @@ proc quad_wire {name size gnet dnet snet edge side slot} {
         strip_via $s $yc [expr {$k % 2 == 0 ? "up" : "down"}] $half
         incr k
     }
-    # straps: drain over the upper half, source over the lower half
+    # straps: drain over the upper half, source over the lower half, each
+    # half - 0.105 wide (0.76 um at 2 um fingers) and wide_space apart
+    global wide_space
     set yd [expr {$yc + $half / 2.0 + 0.05}]
     set ys [expr {$yc - $half / 2.0 - 0.05}]
-    rect m3 [expr {$bx0+0.3}] [expr {$yc+0.105}] [expr {$bx1-0.3}] [expr {$yc+$half}]
-    rect m3 [expr {$bx0+0.3}] [expr {$yc-$half}] [expr {$bx1-0.3}] [expr {$yc-0.105}]
+    set inner [expr {$wide_space / 2.0}]
+    set outer [expr {$half - 0.105 + $inner}]
+    rect m3 [expr {$bx0+0.3}] [expr {$yc+$inner}] [expr {$bx1-0.3}] [expr {$yc+$outer}]
+    rect m3 [expr {$bx0+0.3}] [expr {$yc-$outer}] [expr {$bx1-0.3}] [expr {$yc-$inner}]
     # guard ring to the source strap
     set ring [lindex [pin $name B] 1]
     set s1   [lindex $xs_all 1]
@@ -490,6 +495,15 @@ set hw      [expr {$core_w / 2.0}]
 set strip   [expr {$hw - 0.135}]            ;# half-length of a drain strip
 set p_core  [expr {$core_l + 0.38}]         ;# finger pitch
 set row_gap 0.5                             ;# between devices in the core row
+# X bands reach 0.105 um from the strip centres; the straps beside them,
+# VSS below and the cascodes' drains above, keep 0.76 um and stand
+# wide_space off them
+set band_edge 0.105
+set strap_w   [expr {$strip - $band_edge}]
+set y_vs1     [expr {$band_edge - $wide_space}] ;# VSS strap, from y_c
+set y_vs0     [expr {$y_vs1 - $strap_w}]
+set y_ds0     [expr {$wide_space - $band_edge}] ;# drain straps, from y_cc
+set y_ds1     [expr {$y_ds0 + $strap_w}]
 
 set y_vss   [expr {$channel_top + 4.0}]     ;# VSS rail, bottom edge
 set y_gb0   [expr {$y_vss + $rail_w + 1.0}] ;# G bus, bottom edge
@@ -528,8 +542,8 @@ foreach {name nf} [list xcore_dummy_l $dummy_nf xcore_mn_l $half \
 set x_end [expr {$xc - $row_gap}]
 
 # Straps: VSS below the strip centres, X (REPLICA_X over the replica) above
-rect m3 $x0 [expr {$y_c-$strip}] $x_end [expr {$y_c-0.105}]
-rect m4 $x0 [expr {$y_c-$strip}] $x_end [expr {$y_c-0.105}]
+rect m3 $x0 [expr {$y_c+$y_vs0}] $x_end [expr {$y_c+$y_vs1}]
+rect m4 $x0 [expr {$y_c+$y_vs0}] $x_end [expr {$y_c+$y_vs1}]
 rect via3 [expr {$x0+0.1}] [expr {$y_c-$strip+0.1}] [expr {$x_end-0.1}] [expr {$y_c-0.2}]
 foreach {name nf b} $row {
     lassign $b bx0 by0 bx1 by1
@@ -552,8 +566,8 @@ foreach {name nf b} $row {
         rect m2 $bx0 [expr {$y_c+$hw+0.075}] $bx1 [expr {$y_c+$hw+0.365}]
     }
     if {[string match xcore_mn* $name]} {
-        rect m3 $bx0 [expr {$y_c+0.105}] $bx1 [expr {$y_cc-0.105}]
-        rect m4 $bx0 [expr {$y_c+0.105}] $bx1 [expr {$y_c+$strip}]
+        rect m3 $bx0 [expr {$y_c+$band_edge}] $bx1 [expr {$y_cc-$band_edge}]
+        rect m4 $bx0 [expr {$y_c+$band_edge}] $bx1 [expr {$y_c+$strip}]
         rect via3 [expr {$bx0+0.1}] [expr {$y_c+0.2}] [expr {$bx1-0.1}] [expr {$y_c+$strip-0.1}]
         # gate band and vias down to the G bus
         rect m2 $bx0 [expr {$y_c-$hw-1.265}] $bx1 [expr {$y_c-$hw-0.075}]
@@ -565,7 +579,7 @@ foreach {name nf b} $row {
     }
     if {$name eq "xnbias_mr"} {
         # REPLICA_X up to the replica cascode; gate band apart from G's
-        rect m3 $bx0 [expr {$y_c+0.105}] $bx1 [expr {$y_cc-0.105}]
+        rect m3 $bx0 [expr {$y_c+$band_edge}] $bx1 [expr {$y_cc-$band_edge}]
         rect m2 $bx0 [expr {$y_c-$hw-1.265}] $bx1 [expr {$y_c-$hw-0.075}]
         set x_rep  [expr {($bx0 + $bx1) / 2.0}]
         set x_rep0 $bx0
@@ -574,7 +588,7 @@ foreach {name nf b} $row {
 }
 # X joins the two halves in Metal4 over REPLICA_X
 set y_xb0 [expr {$y_c+$strip+0.35}]
-set y_xb1 [expr {$y_cc-0.105}]
+set y_xb1 [expr {$y_cc-$band_edge}]
 rect m4 [expr {$x_rep0-3.0}] $y_xb0 [expr {$x_rep1+3.0}] $y_xb1
 foreach xv [list [expr {$x_rep0-1.5}] [expr {$x_rep1+1.5}]] {
     rect via3 [expr {$xv-1.0}] [expr {$y_xb0+0.1}] [expr {$xv+1.0}] [expr {$y_xb1-0.1}]
@@ -593,7 +607,8 @@ stack_area 3 6 [expr {$x_gr-1.5}] [expr {$y_gb0+0.3}] [expr {$x_gr+1.0}] [expr {
 # VSS rail with a substrate tie under it
 set x_vss [expr {$x0 - 11.0}]
 rect m4   [expr {$x_vss-1.0}] $y_vss $x_end [expr {$y_vss+$rail_w}]
-rect psd  $x0 [expr {$y_vss+1.1}] $x_end [expr {$y_vss+1.9}]
+# diffusion past the contact's ends by 0.1 um (Cnt.c)
+rect psd  [expr {$x0-0.1}] [expr {$y_vss+1.1}] [expr {$x_end+0.1}] [expr {$y_vss+1.9}]
 rect psc  $x0 [expr {$y_vss+1.25}] $x_end [expr {$y_vss+1.75}]
 rect m1   $x0 [expr {$y_vss+1.1}] $x_end [expr {$y_vss+1.9}]
 for {set xv [expr {$x0+1.0}]} {$xv < $x_end-1.0} {set xv [expr {$xv+20.0}]} {
@@ -634,8 +649,8 @@ for {set i 0} {$i < $cascode_pieces} {incr i} {
         strip_via $s $y_cc [expr {$k % 2 == 0 ? "up" : "down"}] $strip
         incr k
     }
-    rect m3 $bx0 [expr {$y_cc+0.105}] $bx1 [expr {$y_cc+$strip}]
-    rect m4 $bx0 [expr {$y_cc+0.105}] $bx1 [expr {$y_cc+$strip}]
+    rect m3 $bx0 [expr {$y_cc+$y_ds0}] $bx1 [expr {$y_cc+$y_ds1}]
+    rect m4 $bx0 [expr {$y_cc+$y_ds0}] $bx1 [expr {$y_cc+$y_ds1}]
     rect via3 [expr {$bx0+0.1}] [expr {$y_cc+0.2}] [expr {$bx1-0.1}] [expr {$y_cc+$strip-0.1}]
     for {set xv [expr {$bx0+1.0}]} {$xv < $bx1-1.0} {set xv [expr {$xv+8.0}]} {
         rect m4 $xv [expr {$y_cc+0.2}] [expr {$xv+1.0}] [expr {$y_out+0.5}]
@@ -655,7 +670,7 @@ foreach s [strip_xs xnbias_mrc $nrep_cas_nf] {
     strip_via $s $y_cc [expr {$k % 2 == 0 ? "up" : "down"}] $strip
     incr k
 }
-rect m3 $bx0 [expr {$y_cc+0.105}] $bx1 [expr {$y_cc+$strip}]
+rect m3 $bx0 [expr {$y_cc+$y_ds0}] $bx1 [expr {$y_cc+$y_ds1}]
 set x_nref $x_rep
 
 # Replica cascode dummies at both ends, gate contacted below so that the VC
