@@ -90,8 +90,20 @@ AMP_CONFIG  := signoff/laor_amp.toml
 
 layout: build/layout/laor_amp.gds build/layout/laor_amp.spice
 
+# $(call magic_drc_clean,CELL,LOG): a drawn cell's script prints
+# "CELL: Magic DRC errors N" into its Magic log; fails unless that line is
+# there once and N is 0.
+magic_drc_clean = \
+	lines=$$(grep -c '^$(1): Magic DRC errors' $(2)); \
+	count=$$(sed -n 's/^$(1): Magic DRC errors \([0-9][0-9]*\)$$/\1/p' $(2)); \
+	if [ "$$lines" != 1 ] || [ -z "$$count" ]; then \
+	    echo "$(1): no Magic DRC count read from $(2)"; false; \
+	elif [ "$$count" != 0 ]; then \
+	    echo "$(1): $$count Magic DRC errors, listed by drc listall why"; false; \
+	fi
+
 # Magic exits 0 after most script errors, so the GDS is written only at the
-# script's end and checked for here.
+# script's end and checked for here; a GDS with Magic DRC errors is removed.
 build/layout/laor_amp.gds: layout/laor_amp.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/*.mag
@@ -99,6 +111,7 @@ build/layout/laor_amp.gds: layout/laor_amp.tcl layout/extblock.py
 	    ../../layout/laor_amp.tcl > magic.log 2>&1 < /dev/null || true
 	@grep -E '^laor_amp: ' build/layout/magic.log || true
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+	@$(call magic_drc_clean,laor_amp,build/layout/magic.log) || { rm -f $@; exit 1; }
 	$(PYTHON_KLAYOUT) layout/extblock.py $@
 
 build/layout/laor_amp.spice: $(AMP_LEAVES) design/laor_amp.spice
