@@ -74,7 +74,7 @@ CORES   ?= 4
 
 records: $(RECORDS)
 
-$(RECORDS): netlist
+$(RECORDS): netlist build/layout/laor_amp.sim.spice
 	$(PYTHON) -m laor.records $@ --cores $(CORES)
 
 # ----------------------------------------------------------------------------

@@ -270,63 +270,63 @@ DIBL spread
 
 The lv devices' DIBL moved to the ends of its spread (CFL of the kit's lv NMOS and PMOS cards scaled in a copy of its models: NMOS 54 and 80 mV/V, PMOS 25 and 75 mV/V; the NMOS can't go lower), at 1.08 and 1.32 V and at -40 and 105 C, on the leaf schematics. The plan's cover: core PMOS current within 15 % and IIP3 >= -8 dBm.
 
-Run on 2026-12-23 at commit faf99ad.
+Run on 2026-12-23 at commit a7d51b1.
 
 Command::
 
-    signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 6 --out build/records/dibl_spread_0 --schematic
+    signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 2 --out build/records/dibl_spread_0 --schematic
 
-View: schematic. Wall time 48 s on 6 cores.
+View: schematic. Wall time 102 s on 2 cores.
 
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 Bench    Where         iip3_dbm  id_core_ma  id_pmos_ua  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
-twotone  tt_low_cold   0.27                                                               -108.72    48.17            15.34                                                                              0.27            0.39            -60.55   -14.66
-twotone  tt_low_hot    1.75                                                               -125.43    61.93            14.66                                                                              1.75            1.81            -63.49   -15.34
-twotone  tt_high_cold  5.03                                                               -108.36    38.3             15.46                                                                              5.75            5.03            -70.07   -14.54
-twotone  tt_high_hot   0.05                                                               -123.73    63.63            14.9                                                                               0.21            0.05            -60.1    -15.1
-core_dc  tt_low_cold             2.872       57.994      16.307      1.7963                                                    18.225      0.002872   2.8724           2.9249           2.9661                                                                0.5189
-core_dc  tt_low_hot              3.2146      48.608      10.933      1.811                                                     14.343      0.0032146  3.2147           3.274            3.3219                                                                0.4185
-core_dc  tt_high_cold            2.9735      78.722      16.355      1.7987                                                    18.053      0.0029735  2.8798           2.9325           2.9738                                                                0.51922
-core_dc  tt_high_hot             3.33        59.736      10.133      1.8118                                                    14.272      0.00333    3.2227           3.2822           3.3302                                                                0.41851
+twotone  tt_low_cold   0.27                                                               -108.61    48.06            15.35                                                                              0.27            0.38            -60.55   -14.65
+twotone  tt_low_hot    1.57                                                               -126.41    63.26            14.61                                                                              1.57            1.73            -63.15   -15.39
+twotone  tt_high_cold  2.02                                                               -108.2     44.15            15.56                                                                              2.32            2.02            -64.05   -14.44
+twotone  tt_high_hot   0.04                                                               -124.71    64.64            14.89                                                                              0.23            0.04            -60.07   -15.11
+core_dc  tt_low_cold             2.872       57.564      16.307      1.7965                                                    18.225      0.002872   2.8724           2.9249           2.9661                                                                0.5189
+core_dc  tt_low_hot              3.2146      57.086      10.933      1.8111                                                    14.343      0.0032146  3.2147           3.274            3.3219                                                                0.4185
+core_dc  tt_high_cold            2.9735      62.712      16.355      1.7988                                                    18.053      0.0029735  2.8798           2.9325           2.9738                                                                0.51922
+core_dc  tt_high_hot             3.33        60.116      10.133      1.8119                                                    14.272      0.00333    3.2227           3.2822           3.3302                                                                0.41851
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 
 Command::
 
-    PDK_ROOT=/work/rec/build/records/dibl_spread_1_kit signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 6 --out build/records/dibl_spread_1 --schematic
+    PDK_ROOT=/work/main/build/records/dibl_spread_1_kit signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 2 --out build/records/dibl_spread_1 --schematic
 
-View: schematic. lv CFL scaled by 0.00 (NMOS) and 0.32 (PMOS). Wall time 60 s on 6 cores.
+View: schematic. lv CFL scaled by 0.00 (NMOS) and 0.32 (PMOS). Wall time 98 s on 2 cores.
 
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 Bench    Where         iip3_dbm  id_core_ma  id_pmos_ua  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
-twotone  tt_low_cold   0.3                                                                -113.99    53.38            15.58                                                                              0.44            0.3             -60.61   -14.42
-twotone  tt_low_hot    1.49                                                               -124.06    61.08            14.79                                                                              1.66            1.49            -62.98   -15.21
-twotone  tt_high_cold  1.5                                                                -113.45    50.44            15.78                                                                              2.02            1.5             -63.01   -14.22
-twotone  tt_high_hot   0.51                                                               -125.56    64.53            15.06                                                                              1.06            0.51            -61.03   -14.94
-core_dc  tt_low_cold             2.8771      35.25       16.248      1.7074                                                    18.265      0.0028771  2.8774           2.9274           2.9661                                                                0.51962
-core_dc  tt_low_hot              3.2071      32.747      11.017      1.7295                                                    14.387      0.0032071  3.2073           3.2637           3.3088                                                                0.41929
-core_dc  tt_high_cold            2.9734      40.365      16.329      1.7097                                                    18.104      0.0029734  2.8847           2.9349           2.9737                                                                0.51997
-core_dc  tt_high_hot             3.3168      35.78       10.236      1.7304                                                    14.322      0.0033168  3.2152           3.2718           3.317                                                                 0.41933
+twotone  tt_low_cold   1.54                                                               -110.44    47.36            15.44                                                                              1.61            1.54            -63.08   -14.56
+twotone  tt_low_hot    1.46                                                               -127.64    64.72            14.66                                                                              1.46            1.51            -62.92   -15.34
+twotone  tt_high_cold  3.45                                                               -109.96    43.07            15.65                                                                              4.73            3.45            -66.9    -14.35
+twotone  tt_high_hot   0.28                                                               -125.65    65.09            14.93                                                                              0.57            0.28            -60.56   -15.07
+core_dc  tt_low_cold             2.8771      54.212      16.248      1.7074                                                    18.265      0.0028771  2.8774           2.9274           2.966                                                                 0.51962
+core_dc  tt_low_hot              3.2071      54.699      11.017      1.7295                                                    14.387      0.0032071  3.2073           3.2637           3.3088                                                                0.41929
+core_dc  tt_high_cold            2.9734      58.916      16.329      1.7098                                                    18.104      0.0029734  2.8847           2.9349           2.9737                                                                0.51997
+core_dc  tt_high_hot             3.3168      57.527      10.236      1.7304                                                    14.322      0.0033168  3.2152           3.2718           3.317                                                                 0.41933
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 
 Command::
 
-    PDK_ROOT=/work/rec/build/records/dibl_spread_2_kit signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 6 --out build/records/dibl_spread_2 --schematic
+    PDK_ROOT=/work/main/build/records/dibl_spread_2_kit signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 2 --out build/records/dibl_spread_2 --schematic
 
-View: schematic. lv CFL scaled by 9.00 (NMOS) and 1.78 (PMOS). Wall time 60 s on 6 cores.
+View: schematic. lv CFL scaled by 9.00 (NMOS) and 1.78 (PMOS). Wall time 98 s on 2 cores.
 
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 Bench    Where         iip3_dbm  id_core_ma  id_pmos_ua  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
-twotone  tt_low_cold   2.4                                                                -111.51    46.72            14.72                                                                              2.4             11.93           -64.79   -15.28
-twotone  tt_low_hot    1.44                                                               -130.27    67.39            14.36                                                                              1.44            1.9             -62.88   -15.64
-twotone  tt_high_cold  -1.76                                                              -118.62    62.14            14.78                                                                              -1.76           -1.57           -56.48   -15.22
-twotone  tt_high_hot   0.05                                                               -124.45    64.36            14.62                                                                              0.05            0.28            -60.09   -15.38
-core_dc  tt_low_cold             2.8422      100.65      16.508      2.6395                                                    17.892      0.0028422  2.8425           2.9196           2.9843                                                                0.5129
-core_dc  tt_low_hot              3.2862      75.478      10.284      2.5522                                                    13.989      0.0032862  3.2864           3.3725           3.4472                                                                0.41229
-core_dc  tt_high_cold            2.9917      158.35      16.259      2.6401                                                    17.628      0.0029917  2.8499           2.9271           2.992                                                                 0.513
-core_dc  tt_high_hot             3.4555      104.39      9.3397      2.5536                                                    13.867      0.0034555  3.2945           3.3808           3.4557                                                                0.41199
+twotone  tt_low_cold   -0.29                                                              -108.29    48.86            14.96                                                                              -0.29           0.13            -59.43   -15.04
+twotone  tt_low_hot    1.63                                                               -125.57    62.31            14.45                                                                              1.63            1.84            -63.26   -15.55
+twotone  tt_high_cold  0.69                                                               -107.36    45.99            15.26                                                                              0.69            0.92            -61.37   -14.74
+twotone  tt_high_hot   -0.3                                                               -129.8     70.4             14.83                                                                              -0.22           -0.3            -59.4    -15.17
+core_dc  tt_low_cold             2.8423      61.842      16.508      2.6404                                                    17.892      0.0028423  2.8426           2.9197           2.9844                                                                0.5129
+core_dc  tt_low_hot              3.2862      59.636      10.284      2.5526                                                    13.989      0.0032862  3.2864           3.3725           3.4473                                                                0.41229
+core_dc  tt_high_cold            2.9918      67.203      16.258      2.6411                                                    17.628      0.0029918  2.8499           2.9272           2.9922                                                                0.513
+core_dc  tt_high_hot             3.4555      62.6        9.3392      2.5541                                                    13.867      0.0034555  3.2945           3.3809           3.4558                                                                0.41199
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 
 .. end dibl_spread
