@@ -256,3 +256,36 @@ The table lists each failure with its cause and fix.
      - VC is held in the DC sweeps and in the bias tables alike (bench
        model_blocks.sp); the transconductance from the tables then agrees
        with the DC transfer within 1.3 %.
+   * - F27
+     - The first drain-hold amplifier of the PMOS replica, a common-gate
+       pair without cascodes, left SENSE 3.5 to 22 mV above REFERENCE over
+       the five corners (schematic), so the core PMOS current ran 4 to 30 %
+       over its law, 84 uA at ff_hot against 59 uA at tt.
+     - The kit's lv devices shift their threshold with V_DS even at 2 um
+       (their halo implant): MSENSE works at 0.5 to 1.0 V of V_DS, the
+       diode MREFERENCE at its V_GS. With ideal current sources and 4 um
+       pairs the offset was still 8.5 to 15 mV.
+     - Matched cascodes MSENSE_CASCODE and MREFERENCE_CASCODE hold MSENSE's
+       drain at MREFERENCE's: the offset is -1.3 to 3.0 mV and the core
+       PMOS current 57.1 to 61.7 uA over the five corners (core_dc on the
+       schematic).
+   * - F28
+     - With the replica's drain tied straight to RSENSE, the supply current
+       with EN low at ff_hot rose from 1.97 to 2.65 uA (function bench,
+       schematic).
+     - The replica is off with its gate pulled to VDD, but its 88 um of
+       width leaks at 105 C, and RSENSE gave that leakage a path to VSS
+       that the old diode replica, cut off by MENABLE, did not have.
+     - MDRAIN, an NMOS switch on ENABLE between the replica's drain and
+       SENSE: 2.04 uA at ff_hot, and 1 mV of drop when on.
+   * - F29
+     - Magic's DRC of the drawn laor_amp listed 30 M3.e, 8 M4.e and 2 Cnt.c
+       boxes (26 errors by its count) while signoff's KLayout deck read zero.
+     - The VSS strap under the core row, the cascode drain straps and the
+       cross-quad straps stood 0.21 um from wide Metal3 and Metal4 bands,
+       where M3.e and M4.e ask 0.24 um beside a line over 0.39 um wide; the
+       kit deck's form of Mn.e finds none of these. The substrate tie's
+       diffusion ended at its contact's ends.
+     - The straps moved 0.015 to 0.03 um, no line thinner, no via removed;
+       the tie's diffusion runs 0.1 um past the contact. Magic's count is
+       zero and make layout fails on any other count or an unread one.

@@ -62,6 +62,7 @@ VIEW_OF_BENCH = {
     "startup":      "extracted",
     "ds_benefit":   "schematic",
     "replica_loop": "schematic",
+    "pmos_replica_loop": "schematic",
     "model":        "model",
     "model_alone":  "model",
 }
@@ -91,6 +92,8 @@ LABELS = {
     "core_vdd_spread":    ("Core current change, 1.08 to 1.32 V", 2),
     "replica_loop_gain":  ("NMOS replica loop gain", 2),
     "replica_loop_pm":    ("NMOS replica phase margin", 0),
+    "pmos_replica_loop_gain": ("PMOS replica loop gain", 1),
+    "pmos_replica_loop_pm":   ("PMOS replica phase margin", 0),
     "startup":            ("Start-up error", 3),
     "ds_benefit_corners": ("IIP3 over PMOS removed, every corner", 2),
     "twotone_floor":      ("Two-tone floor margin", 1),
