@@ -14,18 +14,22 @@ figure line, a row line nor its closing note stops the record.
 from __future__ import annotations
 
 import argparse
+import csv
 import datetime
 import json
+import math
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-__all__ = ["Study", "STUDIES", "parse_output", "replace_section", "main"]
+__all__ = ["CardEdit", "Study", "STUDIES", "parse_output", "edit_cards", "shadow_kit",
+           "replace_section", "main"]
 
 CONFIG   = "records/laor.records.toml"
 DOCUMENT = Path("doc/records.rst")
@@ -37,6 +41,16 @@ OUT      = Path("build/records")
 # ============================================================================
 
 @dataclass(frozen=True)
+class CardEdit:
+    """One value of the kit's ngspice cards scaled in a shadow copy."""
+    file:      str                    # under libs.tech/ngspice/models
+    parameter: str                    # as the card spells it
+    scale:     float                  # 0 holds a draw at zero
+    models:    tuple[str, ...] = ()   # only in these .model cards, _psp and _rf forms too
+    count:     int = 1                # values it must change
+
+
+@dataclass(frozen=True)
 class Run:
     benches:   tuple[str, ...]
     corners:   str
@@ -44,7 +58,8 @@ class Run:
     samples:   int = 0
     schematic: bool = False
     netlist:   str = ""          # another folder of leaf netlists, -D netlist=
-    dibl:      tuple[float, float] = ()   # CFL scale of the lv NMOS and PMOS cards
+    kit:       tuple[CardEdit, ...] = ()   # edits of a shadow copy of the kit's cards
+    label:     str = ""          # what the run changes, for the spread table
 
 
 @dataclass(frozen=True)
@@ -54,6 +69,8 @@ class Study:
     runs:    tuple[Run, ...]
     figures: tuple[str, ...] = field(default=())   # shown first, in this order
     sweep:   str = ""           # a model sweep whose points are tabled too
+    spread:  str = ""           # a records row whose samples are summed up per run
+    shares:  str = ""           # a bench whose shares.json is tabled per device
 
 
 CROSSINGS = "ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs"
@@ -65,8 +82,23 @@ SUPPLY    = "tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot"
 # gives the NMOS 80 mV/V, and by 0.32 and 1.78 the PMOS 25 and 75 mV/V. The
 # NMOS can't be brought under 54 mV/V this way, since CF = 0 leaves that much
 # from the model's other short-channel terms, so its low end is CF = 0.
-DIBL_LOW  = (0.0, 0.32)
-DIBL_HIGH = (9.0, 1.78)
+def _dibl(nmos: float, pmos: float) -> tuple[CardEdit, ...]:
+    return (CardEdit("sg13g2_moslv_parm.lib", "cfl", nmos, ("sg13g2_lv_nmos",), 2),
+            CardEdit("sg13g2_moslv_parm.lib", "cfl", pmos, ("sg13g2_lv_pmos",), 2))
+
+
+DIBL_LOW  = _dibl(0.0, 0.32)
+DIBL_HIGH = _dibl(9.0, 1.78)
+
+# The kit's mismatch draws: the lv MOS length and width once an instance
+# with fixed sigmas, their threshold and mobility over 1/sqrt(m w l), and
+# the sheet resistance, width and length of rsil, rhigh and rppd.
+MOS_LOCAL = tuple(CardEdit("sg13g2_moslv_mismatch.lib", f"sg13g2_lv_{kind}_{term}_mm", 0.0)
+                  for kind in ("nmos", "pmos") for term in ("delvto", "factuo"))
+MOS_SIZE  = tuple(CardEdit("sg13g2_moslv_mismatch.lib", f"sg13g2_lv_{kind}_{term}_mm", 0.0)
+                  for kind in ("nmos", "pmos") for term in ("dw", "dl"))
+RESISTOR  = tuple(CardEdit("resistors_mod_mismatch.lib", term, 0.0, count=3)
+                  for term in ("smm_rsh", "smm_w", "smm_l"))
 
 STUDIES: dict[str, Study] = {
     "level_sweep": Study(
@@ -113,9 +145,35 @@ STUDIES: dict[str, Study] = {
         "and 1.32 V and at -40 and 105 C, on the leaf schematics. The plan's "
         "cover: core PMOS current within 15 % and IIP3 >= -8 dBm.",
         (Run(("core_dc", "twotone"), SUPPLY, schematic=True),
-         Run(("core_dc", "twotone"), SUPPLY, schematic=True, dibl=DIBL_LOW),
-         Run(("core_dc", "twotone"), SUPPLY, schematic=True, dibl=DIBL_HIGH)),
+         Run(("core_dc", "twotone"), SUPPLY, schematic=True, kit=DIBL_LOW),
+         Run(("core_dc", "twotone"), SUPPLY, schematic=True, kit=DIBL_HIGH)),
         ("iip3_dbm", "id_core_ma", "id_pmos_ua", "a3_over_a1")),
+    "mismatch_split": Study(
+        "Core current mismatch by draw",
+        "Twenty fixed-seed mismatch samples at tt of the core current, with "
+        "the kit's cards as they are and with all mismatch draws but one "
+        "group held at zero in a shadow copy of its cards: the lv MOS "
+        "threshold and mobility terms, the lv MOS length and width draws, "
+        "and the resistor draws. Capacitor draws stay on and move no DC "
+        "current; laor has no hv MOS or HBT. Aim: the threshold and mobility "
+        "terms at most 3 % sigma of the mean.",
+        (Run(("core_dc",), "tt", samples=20, label="all draws"),
+         Run(("core_dc",), "tt", samples=20, kit=MOS_SIZE + RESISTOR,
+             label="lv MOS threshold and mobility alone"),
+         Run(("core_dc",), "tt", samples=20, kit=MOS_LOCAL + RESISTOR,
+             label="lv MOS length and width alone"),
+         Run(("core_dc",), "tt", samples=20, kit=MOS_LOCAL + MOS_SIZE,
+             label="resistors alone")),
+        ("id_core_ma",), spread="core_current_mismatch"),
+    "mismatch_devices": Study(
+        "Core current against each device's threshold and mobility",
+        "The core current's change for one sigma of each lv MOS device's "
+        "threshold and mobility draw (the kit's sigmas over 1/sqrt(m w l)), "
+        "by central differences at tt on the leaf schematics, and each "
+        "device's share of the summed variance. The core devices of the "
+        "core_dc bench's copy of laor_core stand for the stage's core.",
+        (Run(("mismatch_devices",), "tt", schematic=True),),
+        ("id_core_ma", "vt_mobility_sigma_pct"), shares="mismatch_devices"),
     "model_level": Study(
         "IIP3 against input level, from the model",
         "The Verilog-A model, fitted at each corner from its block runs, in "
@@ -231,39 +289,76 @@ def rfmode_netlist(target: Path) -> None:
     (target / "laor_amp.spice").write_text("".join(parts))
 
 
-_CFL = re.compile(r"(cfl\s+=\s+)([0-9.eE+-]+)")
+# ============================================================================
+# Shadow kit
+# ============================================================================
+
+_MODEL_CARD = re.compile(r"^\s*\.model\s+(\S+)", re.IGNORECASE)
+_NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def dibl_kit(target: Path, scales: tuple[float, float]) -> Path:
-    """A copy of the kit's ngspice models with the lv cards' CFL scaled."""
+def edit_cards(text: str, edits: tuple[CardEdit, ...], name: str = "cards") -> str:
+    """The cards with each edit's values scaled; raises ValueError when an
+    edit changes another number of values than its count, none included."""
+    lines = text.splitlines()
+    for edit in edits:
+        pattern = re.compile(rf"(?<![\w.])({re.escape(edit.parameter)}\s*=\s*)({_NUMBER})",
+                             re.IGNORECASE)
+        model, hits = "", 0
+        for index, line in enumerate(lines):
+            card = _MODEL_CARD.match(line)
+            if card:
+                model = card.group(1).lower().removesuffix("_rf").removesuffix("_psp")
+            if edit.models and model not in edit.models:
+                continue
+            lines[index], found = pattern.subn(
+                lambda m: f"{m.group(1)}{float(m.group(2)) * edit.scale:.5e}", lines[index])
+            hits += found
+        if hits != edit.count:
+            inside = f" in {', '.join(edit.models)}" if edit.models else ""
+            raise ValueError(f"{name}: {hits} values of {edit.parameter}{inside} found, "
+                             f"expected {edit.count}")
+    return "\n".join(lines) + "\n"
+
+
+def shadow_kit(target: Path, edits: tuple[CardEdit, ...]) -> Path:
+    """A PDK_ROOT whose ihp-sg13g2 links to the kit, with its ngspice
+    folder copied and the edits made in the copy's model cards."""
     kit    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     shadow = target / "ihp-sg13g2"
     if target.exists():
         shutil.rmtree(target)
-    shadow.mkdir(parents=True)
+    (shadow / "libs.tech").mkdir(parents=True)
     for entry in kit.iterdir():
         if entry.name != "libs.tech":
             (shadow / entry.name).symlink_to(entry)
     for entry in (kit / "libs.tech").iterdir():
         if entry.name != "ngspice":
-            (shadow / "libs.tech" / entry.name).parent.mkdir(exist_ok=True)
             (shadow / "libs.tech" / entry.name).symlink_to(entry)
     shutil.copytree(kit / "libs.tech/ngspice", shadow / "libs.tech/ngspice", symlinks=True)
 
-    cards = shadow / "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
-    lines, model, hits = cards.read_text().splitlines(), "", 0
-    for index, line in enumerate(lines):
-        if line.startswith(".model"):
-            model = line.split()[1]
-        scale = {"sg13g2_lv_nmos": scales[0], "sg13g2_lv_pmos": scales[1]}.get(
-            model.removesuffix("_rf").removesuffix("_psp"))
-        if scale is not None and _CFL.search(line):
-            lines[index] = _CFL.sub(lambda m: f"{m.group(1)}{float(m.group(2)) * scale:.5e}", line)
-            hits += 1
-    if hits != 4:
-        raise ValueError(f"{cards}: {hits} lv CFL values found, expected 4")
-    cards.write_text("\n".join(lines) + "\n")
+    models = shadow / "libs.tech/ngspice/models"
+    for file in sorted({edit.file for edit in edits}):
+        cards = models / file
+        # a link would lead the edit back into the kit
+        if cards.is_symlink() or not cards.is_file():
+            raise ValueError(f"{cards}: not a plain file of the copy")
+        chosen = tuple(edit for edit in edits if edit.file == file)
+        cards.write_text(edit_cards(cards.read_text(), chosen, str(cards)))
     return target
+
+
+def describe(edits: tuple[CardEdit, ...]) -> str:
+    """The edits in words, for the record."""
+    parts = []
+    for file in sorted({edit.file for edit in edits}):
+        terms = []
+        for edit in (e for e in edits if e.file == file):
+            value = "held at 0" if edit.scale == 0 else f"scaled by {edit.scale:g}"
+            inside = f" in {', '.join(edit.models)}" if edit.models else ""
+            terms.append(f"{edit.parameter}{inside} {value}")
+        parts.append(f"{file}: {', '.join(terms)}")
+    return "Kit cards edited, " + "; ".join(parts) + "."
 
 
 def command_of(run: Run, out: Path, cores: int) -> list[str]:
@@ -293,16 +388,20 @@ def view_of(text: str) -> str:
 # Writing
 # ============================================================================
 
+def _simple_table(rows: list[list[str]]) -> list[str]:
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    rule   = "  ".join("=" * w for w in widths)
+    body   = ["  ".join(cell.ljust(w) for cell, w in zip(row, widths)).rstrip() for row in rows]
+    return [rule, body[0], rule, *body[1:], rule]
+
+
 def table(results: Results, first: tuple[str, ...]) -> list[str]:
     names = [n for n in first if any(n in r[2] for r in results)]
     names += sorted({n for r in results for n in r[2]} - set(names))
     rows  = [["Bench", "Where", *names]]
     rows += [[bench, where, *(figures.get(n, "") for n in names)]
              for bench, where, figures in results]
-    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
-    rule   = "  ".join("=" * w for w in widths)
-    body   = ["  ".join(cell.ljust(w) for cell, w in zip(row, widths)).rstrip() for row in rows]
-    return [rule, body[0], rule, *body[1:], rule]
+    return _simple_table(rows)
 
 
 def sweep_table(folder: Path, kind: str) -> list[str]:
@@ -322,13 +421,90 @@ def sweep_table(folder: Path, kind: str) -> list[str]:
             if point["floor_margin_db"] < 20:
                 shallow.append(f"{data['corner']} {point['source']} {column}={value} "
                                f"({point['floor_margin_db']:.1f} dB)")
-    widths = [max(len(row[i]) for row in rows) for i in range(4)]
-    rule   = "  ".join("=" * w for w in widths)
-    body   = ["  ".join(cell.ljust(w) for cell, w in zip(row, widths)).rstrip() for row in rows]
-    lines  = ["", "Points, model and transistors:", "", rule, body[0], rule, *body[1:], rule]
+    lines  = ["", "Points, model and transistors:", "", *_simple_table(rows)]
     if shallow:
         lines += ["", "Points whose IM3 lies less than 20 dB above the numeric floor:", ""]
         lines += [f"- {item}" for item in shallow]
+    return lines
+
+
+def samples_of(values: Path, row: str) -> dict[str, list[float]]:
+    """One row's mismatch samples in a run's values.csv, by corner."""
+    found: dict[str, list[float]] = {}
+    with open(values, newline="") as handle:
+        for line in csv.DictReader(handle):
+            match = re.fullmatch(r"(\S+) sample (\d+)", line["where"])
+            if line["row"] == row and match:
+                found.setdefault(match.group(1), []).append(float(line["value"]))
+    if not found:
+        raise ValueError(f"{values}: no samples of row {row}")
+    return found
+
+
+def spread_table(runs: list[tuple[Run, Path]], row: str, planned: int) -> list[str]:
+    """Mean and sigma (n - 1) of one row's samples in each run, and the
+    root sum of squares of the runs on an edited kit beside the full draw."""
+    if len(runs) != planned:
+        raise ValueError(f"{planned - len(runs)} of {planned} runs failed")
+    unit   = ""
+    rows   = [["Run", "Draws on", "Corner", "Samples", "Mean", "Sigma", "Sigma/mean (%)"]]
+    ratios: dict[str, tuple[list[float], list[float]]] = {}
+    for number, (run, out) in enumerate(runs, 1):
+        values = out / "spec/values.csv"
+        with open(values, newline="") as handle:
+            units = {line["unit"] for line in csv.DictReader(handle) if line["row"] == row}
+        unit = unit or ", ".join(sorted(units))
+        for corner, samples in samples_of(values, row).items():
+            if len(samples) != run.samples:
+                raise ValueError(f"{values}: {len(samples)} samples at {corner}, "
+                                 f"expected {run.samples}")
+            mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
+            rows.append([str(number), run.label or "all draws", corner, str(len(samples)),
+                         f"{mean:.4g}", f"{sigma:.3g}", f"{100 * sigma / mean:.2f}"])
+            whole, parts = ratios.setdefault(corner, ([], []))
+            (parts if run.kit else whole).append(100 * sigma / mean)
+    lines = ["", f"Spread of row {row} ({unit}) in each run, from its spec/values.csv:", "",
+             *_simple_table(rows)]
+    for corner, (whole, parts) in ratios.items():
+        if whole and len(parts) > 1:
+            total = math.sqrt(sum(part ** 2 for part in parts))
+            lines += ["", f"At {corner} the runs on an edited kit add in quadrature to "
+                      f"{total:.2f} % of the mean, against {whole[0]:.2f} % with all draws."]
+    return lines
+
+
+def shares_table(folder: Path, bench: str) -> list[str]:
+    """Each device's change of the figure for one sigma of its threshold and
+    of its mobility, largest share first, and the shares summed by cell,
+    from the shares.json that laor.mismatch_devices leaves."""
+    files = sorted(folder.glob(f"spec/{bench}/*/shares.json"))
+    if not files:
+        raise ValueError(f"{folder}: no shares.json of the {bench} bench")
+    lines = []
+    for path in files:
+        data    = json.loads(path.read_text())
+        devices = sorted(data["devices"], key=lambda d: -d["share_pct"])
+        rows    = [["Device", "Cell", "Model", "W x L (um)", "m", "Sigma VT (mV)",
+                    "VT (%)", "Mobility (%)", "Share (%)"]]
+        for device in devices:
+            rows.append([device["path"], device["cell"], device["model"],
+                         f"{device['w_um']:g} x {device['l_um']:g}", f"{device['m']:g}",
+                         f"{device['sigma_vt_mv']:.3g}", f"{device['vt_pct']:+.3f}",
+                         f"{device['mobility_pct']:+.3f}", f"{device['share_pct']:.1f}"])
+        cells: dict[str, float] = {}
+        for device in devices:
+            cells[device["cell"]] = cells.get(device["cell"], 0.0) + device["share_pct"]
+        cell_rows = [["Cell", "Share (%)", "Sigma (%)"]]
+        for cell, share in sorted(cells.items(), key=lambda item: -item[1]):
+            own = sum(d["vt_pct"] ** 2 + d["mobility_pct"] ** 2
+                      for d in devices if d["cell"] == cell)
+            cell_rows.append([cell, f"{share:.1f}", f"{math.sqrt(own):.2f}"])
+        lines += ["", f"At {data['corner']}: {data['figure']} = {data['nominal']:.5g}; one "
+                  "sigma of each draw moves it by the percentages below, and the devices' "
+                  f"changes add in quadrature to {data['sigma_pct']:.2f} % "
+                  f"({len(devices)} devices, {data['runs']} runs):", "",
+                  *_simple_table(rows),
+                  "", "The shares summed by cell:", "", *_simple_table(cell_rows)]
     return lines
 
 
@@ -358,14 +534,22 @@ def main(argv: list[str] | None = None) -> int:
               f"{' with uncommitted changes' if dirty else ''}."]
     failed = False
 
+    spreads: list[tuple[Run, Path]] = []
     for index, run in enumerate(study.runs):
         environment = dict(os.environ)
+        out         = OUT / f"{args.name}_{index}"
         if run.netlist:
             rfmode_netlist(Path(run.netlist))
-        if run.dibl:
-            kit = dibl_kit(OUT / f"{args.name}_{index}_kit", run.dibl)
+        if run.kit:
+            try:
+                kit = shadow_kit(OUT / f"{args.name}_{index}_kit", run.kit)
+            except (ValueError, OSError) as error:
+                lines += ["", f"Run {index + 1} ({run.label or 'edited kit'}) not run, "
+                          "its kit copy failed:", "", f"- ``{error}``"]
+                failed = True
+                continue
             environment["PDK_ROOT"] = str(kit.resolve())
-        command = command_of(run, OUT / f"{args.name}_{index}", args.cores)
+        command = command_of(run, out, args.cores)
         start   = time.monotonic()
         done    = subprocess.run(command, capture_output=True, text=True, env=environment)
         seconds = time.monotonic() - start
@@ -376,25 +560,38 @@ def main(argv: list[str] | None = None) -> int:
             results, missed, failures = [], [], [str(error)]
         if done.returncode != 0 and not missed and not failures:
             failures = text.splitlines()[-3:] or [f"exit {done.returncode}"]
-        failed |= bool(failures)
-        prefix = f"PDK_ROOT={environment['PDK_ROOT']} " if run.dibl else ""
-        scales = (f" lv CFL scaled by {run.dibl[0]:.2f} (NMOS) and {run.dibl[1]:.2f} (PMOS)."
-                  if run.dibl else "")
+        prefix = f"PDK_ROOT={environment['PDK_ROOT']} " if run.kit else ""
+        edits  = f" {describe(run.kit)}" if run.kit else ""
         lines += ["", "Command::", "", "    " + prefix + " ".join(command), "",
-                  f"View: {view_of(text)}.{scales} Wall time {seconds:.0f} s on {args.cores} cores.", ""]
+                  f"View: {view_of(text)}.{edits} Wall time {seconds:.0f} s on {args.cores} cores.", ""]
         if results:
             lines += table(results, study.figures)
         if study.sweep and not failures:
             try:
-                lines += sweep_table(OUT / f"{args.name}_{index}", study.sweep)
+                lines += sweep_table(out, study.sweep)
             except (ValueError, KeyError, OSError) as error:
                 failures = [f"sweep table: {error}"]
+        if study.shares and not failures:
+            try:
+                lines += shares_table(out, study.shares)
+            except (ValueError, KeyError, OSError) as error:
+                failures = [f"shares table: {error}"]
         if missed:
             lines += ["", "Rows missed:", ""]
             lines += [f"- {line.strip()}" for line in missed]
         if failures:
             lines += ["", f"Failed (exit {done.returncode}):", ""]
             lines += [f"- ``{line.strip()}``" for line in failures]
+        else:
+            spreads.append((run, out))
+        failed |= bool(failures)
+
+    if study.spread:
+        try:
+            lines += spread_table(spreads, study.spread, len(study.runs))
+        except (ValueError, KeyError, OSError) as error:
+            lines += ["", "Failed:", "", f"- ``spread table: {error}``"]
+            failed = True
 
     DOCUMENT.write_text(replace_section(DOCUMENT.read_text(), args.name, lines))
     print(f"{DOCUMENT}: section {args.name} written{', with failures' if failed else ''}")

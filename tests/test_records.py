@@ -1,12 +1,14 @@
 # ============================================================================
-# test_records.py   recorded-run output reading and section replacement
+# test_records.py   recorded-run output, sections and kit card edits
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
 
-from laor.records import parse_output, replace_section, view_of
+from laor.records import (MOS_SIZE, CardEdit, edit_cards, parse_output, replace_section,
+                          shadow_kit, view_of)
 
 CASE = Path(__file__).parent / "cases" / "signoff_sim_output.txt"
 
@@ -63,3 +65,93 @@ def test_view_names_the_cells_left_on_the_schematic():
     assert view_of("Not a sign-off. Schematic of laor_amp, laor_bias" + tail) == "schematic"
     assert view_of("Not a sign-off. Schematic of laor_core, laor_bias" + tail) == \
         "extracted laor_amp, laor_bias, laor_core on the schematic"
+
+
+# ----------------------------------------------------------------------------
+# Card edits of the shadow kit
+# ----------------------------------------------------------------------------
+CARDS = Path(__file__).parent / "cases" / "mismatch_cards.lib"
+HALF  = Path(__file__).parent / "cases" / "mismatch_cards_missing.lib"
+
+
+def _value(text: str, name: str) -> str:
+    line = next(line for line in text.splitlines() if line.startswith(f".param {name} "))
+    return line.split("=")[1].strip()
+
+
+def test_size_draws_are_held_at_zero_and_the_rest_kept():
+    edited = edit_cards(CARDS.read_text(), MOS_SIZE)
+    for kind in ("nmos", "pmos"):
+        for term in ("dw", "dl"):
+            assert float(_value(edited, f"sg13g2_lv_{kind}_{term}_mm")) == 0
+        for term in ("delvto", "factuo"):
+            name = f"sg13g2_lv_{kind}_{term}_mm"
+            assert _value(edited, name) == _value(CARDS.read_text(), name)
+
+
+def test_model_edit_scales_only_inside_its_models():
+    edit   = CardEdit("cards.lib", "cfl", 2.0, ("sg13g2_lv_nmos",), 2)
+    edited = edit_cards(CARDS.read_text(), (edit,)).splitlines()
+    values = [re.search(r"cfl\s+=\s+(\S+)", line).group(1) for line in edited if " cfl " in line]
+    assert [float(v) for v in values] == [1.6e-07, 1.6e-07, 2.0e-04, 8.0e-08]
+
+
+def test_edit_does_not_touch_a_longer_name():
+    edited = edit_cards(CARDS.read_text(), (CardEdit("cards.lib", "smm_rsh", 0.0),))
+    assert "+nsmm_rsh='gauss(1, 1," in edited
+    assert "+smm_rsh=0.00000e+00 ;" in edited
+
+
+def test_card_without_the_parameter_fails():
+    with pytest.raises(ValueError, match="0 values of sg13g2_lv_nmos_dl_mm"):
+        edit_cards(HALF.read_text(), MOS_SIZE, "half")
+
+
+def test_edit_of_another_count_fails():
+    with pytest.raises(ValueError, match="4 values of cfl found, expected 2"):
+        edit_cards(CARDS.read_text(), (CardEdit("cards.lib", "cfl", 1.0, count=2),))
+
+
+def _kit(root: Path, cards: Path, name: str = "cards.lib") -> Path:
+    models = root / "ihp-sg13g2/libs.tech/ngspice/models"
+    models.mkdir(parents=True)
+    (models / name).write_text(cards.read_text())
+    (root / "ihp-sg13g2/libs.tech/xschem").mkdir()
+    (root / "ihp-sg13g2/libs.ref").mkdir()
+    return models / name
+
+
+def test_shadow_kit_edits_its_copy_alone(tmp_path, monkeypatch):
+    original = _kit(tmp_path / "pdk", CARDS)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    shadow = shadow_kit(tmp_path / "shadow", (CardEdit("cards.lib", "sg13g2_lv_nmos_dl_mm", 0.0),))
+    copy   = shadow / "ihp-sg13g2/libs.tech/ngspice/models/cards.lib"
+    assert float(_value(copy.read_text(), "sg13g2_lv_nmos_dl_mm")) == 0
+    assert original.read_text() == CARDS.read_text()
+    assert (shadow / "ihp-sg13g2/libs.ref").is_symlink()
+    assert (shadow / "ihp-sg13g2/libs.tech/xschem").is_symlink()
+
+
+def test_shadow_kit_with_a_missing_parameter_fails(tmp_path, monkeypatch):
+    _kit(tmp_path / "pdk", HALF)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(ValueError, match="0 values"):
+        shadow_kit(tmp_path / "shadow", (CardEdit("cards.lib", "sg13g2_lv_nmos_dl_mm", 0.0),))
+
+
+def test_study_with_an_edit_that_finds_nothing_fails(tmp_path, monkeypatch):
+    import laor.records as records
+    _kit(tmp_path / "pdk", HALF, "sg13g2_moslv_mismatch.lib")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    document = tmp_path / "records.rst"
+    document.write_text(".. record broken\n\n.. end broken\n")
+    study = records.Study("Broken", "An edit of a parameter that the card lacks.",
+                          (records.Run(("core_dc",), "tt", samples=20, kit=MOS_SIZE,
+                                       label="length and width held"),))
+    monkeypatch.setattr(records, "STUDIES", {"broken": study})
+    monkeypatch.setattr(records, "DOCUMENT", document)
+    monkeypatch.setattr(records, "OUT", tmp_path / "out")
+    assert records.main(["broken"]) == 1
+    text = document.read_text()
+    assert "Run 1 (length and width held) not run" in text
+    assert "0 values of sg13g2_lv_nmos_dl_mm" in text
