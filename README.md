@@ -104,9 +104,10 @@ planted layout fault is caught by LVS.
 
 Every open aim of the plan, with its figure and the attempts made, is listed
 in signoff/pending, which `make check` prints; no row of the specification
-is open. Longer runs (level sweep, crossings, mismatch, trim codes, RF model
-branch, supply ripple, DIBL spread, RF at the bias nodes, and the model's
-IIP3 against level and tone spacing) are recorded in doc/records.rst;
+is open. Longer runs (level sweep, crossings, mismatch, the core current's
+mismatch by draw and by device, trim codes, RF model branch, supply ripple,
+DIBL spread, RF at the bias nodes, and the model's IIP3 against level and
+tone spacing) are recorded in doc/records.rst;
 doc/datasheet.rst is the datasheet, doc/design_review.rst holds the review
 findings and their cover, and doc/failures.rst the failures met on the way.
 
@@ -150,8 +151,8 @@ that everything failing is on the pending list.
 | layout/ | Magic script of laor_amp, the GDS fix for rppd, the layout picture script |
 | bench/ | ngspice decks, one a bench |
 | model/ | Verilog-A model of laor_amp with its bias, and the netlist that puts it in place of the two cells |
-| laor/ | Python: raw-file reader, two-tone IIP3, worst-case picker, netlist edits, ds_benefit, replica loop, finger merge, model fit and bench, model sweeps, receiver budget, datasheet, recorded runs |
-| records/ | configuration of the recorded runs (crossing corners, ripple, RF leakage and model sweep benches) |
+| laor/ | Python: raw-file reader, two-tone IIP3, worst-case picker, netlist edits, ds_benefit, replica loop, finger merge, model fit and bench, model sweeps, mismatch shares by device, receiver budget, datasheet, recorded runs |
+| records/ | configuration of the recorded runs (crossing corners, ripple, RF leakage, model sweep and device mismatch benches) |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the copied limits, the pending list |
 | doc/ | datasheet with its plots and Touchstone file (doc/datasheet), design review, design failures, recorded runs, layout picture |
