@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------------------
-laor_bias   reference diode, 130 uA source, enable inverter
+laor_bias   reference diode, 260 uA source, enable inverter
 --------------------------------------------------------------------} -700 -1700 0 0 0.4 0.4 {}
 T {ports} -700 -1350 0 0 0.3 0.3 {layer=4}
 C {iopin.sym} -600 -1280 0 1 {name=p1 lab=IREF}
@@ -64,10 +64,10 @@ N 100 -470 100 -450 {lab=VSS}
 C {lab_pin.sym} 100 -450 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {1.0 pF; decouples the NB line} 290 -530 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
-130 uA source, unit 8u/4u PMOS
+260 uA source, unit 8u/2u PMOS
 ----------------------------------------} 1000 -1400 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -1100 0 0 {name=MPD
-l=4u
+l=2u
 w=32u
 ng=8
 m=1
@@ -82,8 +82,9 @@ N 1120 -1130 1120 -1170 {lab=VDD}
 C {lab_pin.sym} 1120 -1170 0 1 {name=l18 sig_type=std_logic lab=VDD}
 N 1120 -1100 1200 -1100 {lab=VDD}
 C {lab_pin.sym} 1200 -1100 0 1 {name=l19 sig_type=std_logic lab=VDD}
-T {4 units at 20 uA; L = 4u for output resistance,
-the leg's 20 uA slews its gate within 250 ns} 1290 -1130 0 0 0.25 0.25 {layer=8}
+T {4 units at 20 uA; L = 2u keeps the gate of
+MPOUT's 104 fingers small enough for the leg's
+20 uA to settle the stage within 180 ns at tt} 1290 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -800 0 0 {name=MENABLE
 l=0.13u
 w=4u
@@ -120,9 +121,9 @@ C {lab_pin.sym} 1200 -500 0 1 {name=l103 sig_type=std_logic lab=VSS}
 T {cascode on the leg, gate on the IREF pin: holds
 the leg's V_DS near 0.3 V at every supply} 1290 -530 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -1100 0 0 {name=MPOUT
-l=4u
-w=208u
-ng=52
+l=2u
+w=416u
+ng=104
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -135,8 +136,8 @@ N 2120 -1130 2120 -1170 {lab=VDD}
 C {lab_pin.sym} 2120 -1170 0 1 {name=l30 sig_type=std_logic lab=VDD}
 N 2120 -1100 2200 -1100 {lab=VDD}
 C {lab_pin.sym} 2200 -1100 0 1 {name=l31 sig_type=std_logic lab=VDD}
-T {26 units: NREF = 6.5 x 20 uA = 130 uA; saturated
-with 0.24 V at ss_cold, 1.08 V} 2290 -1130 0 0 0.25 0.25 {layer=8}
+T {52 units: NREF = 13 x 20 uA = 260 uA for the
+32-finger replica; saturated at ss_cold, 1.08 V} 2290 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -800 0 0 {name=MOFF
 l=0.13u
 w=1u

@@ -19,8 +19,8 @@ cascoded replica and feed
 ----------------------------------------} 0 -1400 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1200 0 0 {name=MRC
 l=0.13u
-w=16u
-ng=8
+w=32u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -33,13 +33,13 @@ N 120 -1170 120 -1130 {lab=REPLICA_X}
 C {lab_pin.sym} 120 -1130 0 1 {name=l3 sig_type=std_logic lab=REPLICA_X}
 N 120 -1200 200 -1200 {lab=VSS}
 C {lab_pin.sym} 200 -1200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {replica cascode, 8 of the cascode's 250 fingers:
+T {replica cascode, 16 of the cascode's 250 fingers:
 its source sits at the core's X, so the replica
 V_DS equals the core's at every supply} 290 -1230 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1000 0 0 {name=MR
 l=0.13u
-w=32u
-ng=16
+w=64u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -52,11 +52,13 @@ N 120 -970 120 -930 {lab=VSS}
 C {lab_pin.sym} 120 -930 0 1 {name=l7 sig_type=std_logic lab=VSS}
 N 120 -1000 200 -1000 {lab=VSS}
 C {lab_pin.sym} 200 -1000 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {core finger and L, 16 fingers against 500;
-about 100 uA sets about 3.1 mA} 290 -1030 0 0 0.25 0.25 {layer=8}
+T {core finger and L, 32 fingers against 500;
+about 200 uA sets about 3.1 mA. 32, not 16: the
+threshold draws of replica and diode set the core
+current's spread, 2.5 % sigma at tt, not 3.3 %} 290 -1030 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rppd.sym} 100 -800 0 0 {name=RSHIFT
 w=1u
-l=30u
+l=15u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -67,13 +69,13 @@ N 100 -830 100 -850 {lab=NREF}
 C {lab_pin.sym} 100 -850 0 1 {name=l9 sig_type=std_logic lab=NREF}
 N 100 -770 100 -750 {lab=REPLICA_GATE}
 C {lab_pin.sym} 100 -750 0 1 {name=l10 sig_type=std_logic lab=REPLICA_GATE}
-T {7.8 kohm; lifts the replica cascode's drain
+T {3.9 kohm; lifts the replica cascode's drain
 0.19 to 0.27 V above its gate, so it stays
 saturated at ff_hot where V_GS is 0.36 V} 290 -830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -600 0 0 {name=MSHIFT
 l=0.13u
-w=8u
-ng=4
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -86,7 +88,7 @@ N 120 -570 120 -530 {lab=VSS}
 C {lab_pin.sym} 120 -530 0 1 {name=l13 sig_type=std_logic lab=VSS}
 N 120 -600 200 -600 {lab=VSS}
 C {lab_pin.sym} 200 -600 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {4 core fingers, diode: sinks the RSHIFT
+T {8 core fingers, diode: sinks the RSHIFT
 current, a quarter of the replica's} 290 -630 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rppd.sym} 100 -400 0 0 {name=RFEED
 w=2u
