@@ -42,7 +42,7 @@ set cdecp_side      44.7   ;# PR decoupling
 set rd_size         {1.0 5.4}    ;# damping, VDD-OUT
 set rshift_size     {1.0 30.0}   ;# NREF-REPLICA_GATE
 set rfeedn_size     {2.0 2.78}   ;# R_G, REPLICA_GATE-G
-set rsource_size    {1.0 2.96}   ;# choke-drop copy, VDD-PS
+set rsource_size    {2.0 3.35}   ;# choke-drop copy, VDD-PS
 set rfeedp_size     {0.5 97.0}   ;# PR-PG
 
 # Small MOS: w per finger, l, fingers
@@ -68,9 +68,29 @@ set mleg2_size      {0.3  4.0  4}
 set minvp_size      {1.0  0.13 1}
 set minvn_size      {0.5  0.13 1}
 set moffp_size      {1.0  0.13 1}
+set mirror_off_size {1.0  0.13 1}
+set mdrain_size     {4.0  0.13 1}
+
+# Drain hold of the PMOS replica (laor_pbias). RSENSE and the nine
+# RREFERENCE units are one row of rppd units with a dummy at each end:
+# D dummy, S RSENSE, R the reference chain in order, left to right.
+set hold_resistor_size  {1.0  8.0}
+set hold_resistor_units {D R R R R S R R R R R D}
+# XMSENSE (A) beside XMREFERENCE (B), XMSENSE_CASCODE (A) beside
+# XMREFERENCE_CASCODE (B): each letter two fingers, A B B A
+set hold_sense_size     {2.0  2.0  4}
+set hold_cascode_size   {2.0  2.0  4}
+set hold_pair_units     {A B B A}
+# XMMIRROR (A), XMSENSE_SOURCE (B) and XMREFERENCE_SOURCE (C) in one array
+# of 4u/2u fingers, B and C in the middle, a dummy finger at both ends
+set hold_mirror_size    {4.0  2.0  8}
+set hold_source_size    {4.0  2.0  2}
+set hold_mirror_units   {A A B C A A}
+set hold_mirror_dummy   1
 
 # Drawing
 set gap             1.5    ;# between devices in a row
+set unit_gap        1.0    ;# between the pieces of matched devices
 set track_pitch     1.4
 set track_width     0.6
 set gate_bus_w      6.0    ;# G, metal3 under the core row, TopMetal1 over it
@@ -81,8 +101,15 @@ set wide_space      0.24   ;# M3.e, M4.e: beside a line over 0.39 um wide
 # and drain tracks; VSS lies between OUT and G as their shield. NREF comes
 # down from the replica cascode over the middle of the row, so its track is
 # the top one and its Metal5 meets no capacitor's rising stub. PG lies low,
-# next to VSS, so that its stubs and track stay short.
-set tracks {VDD PS OUT VSS PG T0 T1 T2 LEG SINK VC MIRROR REPLICA_GATE G PR ENABLE NB TRIM0 TRIM1 TRIM2 ENB NREF}
+# next to VSS, so that its stubs and track stay short. A track shared by
+# nets, as {T0 GATE_BIAS}, holds them end to end: the drain hold's nets
+# take the tracks of nets that end before it, so that the channel, and the
+# core block over it, stay where they were. PBIAS_MIRROR is laor_pbias's
+# MIRROR, apart from laor_nbias's.
+set tracks {VDD {PS SENSE} {OUT REFERENCE} VSS PG {T0 GATE_BIAS} {T1 SENSE_CASCODE}
+            {T2 CASCODE} LEG {SINK REPLICA_DRAIN} {VC PBIAS_MIRROR} MIRROR
+            REPLICA_GATE G PR ENABLE NB TRIM0 TRIM1 TRIM2 ENB NREF}
+set track_end_space 2.0    ;# between the ends of nets on one track
 set ports  {G OUT NREF NB ENB TRIM2 TRIM1 TRIM0 VDD VSS}
 
 # ============================================================================
@@ -193,7 +220,10 @@ proc strip_via {xs yc side {strip 0.865}} {
 set stubs {}
 proc track_y {net} {
     global tracks track_pitch channel_y
-    set i [lsearch $tracks $net]
+    set i -1
+    for {set k 0} {$k < [llength $tracks]} {incr k} {
+        if {[lsearch -exact [lindex $tracks $k] $net] >= 0} { set i $k }
+    }
     if {$i < 0} { error "no track for $net" }
     return [expr {$channel_y + $i * $track_pitch}]
 }
@@ -272,6 +302,125 @@ proc res {name size top bottom} {
     set x [expr {$xr + 0.6 + $gap}]
 }
 
+# Matched MOS of one orientation side by side, without guard rings: each
+# letter of units is two fingers (one drain strip) of the device that
+# devices maps it to, as {name gate drain source}; a run of one letter is
+# one placed piece, named after its device and numbered
+proc mos_units {device size units devices} {
+    global gap unit_gap
+    lassign $size w l nf
+    dict for {u dev} $devices {
+        if {2 * [llength [lsearch -all $units $u]] != $nf} {
+            error "laor_amp: units do not give [lindex $dev 0] its $nf fingers"
+        }
+    }
+    set row_gap $gap
+    set gap $unit_gap
+    set pieces [dict create]
+    set runs {}
+    foreach u $units {
+        if {[llength $runs] && [lindex $runs end 0] eq $u} {
+            lset runs end 1 [expr {[lindex $runs end 1] + 2}]
+        } else {
+            lappend runs [list $u 2]
+        }
+    }
+    set i 0
+    foreach run $runs {
+        lassign $run u fingers
+        lassign [dict get $devices $u] name gnet dnet snet
+        dict incr pieces $name
+        set k [expr {[dict get $pieces $name] - 1}]
+        if {[incr i] == [llength $runs]} { set gap $row_gap }
+        mos ${name}_$k $device [list $w $l $fingers] $gnet $dnet $snet ""
+    }
+}
+
+# Row of identical rppd units in one generated cell: D a dummy on VSS, S
+# the unit from sense to VSS, R the reference chain, left to right from
+# reference at the first R's top to VSS, one unit's far end to the next
+# one's near end, alternately at the bottom and the top. Neighbours join in
+# Metal1, units with another between over it in Metal3. VSS heads at the
+# bottom join a Metal1 bar, which climbs outside both end dummies to their
+# top heads. Returns the bar's y.
+proc res_row {name size units sense reference} {
+    global x row_top gap
+    lassign $size w l
+    if {[lindex $units 0] ne "D" || [lindex $units end] ne "D"} {
+        error "laor_amp: $name needs a dummy at each end"
+    }
+    set n    [llength $units]
+    set last [llength [lsearch -all $units R]]
+    set b [place $name rppd $x $row_top w $w l $l nx $n bar 0 guard 0 vias 0]
+    puts "place $name $b"
+    lassign $b bx0 by0 bx1 by1
+    set ends [dict create top {} bottom {}]
+    set j 0
+    for {set k 0} {$k < $n} {incr k} {
+        switch [lindex $units $k] {
+            D { set t VSS;    set o VSS }
+            S { set t $sense; set o VSS }
+            R {
+                incr j
+                set in  [expr {$j == 1 ? $reference : "$reference[expr {$j - 1}]"}]
+                set out [expr {$j == $last ? "VSS" : "$reference$j"}]
+                if {$j % 2} { set t $in; set o $out } else { set t $out; set o $in }
+            }
+        }
+        dict lappend ends top    [list $t [pin $name R1_$k]]
+        dict lappend ends bottom [list $o [pin $name R2_$k]]
+    }
+    set y_bar [expr {[lindex [pin $name R2_0] 1] - 0.85}]
+    set x_left  [expr {$bx0 - 0.5}]
+    set x_right [expr {$bx1 + 0.5}]
+    rect m1 [expr {$x_left-0.15}] [expr {$y_bar-0.15}] [expr {$x_right+0.15}] [expr {$y_bar+0.15}]
+    foreach end {top bottom} {
+        set heads [dict get $ends $end]
+        for {set k 0} {$k < $n} {incr k} {
+            lassign [lindex $heads $k] net p
+            lassign $p px py
+            if {$net eq "VSS" && $end eq "bottom"} {
+                rect m1 [expr {$px-0.15}] $y_bar [expr {$px+0.15}] $py
+                continue
+            }
+            set partner -1
+            for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+                if {[lindex $heads $i 0] eq $net} { set partner $i }
+            }
+            if {$partner >= 0 && $net ne "VSS"} {
+                lassign [lindex $heads $partner 1] qx qy
+                if {$partner == $k + 1} {
+                    rect m1 $px [expr {$py-0.1}] $qx [expr {$py+0.1}]
+                } else {
+                    stack 1 3 $px $py
+                    stack 1 3 $qx $qy
+                    rect m3 $px [expr {$py-0.15}] $qx [expr {$py+0.15}]
+                }
+            }
+            if {$end eq "top" && ($net eq "VSS" || $net eq $sense || $net eq $reference)} {
+                via via1 $px $py
+                stub $net m2 $px $py
+            }
+        }
+    }
+    # the bar up to the dummies' top heads
+    foreach xr [list $x_left $x_right] k [list 0 [expr {$n - 1}]] {
+        lassign [lindex [dict get $ends top] $k 1] px py
+        rect m1 [expr {$xr-0.15}] $y_bar [expr {$xr+0.15}] [expr {$py+0.1}]
+        rect m1 $xr [expr {$py-0.1}] $px [expr {$py+0.1}]
+    }
+    set x [expr {$x_right + 0.15 + $gap}]
+    return $y_bar
+}
+
+# Substrate tie from x0 to x1 under a Metal1 line of VSS at y, which its
+# Metal1 meets from below (LU.b: N+ within 20 um of a tie)
+proc tie {x0 x1 y} {
+    rect psd [expr {$x0-0.1}] [expr {$y-1.3}] [expr {$x1+0.1}] [expr {$y-0.5}]
+    rect psc $x0 [expr {$y-1.15}] $x1 [expr {$y-0.65}]
+    rect m1  $x0 [expr {$y-1.3}] $x1 [expr {$y-0.15}]
+}
+
 # MIM: top plate in TopMetal1, bottom plate in Metal5
 proc mim {name side top bottom} {
     global x row_top gap
@@ -307,15 +456,26 @@ proc mims {prefix count side top bottom} {
     }
 }
 
-# PMOS pair in one diffusion and guard ring on VDD: sources on VDD, each
-# unit's drain strip on the net that units maps it to, gate gnet; the end
-# dummies have gate, strips and body on VDD, so that LVS drops them
-proc mos_pair {name size gnet units nets dummies} {
+# PMOS array in one diffusion and guard ring on VDD: sources on VDD, each
+# unit one drain strip and its two fingers, of the device that units names;
+# devices maps each unit's letter to its drain net and size (w, l, fingers),
+# gate gnet for all. The end dummies have gate, strips and body on VDD, so
+# that LVS drops them.
+proc mos_array {name gnet units devices dummies} {
     global x row_top gap
-    lassign $size w l
+    lassign [lindex [dict values $devices] 0 1] w l
+    dict for {u device} $devices {
+        lassign $device net size
+        if {[lrange $size 0 1] ne [list $w $l]} {
+            error "laor_amp: $name mixes finger sizes"
+        }
+        if {2 * [llength [lsearch -all $units $u]] != [lindex $size 2]} {
+            error "laor_amp: $name's units do not give $u its [lindex $size 2] fingers"
+        }
+    }
     set strip_nets [lrepeat [expr {$dummies + 1}] VDD]
     foreach u $units {
-        lappend strip_nets [dict get $nets $u] VDD
+        lappend strip_nets [lindex [dict get $devices $u] 0] VDD
     }
     lappend strip_nets {*}[lrepeat $dummies VDD]
     set nf [expr {[llength $strip_nets] - 1}]
@@ -352,12 +512,8 @@ mos xnbias_mshift   sg13_lv_nmos $mshift_size REPLICA_GATE REPLICA_GATE VSS  VSS
 mos xnbias_msink    sg13_lv_nmos $msink_size  REPLICA_GATE SINK         VSS  VSS
 mos xnbias_msinkc   sg13_lv_nmos $msinkc_size NREF         MIRROR       SINK ""
 mos xnbias_mvc      sg13_lv_nmos $mvc_size    VC           VC           VSS  VSS
-foreach {unit size} [list A $mpmirror_size B $mpvc_size] {
-    if {2 * [llength [lsearch -all $vc_mirror_units $unit]] != [lindex $size 2]} {
-        error "laor_amp: vc_mirror_units does not give $unit its [lindex $size 2] fingers"
-    }
-}
-mos_pair xnbias_mpair $mpvc_size MIRROR $vc_mirror_units {A MIRROR B VC} $vc_mirror_dummy
+mos_array xnbias_mpair MIRROR $vc_mirror_units \
+    [list A [list MIRROR $mpmirror_size] B [list VC $mpvc_size]] $vc_mirror_dummy
 res xnbias_rshift $rshift_size NREF         REPLICA_GATE
 res xnbias_rfeed  $rfeedn_size REPLICA_GATE G
 mims xnbias_cdec $cdecn_count $cdecn_side REPLICA_GATE VSS
@@ -461,17 +617,35 @@ foreach name {xcore_mp_b xpbias_mr_a} {
     select clear
 }
 set qx2 [expr {max([lindex [bbox xcore_mp_b] 2], [lindex [bbox xpbias_mr_a] 2])}]
-quad_wire xpbias_mr_b $pr_b PR PR  PS  $qx0 w 0
-quad_wire xcore_mp_b  $pc_b PG VSS OUT $qx2 e 0
-quad_wire xcore_mp_a  $pc_a PG VSS OUT $qx0 w 1
-quad_wire xpbias_mr_a $pr_a PR PR  PS  $qx2 e 1
+quad_wire xpbias_mr_b $pr_b PR REPLICA_DRAIN PS  $qx0 w 0
+quad_wire xcore_mp_b  $pc_b PG VSS           OUT $qx2 e 0
+quad_wire xcore_mp_a  $pc_a PG VSS           OUT $qx0 w 1
+quad_wire xpbias_mr_a $pr_a PR REPLICA_DRAIN PS  $qx2 e 1
 set x [expr {$qx2 + $corridor + $gap}]
 
 # laor_pbias
 res xpbias_rsource $rsource_size VDD PS
 res xpbias_rfeed   $rfeedp_size  PR  PG
 mim xpbias_cdec    $cdecp_side   VDD PR
-mos xpbias_menable sg13_lv_nmos $menable_size ENABLE PR  LEG ""
+set x_hold $x
+mos xpbias_mdrain  sg13_lv_nmos $mdrain_size  ENABLE REPLICA_DRAIN SENSE ""
+set y_hold_bar [res_row xpbias_rhold $hold_resistor_size $hold_resistor_units SENSE REFERENCE]
+mos_units sg13_lv_nmos $hold_sense_size $hold_pair_units {
+    A {xpbias_msense             GATE_BIAS SENSE_CASCODE SENSE}
+    B {xpbias_mreference         GATE_BIAS GATE_BIAS     REFERENCE}
+}
+mos_units sg13_lv_nmos $hold_cascode_size $hold_pair_units {
+    A {xpbias_msense_cascode     CASCODE   PR            SENSE_CASCODE}
+    B {xpbias_mreference_cascode CASCODE   CASCODE       GATE_BIAS}
+}
+# the hold's NMOS have no guard ring of their own
+tie $x_hold [expr {$x - $gap}] $y_hold_bar
+mos_array xpbias_mmirror PBIAS_MIRROR $hold_mirror_units [list \
+    A [list PBIAS_MIRROR $hold_mirror_size] \
+    B [list PR           $hold_source_size] \
+    C [list CASCODE      $hold_source_size]] $hold_mirror_dummy
+mos xpbias_moff_mirror sg13_lv_pmos $mirror_off_size ENABLE PBIAS_MIRROR VDD VDD
+mos xpbias_menable sg13_lv_nmos $menable_size ENABLE PBIAS_MIRROR LEG ""
 mos xpbias_mleg    sg13_lv_nmos $mleg_size    NB     LEG VSS VSS
 mos xpbias_mtrim0  sg13_lv_nmos $mtrim_size   TRIM0  LEG T0  ""
 mos xpbias_mleg0   sg13_lv_nmos $mleg0_size   NB     T0  VSS VSS
@@ -788,13 +962,25 @@ foreach s $stubs {
     set span($net) [list [expr {min($a,$sx)}] [expr {max($b,$sx)}]]
 }
 set x_port -6.0
-foreach net $tracks {
-    if {![info exists span($net)]} { continue }
-    lassign $span($net) a b
-    if {[lsearch $ports $net] >= 0} { set a [expr {min($a, $x_port)}] }
-    set yt [track_y $net]
-    set h  [expr {$track_width / 2.0}]
-    rect m4 [expr {$a-0.5}] [expr {$yt-$h}] [expr {$b+0.5}] [expr {$yt+$h}]
+foreach lane $tracks {
+    set drawn {}
+    foreach net $lane {
+        if {![info exists span($net)]} { continue }
+        lassign $span($net) a b
+        if {[lsearch $ports $net] >= 0} { set a [expr {min($a, $x_port)}] }
+        set a [expr {$a - 0.5}]
+        set b [expr {$b + 0.5}]
+        foreach {other oa ob} $drawn {
+            if {$a < $ob + $track_end_space && $oa < $b + $track_end_space} {
+                error "laor_amp: $net and $other overlap on one track"
+            }
+        }
+        lappend drawn $net $a $b
+        set yt [track_y $net]
+        set h  [expr {$track_width / 2.0}]
+        rect m4 $a [expr {$yt-$h}] $b [expr {$yt+$h}]
+        puts "track $net [format {%.2f %.2f %.2f} $yt $a $b]"
+    }
 }
 
 # ----------------------------------------------------------------------------
