@@ -4,11 +4,11 @@ laor_amp operating point with its references
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Supply, references and pins: 130 uA into NREF as the bias cell's mirror
+* Supply, references and pins: 260 uA into NREF as the bias cell's mirror
 * gives it, NB from a 10 uA diode, enabled, trim code 100
 * ----------------------------------------------------------------------------
 vdd      vdd    0      {vdd}
-inref    vdd    nref   130u
+inref    vdd    nref   260u
 inb      vdd    nb     10u
 xnbdiode nb     nb     0      0      sg13_lv_nmos  w=2.4u l=4u ng=8   ; the bias cell's NB diode
 venb     enb    0      0

@@ -17,8 +17,8 @@ set core_l          0.13
 set core_nf         500   ;# XMN, split in halves about the replica
 set cascode_nf      250   ;# XMC, in cascode_pieces above the core
 set cascode_pieces  4
-set nrep_nf         16    ;# laor_nbias XMR, centred in the core row
-set nrep_cas_nf     8     ;# laor_nbias XMRC, over XMR in the cascode row
+set nrep_nf         32    ;# laor_nbias XMR, centred in the core row
+set nrep_cas_nf     16    ;# laor_nbias XMRC, over XMR in the cascode row
 set dummy_nf        2     ;# each end of the core row
 
 # PMOS cross-quad: core XMP (body OUT) and replica XMR (body PS), each split
@@ -40,7 +40,7 @@ set cdecp_side      44.7   ;# PR decoupling
 
 # Resistors (w, l)
 set rd_size         {1.0 5.4}    ;# damping, VDD-OUT
-set rshift_size     {1.0 30.0}   ;# NREF-REPLICA_GATE
+set rshift_size     {1.0 15.0}   ;# NREF-REPLICA_GATE
 set rfeedn_size     {2.0 2.78}   ;# R_G, REPLICA_GATE-G
 set rsource_size    {2.0 3.35}   ;# choke-drop copy, VDD-PS
 set rfeedp_size     {0.5 97.0}   ;# PR-PG
@@ -48,7 +48,7 @@ set rfeedp_size     {0.5 97.0}   ;# PR-PG
 # Small MOS: w per finger, l, fingers
 set moffn_size      {1.0  0.13 1}
 set mvcoff_size     {1.0  0.13 1}
-set mshift_size     {2.0  0.13 4}
+set mshift_size     {2.0  0.13 8}
 set msinkc_size     {2.0  0.13 2}
 set msink_size      {2.0  0.13 2}
 set mpmirror_size   {4.0  2.0  8}
