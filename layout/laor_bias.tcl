@@ -1,0 +1,101 @@
+# ============================================================================
+# laor_bias.tcl   drawn reference diode, 130 uA source, enable inverter
+# ============================================================================
+#
+#   magic -dnull -noconsole -rcfile <kit magicrc> layout/laor_bias.tcl
+#
+# Writes laor_bias.mag (with its device cells) and laor_bias.gds in the
+# folder it runs in. Sizes per finger: the generators take w per finger,
+# the schematic w in total.
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# ----------------------------------------------------------------------------
+# Sizes: w per finger, l, fingers
+# ----------------------------------------------------------------------------
+# NMOS mirror: MREF (NB diode) and MLEG (its leg), interdigitated by drain
+# strip in one diffusion, A on NB, B on LEG, symmetric about the centre,
+# with dummy fingers at both ends
+set mref_size       {0.3  4.0  8}
+set mleg_size       {0.3  4.0  16}
+set nmirror_units   {B B A B A B B A B A B B}
+set nmirror_dummy   1
+
+# PMOS mirror: MPD (PD diode) and MPOUT (NREF), the same way, A on PD and
+# B on NREF, in the row over the channel
+set mpd_size        {4.0  4.0  8}
+set mpout_size      {4.0  4.0  52}
+set pmirror_units   {B B B B B B B B A B B B B A B B A B B B B A B B B B B B B B}
+set pmirror_dummy   1
+
+set mcascode_size   {2.4  0.5  4}
+set menable_size    {4.0  0.13 1}
+set moff_size       {1.0  0.13 1}
+set minvp_size      {1.0  0.13 1}
+set minvn_size      {0.5  0.13 1}
+
+set rpin_size       {1.0  58.0}    ;# RPIN, w l
+set cnb_side        25.8           ;# CNB, NB decoupling
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+set gap             1.5    ;# between devices in a row
+set track_pitch     1.4
+set track_width     0.6
+set x_port         -6.0
+
+# Channel tracks, bottom to top. Each gate's track lies above its device's
+# source and drain tracks in the row under the channel, and PD, the gate of
+# the row over it, below VDD and NREF. The row over the channel starts
+# after the small devices, and its tracks lie above those of the devices
+# under it, so that stubs from the two rows never share a height.
+set tracks {VSS LEG CASCODE ENB NB IREF PD VDD EN NREF}
+set ports  {IREF EN NREF NB ENB VDD VSS}
+
+# ============================================================================
+# Cell
+# ============================================================================
+cell_begin laor_bias
+
+foreach {units sizes} [list $nmirror_units [list A $mref_size B $mleg_size] \
+                            $pmirror_units [list A $mpd_size  B $mpout_size]] {
+    pair_check $units $sizes
+    if {[lrange [dict get $sizes A] 0 1] ne [lrange [dict get $sizes B] 0 1]} {
+        error "laor_bias: a mirror's two devices differ in w or l"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Row under the channel
+# ----------------------------------------------------------------------------
+set row_side below
+set row_top  0.0
+set x        0.0
+
+mos xminvp    sg13_lv_pmos $minvp_size    EN   ENB     VDD   VDD
+mos xminvn    sg13_lv_nmos $minvn_size    EN   ENB     VSS   VSS
+mos xmoff     sg13_lv_pmos $moff_size     EN   PD      VDD   VDD
+mos xmenable  sg13_lv_nmos $menable_size  EN   PD      CASCODE ""
+mos xmcascode sg13_lv_nmos $mcascode_size IREF CASCODE LEG   ""
+set x_over $x
+res xrpin $rpin_size IREF NB
+mos_pair xnmirror $mref_size NB $nmirror_units {A NB B LEG} $nmirror_dummy sg13_lv_nmos VSS
+mim xcnb $cnb_side NB VSS
+
+# ----------------------------------------------------------------------------
+# Row over the channel
+# ----------------------------------------------------------------------------
+set channel_y  [expr {$row_top + 2.5}]
+set row_side   above
+set row_bottom [expr {$channel_y + ([llength $tracks] - 1) * $track_pitch + 2.5}]
+set x          $x_over
+
+mos_pair xpmirror $mpd_size PD $pmirror_units {A PD B NREF} $pmirror_dummy sg13_lv_pmos VDD
+
+# ----------------------------------------------------------------------------
+# Channel, ports, write
+# ----------------------------------------------------------------------------
+route_channel $x_port
+label_ports $x_port
+cell_end
