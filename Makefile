@@ -8,6 +8,19 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/laor.toml
 
+# Drawn cells: laor_amp, and the leaves drawn by layout/<cell>.tcl, each
+# signed off by signoff/<cell>.toml; those with rppd get their EXTBlock
+# from layout/extblock.py.
+AMP_CONFIG     := signoff/laor_amp.toml
+DRAWN_LEAVES   := laor_bias laor_match
+RPPD_LEAVES    := laor_bias
+DRAWN_GDS      := $(DRAWN_LEAVES:%=build/layout/%.gds)
+ANALOG_CONFIGS := $(AMP_CONFIG) $(DRAWN_LEAVES:%=signoff/%.toml)
+
+# What the benches simulate from the layouts: laor_amp's merged extraction
+# and the leaves' GDS, which signoff extracts itself.
+DRAWN_VIEWS    := build/layout/laor_amp.sim.spice $(DRAWN_GDS)
+
 export PDK := ihp-sg13g2
 
 .PHONY: all check test signoff pending sim sparam noise twotone function core_dc \
@@ -32,10 +45,11 @@ endif
 
 sim: sparam noise twotone
 
-# VIEW=pex simulates the drawn laor_amp from its merged extracted netlist,
-# VIEW=sch from the leaves joined into laor_amp's schematic.
+# VIEW=pex simulates the drawn laor_amp from its merged extracted netlist
+# and the drawn leaves from signoff's extraction of their GDS, VIEW=sch
+# from the leaves joined into laor_amp's schematic.
 ifeq ($(VIEW),pex)
-VIEW_NEEDS := build/layout/laor_amp.sim.spice
+VIEW_NEEDS := $(DRAWN_VIEWS)
 else
 VIEW_NEEDS := build/layout/laor_amp.spice
 endif
@@ -51,8 +65,9 @@ sparam noise twotone function core_dc ds_benefit: netlist $(VIEW_NEEDS)
 test:
 	$(PYTHON) -m pytest -q tests
 
-# laor.toml simulates the drawn laor_amp from its merged extraction.
-signoff: netlist build/layout/laor_amp.sim.spice
+# laor.toml simulates the drawn laor_amp from its merged extraction and
+# the drawn leaves from their GDS.
+signoff: netlist $(DRAWN_VIEWS)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -74,21 +89,20 @@ CORES   ?= 4
 
 records: $(RECORDS)
 
-$(RECORDS): netlist
+$(RECORDS): netlist $(DRAWN_VIEWS)
 	$(PYTHON) -m laor.records $@ --cores $(CORES)
 
 # ----------------------------------------------------------------------------
-# Layout of laor_amp: Magic script, schematic for LVS, extraction
+# Layouts: laor_amp, and the leaves drawn on their own
 # ----------------------------------------------------------------------------
 KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 AMP_LEAVES  := $(NETLIST_DIR)/laor_core.spice $(NETLIST_DIR)/laor_nbias.spice \
                $(NETLIST_DIR)/laor_pbias.spice
-AMP_CONFIG  := signoff/laor_amp.toml
 
 .PHONY: layout layout-png pex
 
-layout: build/layout/laor_amp.gds build/layout/laor_amp.spice
+layout: build/layout/laor_amp.gds build/layout/laor_amp.spice $(DRAWN_GDS)
 
 # Magic exits 0 after most script errors, so the GDS is written only at the
 # script's end and checked for here.
@@ -110,8 +124,29 @@ layout-png: doc/laor_amp_layout.png
 doc/laor_amp_layout.png: build/layout/laor_amp.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
-pex: netlist build/layout/laor_amp.sim.spice
-	$(SIGNOFF) run $(AMP_CONFIG)
+# Each drawn leaf in a folder of its own, so that laor_amp's rule, which
+# clears build/layout/*.mag, leaves it alone. The GDS stands only with
+# Magic's DRC count printed and zero.
+$(DRAWN_GDS): build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@rm -rf build/layout/$* $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(KIT_MAGICRC) \
+	    ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null || true
+	@log=build/layout/$*/magic.log; \
+	 count=$$(sed -n 's/^$*: Magic DRC errors \([0-9][0-9]*\)$$/\1/p' $$log); \
+	 test -s build/layout/$*/$*.gds || { tail -20 $$log; echo "$*: no GDS written"; exit 1; }; \
+	 test -n "$$count" || { tail -20 $$log; echo "$*: no Magic DRC count in $$log"; exit 1; }; \
+	 echo "$*: Magic DRC errors $$count"; \
+	 test "$$count" -eq 0 || { echo "$*: Magic DRC is not clean"; exit 1; }
+	$(if $(filter $*,$(RPPD_LEAVES)),$(PYTHON_KLAYOUT) layout/extblock.py build/layout/$*/$*.gds)
+	cp build/layout/$*/$*.gds $@
+
+# Every analog configuration: laor_amp and each drawn leaf
+pex: netlist $(DRAWN_VIEWS)
+	@for config in $(ANALOG_CONFIGS); do \
+	    echo "$(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
 
 # Magic's own extraction (merged= takes the extracted key away), then the
 # fingers merged into the netlist that the benches simulate.
@@ -129,7 +164,7 @@ comma         := ,
 empty         :=
 space         := $(empty) $(empty)
 
-model: netlist build/layout/laor_amp.sim.spice
+model: netlist $(DRAWN_VIEWS)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
 	    --samples 0 --out build/model
 
@@ -153,7 +188,7 @@ $(BUDGET_VALUES):
 DATASHEET_SIM := build/datasheet/sim
 
 datasheet: netlist build/signoff/laor/spec/values.csv build/signoff/laor_amp/report.json \
-           build/layout/laor_amp.sim.spice
+           $(DRAWN_VIEWS)
 	$(SIGNOFF) sim $(CONFIG) sparam noise --corner tt --samples 0 -j 2 --out $(DATASHEET_SIM)
 	$(PYTHON) -m laor.datasheet --plots $(DATASHEET_SIM)
 
