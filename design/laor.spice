@@ -9,18 +9,21 @@
 .subckt laor RFIN RFOUT IREF EN TRIM2 TRIM1 TRIM0 VDD VSS
 
 * ----------------------------------------------------------------------------
-* Input match: DC block and series L
+* Matching capacitors: C_blk (RFIN-INPUT) and C_out (OUT-RFOUT), drawn
 * ----------------------------------------------------------------------------
-xcblock  RFIN  in_a  cap_cmim  w=57.68u l=57.68u    ; 5 pF, DC block, -j35 ohm taken into the match
-lin      in_a  in_b  19.0n                          ; series L, resonates the drawn gate (no shunt C)
+xmatch   RFIN  INPUT OUT RFOUT                      laor_match
+
+* ----------------------------------------------------------------------------
+* Input match: series L after the DC block
+* ----------------------------------------------------------------------------
+lin      INPUT in_b  19.0n                          ; series L, resonates the drawn gate (no shunt C)
 rin      in_b  G     7.28                           ; Q = 15 loss of lin
 
 * ----------------------------------------------------------------------------
-* Output: choke to the supply, series C to the port
+* Output: choke to the supply; the series C to the port is in laor_match
 * ----------------------------------------------------------------------------
 lchoke   VDD   out_a 10.63n                         ; resonates OUT, sets the low-Q load
 rchoke   out_a OUT   4.08                           ; Q = 15 loss, also the DC drop
-xcout    OUT   RFOUT cap_cmim  w=50.0u  l=50.0u     ; 3.76 pF, series C of the output match
 
 * ----------------------------------------------------------------------------
 * Stage and bias distribution

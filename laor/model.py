@@ -48,6 +48,9 @@ TWOTONE_BENCH = Path("bench/twotone.sp")
 SOURCE        = Path("model/laor.va")
 WRAPPER       = Path("model/laor_model.spice")
 STAGE_CHOKE   = Path("design/laor.spice")
+# Cells of the stage that the model does not stand for: the drawn matching
+# capacitors run as the transistors' two-tone has them.
+KEPT_CELLS    = ("laor_match",)
 
 FREQUENCY     = 915e6
 TONES_HZ      = (910e6, 920e6)
@@ -504,10 +507,24 @@ def compile_model(folder: Path) -> Path:
     return target
 
 
+def kept_cells(cells: str) -> str:
+    """The subcircuits of KEPT_CELLS, as the cells that signoff hands the
+    bench define them; each must be there once."""
+    kept = []
+    for name in KEPT_CELLS:
+        found = re.findall(rf"^\s*\.subckt\s+{name}\b.*?^\s*\.ends\b[^\n]*$", cells,
+                           re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if len(found) != 1:
+            raise NetlistError(f"{len(found)} subcircuits {name} in the bench's cells, expected one")
+        kept.append(found[0])
+    return "\n".join(kept) + "\n"
+
+
 def model_cells(folder: Path, fit: Fit) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "laor_card.spice").write_text(model_card(fit))
-    return (ROOT / WRAPPER).read_text() + ".include laor_card.spice\n"
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return (ROOT / WRAPPER).read_text() + ".include laor_card.spice\n" + kept_cells(cells)
 
 
 def retune_twotone(body: str, pin_dbm: float, f_low: float, f_high: float,
