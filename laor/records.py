@@ -286,7 +286,7 @@ def view_of(text: str) -> str:
     if "laor_amp" in cells or {"laor_nbias", "laor_pbias"} <= cells:
         return "schematic"
     rest = ", ".join(sorted(cells))
-    return f"extracted laor_amp, {rest} on the schematic" if rest else "extracted laor_amp"
+    return f"extracted laor_amp, {rest} on the schematic" if rest else "extracted"
 
 
 # ============================================================================

@@ -63,3 +63,4 @@ def test_view_names_the_cells_left_on_the_schematic():
     assert view_of("Not a sign-off. Schematic of laor_amp, laor_bias" + tail) == "schematic"
     assert view_of("Not a sign-off. Schematic of laor_core, laor_bias" + tail) == \
         "extracted laor_amp, laor_bias, laor_core on the schematic"
+    assert view_of("Not a sign-off. Configured netlists" + tail) == "extracted"
