@@ -119,9 +119,9 @@ build/layout/laor_amp.spice: $(AMP_LEAVES) design/laor_amp.spice
 	@mkdir -p build/layout
 	cat $(AMP_LEAVES) design/laor_amp.spice > $@
 
-layout-png: doc/laor_amp_layout.png
+layout-png: doc/laor_amp_layout.png $(DRAWN_LEAVES:%=doc/%_layout.png)
 
-doc/laor_amp_layout.png: build/layout/laor_amp.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # Each drawn leaf in a folder of its own, so that laor_amp's rule, which

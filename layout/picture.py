@@ -1,5 +1,5 @@
 # ============================================================================
-# picture.py   PNG of the drawn laor_amp, for the documentation
+# picture.py   PNG of a drawn cell, for the documentation
 # ============================================================================
 #
 #   klayout -zz -r layout/picture.py -rd gds=IN.gds -rd png=OUT.png
