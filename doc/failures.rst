@@ -256,3 +256,14 @@ The table lists each failure with its cause and fix.
      - VC is held in the DC sweeps and in the bias tables alike (bench
        model_blocks.sp); the transconductance from the tables then agrees
        with the DC transfer within 1.3 %.
+   * - F27
+     - The first draw of laor_bias had 56 Magic DRC errors, all Metal2
+       spacing (M2.b): along the NB mirror's Metal2 gate bar and at the
+       gate contacts of MCASCODE.
+     - Over fingers 0.3 um wide, the kit's 0.32 um gate-to-contact gap puts
+       a pair's Metal2 gate bar 0.18 um from the strips' Metal2; at
+       l = 0.5 um the generator's own gate Metal2 lies 0.1 um from them.
+     - A pair whose gates are joined in Metal2 takes a 0.4 um gap over
+       narrow fingers, and so does any finger longer than 0.13 um and at
+       least 0.6 um wide (layout/draw.tcl, gate_options). make layout now
+       fails on any Magic DRC error in laor_bias or laor_match.
