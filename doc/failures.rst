@@ -257,6 +257,17 @@ The table lists each failure with its cause and fix.
        model_blocks.sp); the transconductance from the tables then agrees
        with the DC transfer within 1.3 %.
    * - F27
+     - The first draw of laor_bias had 56 Magic DRC errors, all Metal2
+       spacing (M2.b): along the NB mirror's Metal2 gate bar and at the
+       gate contacts of MCASCODE.
+     - Over fingers 0.3 um wide, the kit's 0.32 um gate-to-contact gap puts
+       a pair's Metal2 gate bar 0.18 um from the strips' Metal2; at
+       l = 0.5 um the generator's own gate Metal2 lies 0.1 um from them.
+     - A pair whose gates are joined in Metal2 takes a 0.4 um gap over
+       narrow fingers, and so does any finger longer than 0.13 um and at
+       least 0.6 um wide (layout/draw.tcl, gate_options). make layout now
+       fails on any Magic DRC error in laor_bias or laor_match.
+   * - F28
      - The first drain-hold amplifier of the PMOS replica, a common-gate
        pair without cascodes, left SENSE 3.5 to 22 mV above REFERENCE over
        the five corners (schematic), so the core PMOS current ran 4 to 30 %
@@ -269,7 +280,7 @@ The table lists each failure with its cause and fix.
        drain at MREFERENCE's: the offset is -1.3 to 3.0 mV and the core
        PMOS current 57.1 to 61.7 uA over the five corners (core_dc on the
        schematic).
-   * - F28
+   * - F29
      - With the replica's drain tied straight to RSENSE, the supply current
        with EN low at ff_hot rose from 1.97 to 2.65 uA (function bench,
        schematic).
@@ -278,7 +289,7 @@ The table lists each failure with its cause and fix.
        that the old diode replica, cut off by MENABLE, did not have.
      - MDRAIN, an NMOS switch on ENABLE between the replica's drain and
        SENSE: 2.04 uA at ff_hot, and 1 mV of drop when on.
-   * - F29
+   * - F30
      - Magic's DRC of the drawn laor_amp listed 30 M3.e, 8 M4.e and 2 Cnt.c
        boxes (26 errors by its count) while signoff's KLayout deck read zero.
      - The VSS strap under the core row, the cascode drain straps and the
