@@ -7,17 +7,18 @@ from the input, cancels the NMOS third-order distortion (derivative
 superposition). Replica biases set both devices from a 10 uA reference: the
 NMOS replica is cascoded at the core's own cascode gate VC, so the core
 current holds within 2.5 % over the supply range. The stage takes 3.4 mA from
-1.2 V. laor_amp (core and replica biases) is drawn in Magic and simulated from
-its extracted netlist. The stage ships with a Verilog-A model fitted per
-corner from block runs (model/laor.va), a receiver budget (`make budget`) and
-a datasheet (doc/datasheet.rst, with its plots and a Touchstone file of the
-extracted stage).
+1.2 V. laor_amp (core and replica biases), laor_bias (reference and enable)
+and laor_match (the two matching capacitors) are drawn in Magic and simulated
+from their extracted netlists; the inductors stay lumped. The stage ships with
+a Verilog-A model fitted per corner from block runs (model/laor.va), a
+receiver budget (`make budget`) and a datasheet (doc/datasheet.rst, with its
+plots and a Touchstone file of the extracted stage).
 
 ## 1 Block diagram
 
 ```
-           C_blk   L_in
- RFIN ─────||────UUU───────────── G ──────┬──────────────┐
+           C_blk    L_in
+ RFIN ─────||──INPUT──UUU──────── G ──────┬──────────────┐
                                           │              │ C_c 20 fF
                                    NMOS core 500 x 2u    ||
                                           │ X            │
@@ -28,19 +29,22 @@ extracted stage).
                                           └────||──── RFOUT
                                               C_out
  IREF, EN ──► laor_bias ──NREF──► laor_nbias ──R_G──► G, and VC
-                        ──NB────► laor_pbias ──rppd─► PG     (TRIM2..0)
+              (drawn)   ──NB────► laor_pbias ──rppd─► PG     (TRIM2..0)
+
+ C_blk and C_out form laor_match (drawn); L_in and L_choke are lumped.
 ```
 
 The cells are listed below.
 
 | Cell | Kind | Ports | Contents |
 |---|---|---|---|
-| laor | SPICE, design/laor.spice | RFIN RFOUT IREF EN TRIM2 TRIM1 TRIM0 VDD VSS | input match (DC block, series L), output match, choke (lumped L with Q = 15), laor_amp, laor_bias |
+| laor | SPICE, design/laor.spice | RFIN RFOUT IREF EN TRIM2 TRIM1 TRIM0 VDD VSS | series L of the input match and choke (lumped L with Q = 15), laor_match, laor_amp, laor_bias |
+| laor_match | xschem; drawn, layout/laor_match.tcl | RFIN INPUT OUT RFOUT | C_blk (5 pF DC block, RFIN to INPUT, the node before L_in) and C_out (3.76 pF series C of the output match) |
 | laor_amp | SPICE, design/laor_amp.spice; drawn, layout/laor_amp.tcl | G OUT NREF NB ENB TRIM2 TRIM1 TRIM0 VDD VSS | laor_core, laor_nbias, laor_pbias |
 | laor_core | xschem | G PG OUT VC VDD VSS | NMOS core, cascode, PMOS canceller, C_c, C_b, VC and supply decoupling, damping rppd at OUT |
 | laor_nbias | xschem | NREF G VC ENB VDD VSS | NMOS replica (16 of 500 fingers) with its cascode at VC, level-shift rppd and diode, VC diode and its mirror, R_G feed, pull-down |
 | laor_pbias | xschem | NB PG TRIM2 TRIM1 TRIM0 ENB VDD VSS | PMOS replica with choke-drop rppd, trimmed sink legs, feed to PG, pull-up |
-| laor_bias | xschem | IREF EN NREF NB ENB VDD VSS | IREF diode, cascoded 130 uA mirror to NREF, ENB inverter, off switches |
+| laor_bias | xschem; drawn, layout/laor_bias.tcl | IREF EN NREF NB ENB VDD VSS | IREF diode, cascoded 130 uA mirror to NREF, ENB inverter, off switches |
 
 laor_core has a VDD port, which the plan's port list does not give it: its
 damping rppd and supply decoupling hang from VDD.
@@ -51,12 +55,15 @@ The figures below come from one `signoff run signoff/laor.toml`, named
 above the table, which `make datasheet` writes; the last column names the
 view and the bench of each row. The simulated circuit is the
 extracted laor_amp (Magic, capacitance only, fingers merged by
-laor/extracted.py) with laor_bias and the lumped passives on their schematics,
-except where the last column says schematic. Because laor_bias is not drawn,
-signoff labels every row "met on the schematic"; the extracted netlist is what
-it simulated. The drawn gate feed (about 1.55 ohm) is not in the extracted
-netlist: with it added, NF at ss_hot reads 3.54 dB against 3.41 dB and K rises
-(laor recorded runs, section 8).
+laor/extracted.py), laor_bias and laor_match as signoff extracts them, and
+the lumped inductors, except where the last column says schematic. signoff
+labels these rows "configured" in its values.csv, since laor_amp runs from
+the project's merged extraction and not from signoff's own. In runs of
+sources from before laor_bias and laor_match were drawn, such as that of the
+table below, both were on their schematics and signoff labelled every row
+"met on the schematic". The drawn gate feed (about 1.55 ohm) is not in the
+extracted netlist: with it added, NF at ss_hot reads 3.54 dB against
+3.41 dB and K rises (laor recorded runs, section 8).
 
 <!-- begin results (make datasheet) -->
 
@@ -100,7 +107,13 @@ model's own IIP3 to -10.2 to -13.3 dBm. `signoff run signoff/laor_amp.toml`
 (run by `make check` through `make pex`) gives laor_amp zero DRC errors in
 the kit's KLayout deck, an LVS match, a core current of 3.11 to 3.56 mA with
 its fixed references at the five corners, and an area of 87797 um2; its
-planted layout fault is caught by LVS.
+planted layout fault is caught by LVS. `signoff run signoff/laor_bias.toml`
+and `signoff run signoff/laor_match.toml` (also run by `make pex`) give each
+zero DRC errors in the kit's deck and in Magic's, and an LVS match. Extracted,
+laor_bias gives 122.4 to 128.0 uA at NREF into a copy of the NMOS replica's
+DC path at the five corners (row: 117 to 143 uA), in 25183 um2; C_blk reads
+4.50 to 5.50 pF and C_out 3.39 to 4.14 pF at 915 MHz, at most 10.1 % from
+5 pF and 3.76 pF (row: 12 %), in 8271 um2.
 
 Every open aim of the plan, with its figure and the attempts made, is listed
 in signoff/pending, which `make check` prints; no row of the specification
@@ -119,22 +132,24 @@ python3 -m pip install numpy scipy scikit-rf pytest matplotlib
 make check
 ```
 
-`make check` netlists the xschem cells, runs pytest, draws and extracts
-laor_amp, runs `signoff run` on signoff/laor.toml and signoff/laor_amp.toml,
-runs the receiver budget on the sign-off's figures and model fits, and
-prints signoff/pending. While designing, one bench at one corner runs
-with `make sparam CORNER=ss_cold` (also noise, twotone, function, core_dc and
-ds_benefit; `make sim` runs the first three). VIEW=sch (the default) uses the
-leaf schematics, and VIEW=pex the extracted laor_amp, for example `make
-twotone CORNER=ff_hot VIEW=pex`, which prints gain, IM3 and IIP3. `make
-layout` draws laor_amp, `make pex` extracts it and signs it off, `make
-layout-png` draws doc/laor_amp_layout.png, and `make records` (or one of its
-studies, with CORES=N) rewrites doc/records.rst. `make datasheet` writes
-doc/datasheet.rst, its plots and the Touchstone file from the last `make
-signoff`. `make model` fits the Verilog-A model at the five corners and
-compares its IIP3 with the transistors'; `make budget` derives the stage's
-NF and IIP3 allotment in a 915 MHz receiver and checks it against the worst
-corners of the last sign-off run.
+`make check` netlists the xschem cells, runs pytest, draws laor_amp, laor_bias
+and laor_match and extracts laor_amp, runs `signoff run` on signoff/laor.toml,
+signoff/laor_amp.toml, signoff/laor_bias.toml and signoff/laor_match.toml,
+runs the receiver budget on the sign-off's figures and model fits, and prints
+signoff/pending. While designing, one bench at one corner runs with `make
+sparam CORNER=ss_cold` (also noise, twotone, function, core_dc and ds_benefit;
+`make sim` runs the first three). VIEW=sch (the default) uses the leaf
+schematics, and VIEW=pex the drawn cells extracted, for example `make twotone
+CORNER=ff_hot VIEW=pex`, which prints gain, IM3 and IIP3. `make layout` draws
+laor_amp, laor_bias and laor_match (the last two fail on any Magic DRC error),
+`make pex` extracts them and signs each off, `make layout-png` draws the three
+layout pictures in doc/, and `make records` (or one of its studies, with
+CORES=N) rewrites doc/records.rst. `make datasheet` writes doc/datasheet.rst,
+its plots and the Touchstone file from the last `make signoff`. `make model`
+fits the Verilog-A model at the five corners and compares its IIP3 with the
+transistors'; `make budget` derives the stage's NF and IIP3 allotment in a
+915 MHz receiver and checks it against the worst corners of the last sign-off
+run.
 
 The tools the project needs are ngspice, OpenVAF, xschem, Magic, Netgen,
 KLayout with its Python module, the IHP SG13G2 kit under $PDK_ROOT, Python 3
@@ -147,12 +162,12 @@ that everything failing is on the pending list.
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells, the two SPICE levels, cell check decks in design/check |
-| layout/ | Magic script of laor_amp, the GDS fix for rppd, the layout picture script |
+| layout/ | Magic scripts of laor_amp, laor_bias and laor_match, their shared placement and routing procedures (layout/draw.tcl), the GDS fix for rppd, the layout picture script |
 | bench/ | ngspice decks, one a bench |
 | model/ | Verilog-A model of laor_amp with its bias, and the netlist that puts it in place of the two cells |
 | laor/ | Python: raw-file reader, two-tone IIP3, worst-case picker, netlist edits, ds_benefit, replica loop, finger merge, model fit and bench, model sweeps, receiver budget, datasheet, recorded runs |
 | records/ | configuration of the recorded runs (crossing corners, ripple, RF leakage and model sweep benches) |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the copied limits, the pending list |
-| doc/ | datasheet with its plots and Touchstone file (doc/datasheet), design review, design failures, recorded runs, layout picture |
+| doc/ | datasheet with its plots and Touchstone file (doc/datasheet), design review, design failures, recorded runs, layout pictures of laor_amp, laor_bias and laor_match (`make layout-png`) |
 | mk/ | make fragment that netlists the xschem cells |
