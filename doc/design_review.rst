@@ -10,8 +10,9 @@ no part in it, working concrete cases by hand. A second reading of the plan
 added cases C1 to C3. Each finding below carries its failing case, its
 severity, the fix taken and the run or test that covers it. The first cut
 added a cascode, so it was reviewed once more, and its cases D1 to D6 are in
-section 2. Figures are from ``signoff run signoff/laor.toml`` on the
-extracted laor_amp (laor_bias on its schematic) unless a row says otherwise.
+section 2, and the cases of the review of the drawn stage are in section 3.
+Figures are from ``signoff run signoff/laor.toml`` on the extracted laor_amp
+(laor_bias on its schematic) unless a row says otherwise.
 
 1. Findings
 -----------
@@ -64,10 +65,13 @@ The table lists every finding and its state.
    * - R5
      - The PMOS replica sees neither the core's source voltage nor its V_SD.
      - serious
-     - rppd of 835 ohm in the replica source copies the 12 mV choke drop.
-     - The dibl_spread record: IIP3 stays at -1.8 dBm or better at the
-       DIBL ends, but the core PMOS current spans 33 to 158 uA against 48
-       to 79 uA nominal, far outside +-15 % (pending: dibl_spread).
+     - rppd of about 430 ohm in the replica source copies the choke drop
+       (12 against 14 mV), and the replica's drain is held near VSS as the
+       core PMOS drain is (section 3, E11).
+     - The DIBL spread record (laor recorded runs, section 7, schematic):
+       the core PMOS current within -6.1 to +7.4 % of its nominal 57.1 to
+       62.7 uA at the kit's DIBL ends, and IIP3 at -0.30 dBm or better. With
+       the first, diode replica it spanned 33 to 158 uA.
    * - R6
      - A cubic-only model cannot follow a cancelled stage.
      - serious
@@ -210,7 +214,92 @@ schematic.
        resistance. With 1.55 ohm added NF at ss_hot reads 3.54 dB against
        3.41 dB, and K rises (pending: drawn_gate_resistance).
 
-3. Departures from the plan
+3. Review of the drawn stage
+----------------------------
+
+The stage with laor_amp drawn and extracted, its model, budget and
+datasheet was reviewed on its landed sources, with single-corner runs on
+the sign-off decks (extracted laor_amp, laor_bias on its schematic); a
+second reviewer read the revised plan and ran further cases (E7 to E11).
+The table lists the cases taken up so far, each with its fix and its
+cover; E1, E2, E5, E6, E7, E9 and E10 concern the canceller's centring and
+the modes and are not yet entered. Figures are from ``signoff sim`` on
+signoff/laor.toml with every drawn cell from its layout unless the row
+names a record of the laor recorded runs or the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - E3
+     - Magic's DRC of laor_amp listed 30 M3.e, 8 M4.e and 2 Cnt.c boxes:
+       Metal3 and Metal4 straps 0.21 um beside wide bands, where the kit's
+       rule asks 0.24 um. The kit's KLayout deck checks Mn.e in a form that
+       finds none of them, so signoff's drc passed.
+     - serious
+     - Straps moved 0.015 to 0.03 um off the wide bands, no line thinner
+       and no via removed (laor design failures, F30). Every drawn cell's
+       Magic DRC count is printed by its script and make layout fails on
+       any count but zero, or on a missing one. KLayout's
+       ``space(0.24.um, projection_limits(1.001.um, nil))`` now finds 0
+       pairs on Metal3 and Metal4 of laor_amp, against 12 and 2.
+     - make layout in CI: Magic DRC 0 for laor_amp, laor_bias and
+       laor_match. The deck's form of Mn.e stays in signoff/pending under a
+       'tool:' reason; Magic's check stands in for it.
+   * - E4
+     - signoff labelled every row of the sign-off run schematic, because
+       laor_bias and the two match capacitors had no layout.
+     - serious
+     - laor_bias drawn (mirrors interdigitated, end dummies), and C_blk and
+       C_out drawn in a leaf of their own, laor_match; each has its layout
+       key in signoff/laor.toml and a configuration of kind analog with one
+       row on it alone (NREF current; the capacitance at 915 MHz). Only the
+       inductors stay lumped.
+     - signoff no longer labels any binding row schematic: its netlist
+       column reads "configured" for every row whose bench instantiates
+       laor, the word it gives when every cell comes from its layout (the
+       same with Magic's own netlist of laor_amp in place of the merged
+       one). The rows of benches that list the leaf cells (ds_benefit, the
+       replica loops, core_a3) keep their schematics by design. The label
+       itself stays in signoff/pending under a 'tool:' reason.
+   * - E8
+     - The kit draws an lv MOS instance's length and width once, with
+       fixed sigmas, so the merged replica and the core each take one
+       length draw: 5 % of core current before any threshold term, which no
+       finger count changes.
+     - serious
+     - The bias is judged on its own share, the threshold and mobility
+       terms with the length and width draws held at zero in a shadow copy
+       of the kit's cards. That share read 3.49 % at first; the NMOS replica
+       and its level-shift diode, which carried 82 % of it, were doubled
+       (32 and 8 fingers, the core's finger and L) with NREF at 260 uA from
+       a 2 um PMOS mirror (+0.14 mA of supply current). Nothing was upsized
+       for the length draw.
+     - laor recorded runs, section 18: threshold and mobility alone 2.54 %
+       sigma of the mean over 20 seeds at tt, length and width alone
+       5.74 %, all draws 5.05 %; section 19 gives each device's share.
+   * - E11
+     - A level-shifted diode can't hold the PMOS replica at the core's
+       V_SD: the shift it would need moves from 0.44 V at ss_cold to
+       0.96 V at ff_hot.
+     - moderate
+     - The replica's drain is held near VSS (about 70 mV) by a cascoded
+       common-gate amplifier that compares it with a reference of nine
+       units of its drain resistor; the replica then carries 9 x 3.75 less
+       3.75 = 30 uA of the trimmed leg current, whatever the sheet
+       resistance (laor design failures, F28 and F29).
+     - Rows pmos_replica_loop_gain (40 to 329) and pmos_replica_loop_pm
+       (82.3 to 85.9 degrees) at five corners, the start-up row, and the
+       planted fault replica_hold_swap. The DIBL spread record (section 7):
+       the core PMOS current within -6.1 to +7.4 % at the kit's DIBL ends,
+       against -42 to +101 % before.
+
+4. Departures from the plan
 ---------------------------
 
 The plan was followed except in the details below, none of which changes

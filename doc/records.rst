@@ -813,11 +813,13 @@ The core current is that of core_dc's copy of laor_core held at the
 stage's bias, so its samples carry the copy's own draws besides the
 bias's: section 4's core current is not the bias mismatch alone. In the
 run recorded below the lv MOS threshold and mobility terms alone give
-3.49 % of the mean, the length and width draws alone 4.47 %, the resistor
-draws 0.01 %. A sigma over 20 samples has a standard error of about 16 %
-of itself; the threshold and mobility figure lies above the 3 % aim by
-less than that, and section 19's sum over the devices, free of sampling,
-gives 3.27 % on the leaf schematics. Holding one draw at zero changes the
+2.54 % of the mean (mean 3.066 mA), the length and width draws alone
+5.74 %, the resistor draws 0.01 %, all draws together 5.05 %. A sigma over
+20 samples has a standard error of about 16 % of itself; section 19's sum
+over the devices, free of sampling, gives 2.51 % on the leaf schematics.
+Both lie under the 3 % aim. With the first NMOS replica (16 fingers and a
+4-finger diode) the same runs gave 3.49, 4.47 and 6.76 % and the sum
+3.27 %. Holding one draw at zero changes the
 kit's random sequence, so sample N of one run is not the same draw as
 sample N of another, and the three runs alone add in quadrature to the
 full draw only within that error.
@@ -829,72 +831,72 @@ Core current mismatch by draw
 
 Twenty fixed-seed mismatch samples at tt of the core current, with the kit's cards as they are and with all mismatch draws but one group held at zero in a shadow copy of its cards: the lv MOS threshold and mobility terms, the lv MOS length and width draws, and the resistor draws. Capacitor draws stay on and move no DC current; laor has no hv MOS or HBT. Aim: the threshold and mobility terms at most 3 % sigma of the mean.
 
-Run on 2026-12-23 at commit de04c70.
+Run on 2026-12-23 at commit 1a4dec5.
 
 Command::
 
     signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_0
 
-View: extracted laor_amp, laor_bias, laor_core on the schematic. Wall time 12 s on 2 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 63 s on 2 cores.
 
-=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ========================  ===============================
-Bench    Where        id_core_ma                   a3_over_a1                   core_vdd_spread_pct           gm_over_id                   id_core                               id_core_1v08_ma              id_core_1v20_ma              id_core_1v32_ma              id_pmos_ua                vg_bias
-=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ========================  ===============================
-core_dc  tt           3.08                         15.055                       1.7704                        16.31                        0.00308                               3.0257                       3.0802                       3.1244                       59.312                    0.47551
-core_dc  tt mismatch  2.7269..3.4743(sigma 0.205)  14.094..15.955(sigma 0.571)  1.7205..1.8299(sigma 0.0325)  15.831..16.782(sigma 0.259)  0.0027269..0.0034743(sigma 0.000205)  2.6797..3.4116(sigma 0.201)  2.7272..3.4746(sigma 0.205)  2.7663..3.5247(sigma 0.207)  52.17..65.337(sigma 3.5)  0.47225..0.47873(sigma 0.00187)
-=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ========================  ===============================
-
-Command::
-
-    PDK_ROOT=/work/wt_mismatch_split/build/records/mismatch_split_1_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_1
-
-View: extracted laor_amp, laor_bias, laor_core on the schematic. Kit cards edited, resistors_mod_mismatch.lib: smm_rsh held at 0, smm_w held at 0, smm_l held at 0; sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_dw_mm held at 0, sg13g2_lv_nmos_dl_mm held at 0, sg13g2_lv_pmos_dw_mm held at 0, sg13g2_lv_pmos_dl_mm held at 0. Wall time 11 s on 2 cores.
-
-=======  ===========  ===========================  ===========================  ==========================  ===========================  ====================================  ===========================  ===========================  ===========================  =========================  ===============================
-Bench    Where        id_core_ma                   a3_over_a1                   core_vdd_spread_pct         gm_over_id                   id_core                               id_core_1v08_ma              id_core_1v20_ma              id_core_1v32_ma              id_pmos_ua                 vg_bias
-=======  ===========  ===========================  ===========================  ==========================  ===========================  ====================================  ===========================  ===========================  ===========================  =========================  ===============================
-core_dc  tt           3.08                         15.055                       1.7704                      16.31                        0.00308                               3.0257                       3.0802                       3.1244                       59.312                     0.47551
-core_dc  tt mismatch  2.8257..3.3254(sigma 0.107)  14.501..15.762(sigma 0.268)  1.6909..1.85(sigma 0.0465)  16.003..16.674(sigma 0.141)  0.0028257..0.0033254(sigma 0.000107)  2.7741..3.2678(sigma 0.106)  2.8259..3.3257(sigma 0.107)  2.8676..3.3727(sigma 0.108)  56.547..61.97(sigma 1.42)  0.47058..0.47856(sigma 0.00187)
-=======  ===========  ===========================  ===========================  ==========================  ===========================  ====================================  ===========================  ===========================  ===========================  =========================  ===============================
+=======  ===========  ==========================  ==========================  ============================  ===========================  ===================================  ===========================  ===========================  ===========================  ==========================  ===============================
+Bench    Where        id_core_ma                  a3_over_a1                  core_vdd_spread_pct           gm_over_id                   id_core                              id_core_1v08_ma              id_core_1v20_ma              id_core_1v32_ma              id_pmos_ua                  vg_bias
+=======  ===========  ==========================  ==========================  ============================  ===========================  ===================================  ===========================  ===========================  ===========================  ==========================  ===============================
+core_dc  tt           3.0875                      15.039                      2.0427                        16.301                       0.0030875                            3.0246                       3.0877                       3.1396                       59.158                      0.47556
+core_dc  tt mismatch  2.8797..3.497(sigma 0.156)  13.76..15.642(sigma 0.473)  1.9588..2.1787(sigma 0.0537)  15.814..16.568(sigma 0.193)  0.0028797..0.003497(sigma 0.000156)  2.8226..3.4279(sigma 0.154)  2.8799..3.4973(sigma 0.156)  2.9276..3.5545(sigma 0.158)  52.763..63.859(sigma 3.21)  0.47275..0.47711(sigma 0.00124)
+=======  ===========  ==========================  ==========================  ============================  ===========================  ===================================  ===========================  ===========================  ===========================  ==========================  ===============================
 
 Command::
 
-    PDK_ROOT=/work/wt_mismatch_split/build/records/mismatch_split_2_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_2
+    PDK_ROOT=/work/main/build/records/mismatch_split_1_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_1
 
-View: extracted laor_amp, laor_bias, laor_core on the schematic. Kit cards edited, resistors_mod_mismatch.lib: smm_rsh held at 0, smm_w held at 0, smm_l held at 0; sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm held at 0, sg13g2_lv_nmos_factuo_mm held at 0, sg13g2_lv_pmos_delvto_mm held at 0, sg13g2_lv_pmos_factuo_mm held at 0. Wall time 11 s on 2 cores.
+View: extracted laor_amp, laor_core on the schematic. Kit cards edited, resistors_mod_mismatch.lib: smm_rsh held at 0, smm_w held at 0, smm_l held at 0; sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_dw_mm held at 0, sg13g2_lv_nmos_dl_mm held at 0, sg13g2_lv_pmos_dw_mm held at 0, sg13g2_lv_pmos_dl_mm held at 0. Wall time 42 s on 2 cores.
 
-=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ==========================  ===============================
-Bench    Where        id_core_ma                   a3_over_a1                   core_vdd_spread_pct           gm_over_id                   id_core                               id_core_1v08_ma              id_core_1v20_ma              id_core_1v32_ma              id_pmos_ua                  vg_bias
-=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ==========================  ===============================
-core_dc  tt           3.08                         15.055                       1.7704                        16.31                        0.00308                               3.0257                       3.0802                       3.1244                       59.312                      0.47551
-core_dc  tt mismatch  2.8545..3.4076(sigma 0.139)  14.109..15.759(sigma 0.415)  1.7158..1.8798(sigma 0.0386)  15.912..16.608(sigma 0.173)  0.0028545..0.0034076(sigma 0.000139)  2.8046..3.3489(sigma 0.137)  2.8547..3.4078(sigma 0.139)  2.8956..3.4556(sigma 0.141)  56.331..62.162(sigma 1.91)  0.47346..0.47752(sigma 0.00121)
-=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ==========================  ===============================
+=======  ===========  ============================  ===========================  ===========================  ==========================  ====================================  ===========================  ============================  ===========================  ==========================  ===============================
+Bench    Where        id_core_ma                    a3_over_a1                   core_vdd_spread_pct          gm_over_id                  id_core                               id_core_1v08_ma              id_core_1v20_ma               id_core_1v32_ma              id_pmos_ua                  vg_bias
+=======  ===========  ============================  ===========================  ===========================  ==========================  ====================================  ===========================  ============================  ===========================  ==========================  ===============================
+core_dc  tt           3.0875                        15.039                       2.0427                       16.301                      0.0030875                             3.0246                       3.0877                        3.1396                       59.158                      0.47556
+core_dc  tt mismatch  2.8534..3.1669(sigma 0.0778)  14.636..15.419(sigma 0.166)  1.9875..2.093(sigma 0.0334)  16.18..16.59(sigma 0.0978)  0.0028534..0.0031669(sigma 7.78e-05)  2.7939..3.102(sigma 0.0764)  2.8536..3.1672(sigma 0.0778)  2.9027..3.2207(sigma 0.079)  57.256..63.358(sigma 1.95)  0.47334..0.47931(sigma 0.00121)
+=======  ===========  ============================  ===========================  ===========================  ==========================  ====================================  ===========================  ============================  ===========================  ==========================  ===============================
 
 Command::
 
-    PDK_ROOT=/work/wt_mismatch_split/build/records/mismatch_split_3_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_3
+    PDK_ROOT=/work/main/build/records/mismatch_split_2_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_2
 
-View: extracted laor_amp, laor_bias, laor_core on the schematic. Kit cards edited, sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm held at 0, sg13g2_lv_nmos_factuo_mm held at 0, sg13g2_lv_pmos_delvto_mm held at 0, sg13g2_lv_pmos_factuo_mm held at 0, sg13g2_lv_nmos_dw_mm held at 0, sg13g2_lv_nmos_dl_mm held at 0, sg13g2_lv_pmos_dw_mm held at 0, sg13g2_lv_pmos_dl_mm held at 0. Wall time 12 s on 2 cores.
+View: extracted laor_amp, laor_core on the schematic. Kit cards edited, resistors_mod_mismatch.lib: smm_rsh held at 0, smm_w held at 0, smm_l held at 0; sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm held at 0, sg13g2_lv_nmos_factuo_mm held at 0, sg13g2_lv_pmos_delvto_mm held at 0, sg13g2_lv_pmos_factuo_mm held at 0. Wall time 39 s on 2 cores.
 
-=======  ===========  ==============================  =============================  ============================  ==============================  ====================================  ==============================  =============================  ==============================  ==========================  ================================
-Bench    Where        id_core_ma                      a3_over_a1                     core_vdd_spread_pct           gm_over_id                      id_core                               id_core_1v08_ma                 id_core_1v20_ma                id_core_1v32_ma                 id_pmos_ua                  vg_bias
-=======  ===========  ==============================  =============================  ============================  ==============================  ====================================  ==============================  =============================  ==============================  ==========================  ================================
-core_dc  tt           3.08                            15.055                         1.7704                        16.31                           0.00308                               3.0257                          3.0802                         3.1244                          59.312                      0.47551
-core_dc  tt mismatch  3.0797..3.0807(sigma 0.000274)  15.053..15.057(sigma 0.00118)  1.7654..1.774(sigma 0.00234)  16.309..16.311(sigma 0.000416)  0.0030797..0.0030807(sigma 2.74e-07)  3.0253..3.0265(sigma 0.000315)  3.0799..3.081(sigma 0.000274)  3.1242..3.1252(sigma 0.000254)  59.063..59.96(sigma 0.184)  0.47547..0.47553(sigma 1.59e-05)
-=======  ===========  ==============================  =============================  ============================  ==============================  ====================================  ==============================  =============================  ==============================  ==========================  ================================
+=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ==========================  ==========================  ==========================  ===============================
+Bench    Where        id_core_ma                   a3_over_a1                   core_vdd_spread_pct           gm_over_id                   id_core                               id_core_1v08_ma              id_core_1v20_ma             id_core_1v32_ma             id_pmos_ua                  vg_bias
+=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ==========================  ==========================  ==========================  ===============================
+core_dc  tt           3.0875                       15.039                       2.0427                        16.301                       0.0030875                             3.0246                       3.0877                      3.1396                      59.158                      0.47556
+core_dc  tt mismatch  2.7538..3.4695(sigma 0.178)  13.788..16.238(sigma 0.548)  1.9703..2.1485(sigma 0.0385)  15.848..16.735(sigma 0.223)  0.0027538..0.0034695(sigma 0.000178)  2.6984..3.4014(sigma 0.174)  2.754..3.4698(sigma 0.178)  2.8001..3.5263(sigma 0.18)  54.505..70.572(sigma 3.49)  0.47318..0.47842(sigma 0.00138)
+=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ==========================  ==========================  ==========================  ===============================
+
+Command::
+
+    PDK_ROOT=/work/main/build/records/mismatch_split_3_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_3
+
+View: extracted laor_amp, laor_core on the schematic. Kit cards edited, sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm held at 0, sg13g2_lv_nmos_factuo_mm held at 0, sg13g2_lv_pmos_delvto_mm held at 0, sg13g2_lv_pmos_factuo_mm held at 0, sg13g2_lv_nmos_dw_mm held at 0, sg13g2_lv_nmos_dl_mm held at 0, sg13g2_lv_pmos_dw_mm held at 0, sg13g2_lv_pmos_dl_mm held at 0. Wall time 42 s on 2 cores.
+
+=======  ===========  ==============================  =============================  =============================  ==============================  ====================================  ==============================  ============================  ==============================  ===========================  ===============================
+Bench    Where        id_core_ma                      a3_over_a1                     core_vdd_spread_pct            gm_over_id                      id_core                               id_core_1v08_ma                 id_core_1v20_ma               id_core_1v32_ma                 id_pmos_ua                   vg_bias
+=======  ===========  ==============================  =============================  =============================  ==============================  ====================================  ==============================  ============================  ==============================  ===========================  ===============================
+core_dc  tt           3.0875                          15.039                         2.0427                         16.301                          0.0030875                             3.0246                          3.0877                        3.1396                          59.158                       0.47556
+core_dc  tt mismatch  3.0868..3.0879(sigma 0.000289)  15.034..15.043(sigma 0.00196)  2.0332..2.0503(sigma 0.00402)  16.299..16.302(sigma 0.000549)  0.0030868..0.0030879(sigma 2.89e-07)  3.0238..3.0253(sigma 0.000368)  3.087..3.0881(sigma 0.00029)  3.1391..3.1399(sigma 0.000265)  57.648..59.675(sigma 0.439)  0.4755..0.47563(sigma 3.04e-05)
+=======  ===========  ==============================  =============================  =============================  ==============================  ====================================  ==============================  ============================  ==============================  ===========================  ===============================
 
 Spread of row core_current_mismatch (mA) in each run, from its spec/values.csv:
 
 ===  ===================================  ======  =======  =====  ========  ==============
 Run  Draws on                             Corner  Samples  Mean   Sigma     Sigma/mean (%)
 ===  ===================================  ======  =======  =====  ========  ==============
-1    all draws                            tt      20       3.028  0.205     6.76
-2    lv MOS threshold and mobility alone  tt      20       3.065  0.107     3.49
-3    lv MOS length and width alone        tt      20       3.107  0.139     4.47
-4    resistors alone                      tt      20       3.08   0.000274  0.01
+1    all draws                            tt      20       3.094  0.156     5.05
+2    lv MOS threshold and mobility alone  tt      20       3.066  0.0778    2.54
+3    lv MOS length and width alone        tt      20       3.097  0.178     5.74
+4    resistors alone                      tt      20       3.087  0.000289  0.01
 ===  ===================================  ======  =======  =====  ========  ==============
 
-At tt the runs on an edited kit add in quadrature to 5.67 % of the mean, against 6.76 % with all draws.
+At tt the runs on an edited kit add in quadrature to 6.27 % of the mean, against 5.05 % with all draws.
 
 .. end mismatch_split
 
@@ -908,11 +910,11 @@ card value over sqrt(m w l)) before the first analysis and read back. Each
 device's change is a central difference; the changes add in quadrature
 as independent draws do.
 
-In the run recorded below laor_nbias holds 88 % of the variance: the NMOS
-replica XMR (57 %) and its level-shift diode XMSHIFT (25 %), which share
+In the run recorded below laor_nbias holds 78 % of the variance: the NMOS
+replica XMR (48 %) and its level-shift diode XMSHIFT (22 %), which share
 the replica gate and split the reference current between them, then the VC sink
-XMSINK (4 %). laor_bias's reference mirror XMREF and XMLEG hold 9 %, and
-the core copy's own XMN 3 %. laor_pbias does not move the core current:
+XMSINK (7 %). laor_bias's mirrors XMREF, XMLEG and XMPD hold 17 %, and
+the core copy's own XMN 5 %. laor_pbias does not move the core current:
 the bench holds the copy's PMOS off, and PG does not reach G. The stage's
 own core devices (xdut.xamp.xcore) read zero because the bench measures
 its copy (xalone). At the core's current density the variance from XMR
@@ -925,72 +927,81 @@ Core current against each device's threshold and mobility
 
 The core current's change for one sigma of each lv MOS device's threshold and mobility draw (the kit's sigmas over 1/sqrt(m w l)), by central differences at tt on the leaf schematics, and each device's share of the summed variance. The core devices of the core_dc bench's copy of laor_core stand for the stage's core.
 
-Run on 2026-12-23 at commit de04c70.
+Run on 2026-12-23 at commit d556f07 with uncommitted changes.
 
 Command::
 
     signoff sim records/laor.records.toml mismatch_devices --corner tt --samples 0 -j 2 --out build/records/mismatch_devices_0 --schematic
 
-View: schematic. Wall time 103 s on 2 cores.
+View: schematic. Wall time 199 s on 2 cores.
 
 ================  =====  ==========  =====================  =================
 Bench             Where  id_core_ma  vt_mobility_sigma_pct  largest_share_pct
 ================  =====  ==========  =====================  =================
-mismatch_devices  tt     3.08        3.2696                 57.422
+mismatch_devices  tt     3.0875      2.5132                 48.108
 ================  =====  ==========  =====================  =================
 
-At tt: id_core_ma = 3.08; one sigma of each draw moves it by the percentages below, and the devices' changes add in quadrature to 3.27 % (37 devices, 149 runs):
+At tt: id_core_ma = 3.0875; one sigma of each draw moves it by the percentages below, and the devices' changes add in quadrature to 2.51 % (46 devices, 185 runs):
 
-==========================  ==========  ============  ===========  =  =============  ======  ============  =========
-Device                      Cell        Model         W x L (um)   m  Sigma VT (mV)  VT (%)  Mobility (%)  Share (%)
-==========================  ==========  ============  ===========  =  =============  ======  ============  =========
-xdut.xamp.xnbias.xmr        laor_nbias  sg13_lv_nmos  32 x 0.13    1  1.91           +2.471  -0.175        57.4
-xdut.xamp.xnbias.xmshift    laor_nbias  sg13_lv_nmos  8 x 0.13     1  3.82           +1.638  -0.125        25.2
-xdut.xbias.xmref            laor_bias   sg13_lv_nmos  2.4 x 4      1  1.26           +0.790  -0.165        6.1
-xdut.xamp.xnbias.xmsink     laor_nbias  sg13_lv_nmos  4 x 0.13     1  5.41           -0.665  +0.046        4.2
-xdut.xbias.xmleg            laor_bias   sg13_lv_nmos  4.8 x 4      1  0.89           -0.548  +0.115        2.9
-xalone.xmn                  laor_core   sg13_lv_nmos  1000 x 0.13  1  0.342          -0.558  +0.040        2.9
-xdut.xamp.xnbias.xmrc       laor_nbias  sg13_lv_nmos  16 x 0.13    1  2.7            +0.256  -0.022        0.6
-xdut.xbias.xmpd             laor_bias   sg13_lv_pmos  32 x 4       1  0.194          +0.158  -0.031        0.2
-xdut.xamp.xnbias.xmvc       laor_nbias  sg13_lv_nmos  0.4 x 1      1  6.17           +0.146  -0.057        0.2
-xdut.xbias.xmpout           laor_bias   sg13_lv_pmos  208 x 4      1  0.0763         -0.063  +0.011        0.0
-xalone.xmc                  laor_core   sg13_lv_nmos  500 x 0.13   1  0.484          -0.058  +0.005        0.0
-xdut.xamp.xnbias.xmsinkc    laor_nbias  sg13_lv_nmos  4 x 0.13     1  5.41           -0.053  +0.004        0.0
-xdut.xbias.xmcascode        laor_bias   sg13_lv_nmos  9.6 x 0.5    1  1.78           -0.048  +0.004        0.0
-xdut.xamp.xnbias.xmpmirror  laor_nbias  sg13_lv_pmos  32 x 2       1  0.275          +0.027  -0.003        0.0
-xdut.xamp.xnbias.xmpvc      laor_nbias  sg13_lv_pmos  64 x 2       1  0.194          -0.019  +0.002        0.0
-xdut.xbias.xmenable         laor_bias   sg13_lv_nmos  4 x 0.13     1  5.41           -0.003  +0.000        0.0
-xdut.xamp.xcore.xmn         laor_core   sg13_lv_nmos  1000 x 0.13  1  0.342          +0.000  +0.000        0.0
-xdut.xamp.xcore.xmc         laor_core   sg13_lv_nmos  500 x 0.13   1  0.484          +0.000  +0.000        0.0
-xdut.xamp.xcore.xmp         laor_core   sg13_lv_pmos  150 x 0.13   1  0.498          +0.000  +0.000        0.0
-xdut.xamp.xnbias.xmoff      laor_nbias  sg13_lv_nmos  1 x 0.13     1  10.8           +0.000  +0.000        0.0
-xdut.xamp.xnbias.xmvcoff    laor_nbias  sg13_lv_nmos  1 x 0.13     1  10.8           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xmr        laor_pbias  sg13_lv_pmos  88 x 0.13    1  0.65           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xmenable   laor_pbias  sg13_lv_nmos  4 x 0.13     1  5.41           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xmleg      laor_pbias  sg13_lv_nmos  2.4 x 4      1  1.26           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xmtrim0    laor_pbias  sg13_lv_nmos  1 x 0.13     1  10.8           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xmleg0     laor_pbias  sg13_lv_nmos  0.3 x 4      1  3.56           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xmtrim1    laor_pbias  sg13_lv_nmos  1 x 0.13     1  10.8           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xmleg1     laor_pbias  sg13_lv_nmos  0.6 x 4      1  2.52           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xmtrim2    laor_pbias  sg13_lv_nmos  1 x 0.13     1  10.8           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xmleg2     laor_pbias  sg13_lv_nmos  1.2 x 4      1  1.78           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xminvp     laor_pbias  sg13_lv_pmos  1 x 0.13     1  6.1            +0.000  +0.000        0.0
-xdut.xamp.xpbias.xminvn     laor_pbias  sg13_lv_nmos  0.5 x 0.13   1  15.3           +0.000  +0.000        0.0
-xdut.xamp.xpbias.xmoff      laor_pbias  sg13_lv_pmos  1 x 0.13     1  6.1            +0.000  +0.000        0.0
-xdut.xbias.xmoff            laor_bias   sg13_lv_pmos  1 x 0.13     1  6.1            +0.000  +0.000        0.0
-xdut.xbias.xminvp           laor_bias   sg13_lv_pmos  1 x 0.13     1  6.1            +0.000  +0.000        0.0
-xdut.xbias.xminvn           laor_bias   sg13_lv_nmos  0.5 x 0.13   1  15.3           +0.000  +0.000        0.0
-xalone.xmp                  laor_core   sg13_lv_pmos  150 x 0.13   1  0.498          +0.000  +0.000        0.0
-==========================  ==========  ============  ===========  =  =============  ======  ============  =========
+====================================  ==========  ============  ===========  =  =============  ======  ============  =========
+Device                                Cell        Model         W x L (um)   m  Sigma VT (mV)  VT (%)  Mobility (%)  Share (%)
+====================================  ==========  ============  ===========  =  =============  ======  ============  =========
+xdut.xamp.xnbias.xmr                  laor_nbias  sg13_lv_nmos  64 x 0.13    1  1.35           +1.739  -0.123        48.1
+xdut.xamp.xnbias.xmshift              laor_nbias  sg13_lv_nmos  16 x 0.13    1  2.7            +1.174  -0.089        21.9
+xdut.xbias.xmref                      laor_bias   sg13_lv_nmos  2.4 x 4      1  1.26           +0.785  -0.164        10.2
+xdut.xamp.xnbias.xmsink               laor_nbias  sg13_lv_nmos  4 x 0.13     1  5.41           -0.676  +0.047        7.3
+xalone.xmn                            laor_core   sg13_lv_nmos  1000 x 0.13  1  0.342          -0.558  +0.040        4.9
+xdut.xbias.xmleg                      laor_bias   sg13_lv_nmos  4.8 x 4      1  0.89           -0.545  +0.114        4.9
+xdut.xbias.xmpd                       laor_bias   sg13_lv_pmos  32 x 2       1  0.275          +0.299  -0.042        1.4
+xdut.xamp.xnbias.xmrc                 laor_nbias  sg13_lv_nmos  32 x 0.13    1  1.91           +0.181  -0.016        0.5
+xdut.xamp.xnbias.xmvc                 laor_nbias  sg13_lv_nmos  0.4 x 1      1  6.17           +0.148  -0.058        0.4
+xdut.xbias.xmpout                     laor_bias   sg13_lv_pmos  416 x 2      1  0.0763         -0.084  +0.011        0.1
+xalone.xmc                            laor_core   sg13_lv_nmos  500 x 0.13   1  0.484          -0.058  +0.005        0.1
+xdut.xamp.xnbias.xmsinkc              laor_nbias  sg13_lv_nmos  4 x 0.13     1  5.41           -0.054  +0.004        0.0
+xdut.xbias.xmcascode                  laor_bias   sg13_lv_nmos  9.6 x 0.5    1  1.78           -0.047  +0.004        0.0
+xdut.xamp.xnbias.xmpmirror            laor_nbias  sg13_lv_pmos  32 x 2       1  0.275          +0.027  -0.003        0.0
+xdut.xamp.xnbias.xmpvc                laor_nbias  sg13_lv_pmos  64 x 2       1  0.194          -0.019  +0.002        0.0
+xdut.xbias.xmenable                   laor_bias   sg13_lv_nmos  4 x 0.13     1  5.41           -0.006  +0.001        0.0
+xdut.xamp.xcore.xmn                   laor_core   sg13_lv_nmos  1000 x 0.13  1  0.342          +0.000  +0.000        0.0
+xdut.xamp.xcore.xmc                   laor_core   sg13_lv_nmos  500 x 0.13   1  0.484          +0.000  +0.000        0.0
+xdut.xamp.xcore.xmp                   laor_core   sg13_lv_pmos  150 x 0.13   1  0.498          +0.000  +0.000        0.0
+xdut.xamp.xnbias.xmoff                laor_nbias  sg13_lv_nmos  1 x 0.13     1  10.8           +0.000  +0.000        0.0
+xdut.xamp.xnbias.xmvcoff              laor_nbias  sg13_lv_nmos  1 x 0.13     1  10.8           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmr                  laor_pbias  sg13_lv_pmos  88 x 0.13    1  0.65           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmdrain              laor_pbias  sg13_lv_nmos  4 x 0.13     1  5.41           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmsense              laor_pbias  sg13_lv_nmos  8 x 2        1  0.975          +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmsense_cascode      laor_pbias  sg13_lv_nmos  8 x 2        1  0.975          +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmsense_source       laor_pbias  sg13_lv_pmos  8 x 2        1  0.55           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmmirror             laor_pbias  sg13_lv_pmos  32 x 2       1  0.275          +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmreference_source   laor_pbias  sg13_lv_pmos  8 x 2        1  0.55           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmreference_cascode  laor_pbias  sg13_lv_nmos  8 x 2        1  0.975          +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmreference          laor_pbias  sg13_lv_nmos  8 x 2        1  0.975          +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmenable             laor_pbias  sg13_lv_nmos  4 x 0.13     1  5.41           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmleg                laor_pbias  sg13_lv_nmos  2.4 x 4      1  1.26           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmtrim0              laor_pbias  sg13_lv_nmos  1 x 0.13     1  10.8           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmleg0               laor_pbias  sg13_lv_nmos  0.3 x 4      1  3.56           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmtrim1              laor_pbias  sg13_lv_nmos  1 x 0.13     1  10.8           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmleg1               laor_pbias  sg13_lv_nmos  0.6 x 4      1  2.52           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmtrim2              laor_pbias  sg13_lv_nmos  1 x 0.13     1  10.8           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmleg2               laor_pbias  sg13_lv_nmos  1.2 x 4      1  1.78           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xminvp               laor_pbias  sg13_lv_pmos  1 x 0.13     1  6.1            +0.000  +0.000        0.0
+xdut.xamp.xpbias.xminvn               laor_pbias  sg13_lv_nmos  0.5 x 0.13   1  15.3           +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmoff                laor_pbias  sg13_lv_pmos  1 x 0.13     1  6.1            +0.000  +0.000        0.0
+xdut.xamp.xpbias.xmoff_mirror         laor_pbias  sg13_lv_pmos  1 x 0.13     1  6.1            +0.000  +0.000        0.0
+xdut.xbias.xmoff                      laor_bias   sg13_lv_pmos  1 x 0.13     1  6.1            +0.000  +0.000        0.0
+xdut.xbias.xminvp                     laor_bias   sg13_lv_pmos  1 x 0.13     1  6.1            +0.000  +0.000        0.0
+xdut.xbias.xminvn                     laor_bias   sg13_lv_nmos  0.5 x 0.13   1  15.3           +0.000  +0.000        0.0
+xalone.xmp                            laor_core   sg13_lv_pmos  150 x 0.13   1  0.498          +0.000  +0.000        0.0
+====================================  ==========  ============  ===========  =  =============  ======  ============  =========
 
 The shares summed by cell:
 
 ==========  =========  =========
 Cell        Share (%)  Sigma (%)
 ==========  =========  =========
-laor_nbias  87.7       3.06
-laor_bias   9.3        1.00
-laor_core   3.0        0.56
+laor_nbias  78.3       2.22
+laor_bias   16.7       1.03
+laor_core   5.0        0.56
 laor_pbias  0.0        0.00
 ==========  =========  =========
 
