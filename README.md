@@ -6,8 +6,9 @@ gain, and a PMOS in parallel, its source on the output and its gate coupled
 from the input, cancels the NMOS third-order distortion (derivative
 superposition). Replica biases set both devices from a 10 uA reference: the
 NMOS replica is cascoded at the core's own cascode gate VC, so the core
-current holds within 2.5 % over the supply range. The stage takes 3.4 mA from
-1.2 V. laor_amp (core and replica biases), laor_bias (reference and enable)
+current holds within 3 % over the supply range, and the PMOS replica's drain
+is held near VSS, as the core PMOS drain is, by a small amplifier, so that
+DIBL and the supply move both alike. The stage takes 3.6 mA from 1.2 V. laor_amp (core and replica biases), laor_bias (reference and enable)
 and laor_match (the two matching capacitors) are drawn in Magic and simulated
 from their extracted netlists; the inductors stay lumped. The stage ships with
 a Verilog-A model fitted per corner from block runs (model/laor.va), a
@@ -30,6 +31,7 @@ plots and a Touchstone file of the extracted stage).
                                               C_out
  IREF, EN ──► laor_bias ──NREF──► laor_nbias ──R_G──► G, and VC
               (drawn)   ──NB────► laor_pbias ──rppd─► PG     (TRIM2..0)
+                                  (PMOS replica, drain held at 70 mV)
 
  C_blk and C_out form laor_match (drawn); L_in and L_choke are lumped.
 ```
@@ -42,9 +44,9 @@ The cells are listed below.
 | laor_match | xschem; drawn, layout/laor_match.tcl | RFIN INPUT OUT RFOUT | C_blk (5 pF DC block, RFIN to INPUT, the node before L_in) and C_out (3.76 pF series C of the output match) |
 | laor_amp | SPICE, design/laor_amp.spice; drawn, layout/laor_amp.tcl | G OUT NREF NB ENB TRIM2 TRIM1 TRIM0 VDD VSS | laor_core, laor_nbias, laor_pbias |
 | laor_core | xschem | G PG OUT VC VDD VSS | NMOS core, cascode, PMOS canceller, C_c, C_b, VC and supply decoupling, damping rppd at OUT |
-| laor_nbias | xschem | NREF G VC ENB VDD VSS | NMOS replica (16 of 500 fingers) with its cascode at VC, level-shift rppd and diode, VC diode and its mirror, R_G feed, pull-down |
-| laor_pbias | xschem | NB PG TRIM2 TRIM1 TRIM0 ENB VDD VSS | PMOS replica with choke-drop rppd, trimmed sink legs, feed to PG, pull-up |
-| laor_bias | xschem; drawn, layout/laor_bias.tcl | IREF EN NREF NB ENB VDD VSS | IREF diode, cascoded 130 uA mirror to NREF, ENB inverter, off switches |
+| laor_nbias | xschem | NREF G VC ENB VDD VSS | NMOS replica (32 of 500 fingers) with its cascode at VC, level-shift rppd and diode, VC diode and its mirror, R_G feed, pull-down |
+| laor_pbias | xschem | NB PG TRIM2 TRIM1 TRIM0 ENB VDD VSS | PMOS replica with choke-drop rppd, its drain held near VSS by a cascoded common-gate amplifier on a nine-to-one resistor reference, trimmed mirror legs, feed to PG, pull-ups |
+| laor_bias | xschem; drawn, layout/laor_bias.tcl | IREF EN NREF NB ENB VDD VSS | IREF diode, cascoded 260 uA mirror to NREF, ENB inverter, off switches |
 
 laor_core has a VDD port, which the plan's port list does not give it: its
 damping rppd and supply decoupling hang from VDD.
@@ -57,11 +59,10 @@ view and the bench of each row. The simulated circuit is the
 extracted laor_amp (Magic, capacitance only, fingers merged by
 laor/extracted.py), laor_bias and laor_match as signoff extracts them, and
 the lumped inductors, except where the last column says schematic. signoff
-labels these rows "configured" in its values.csv, since laor_amp runs from
-the project's merged extraction and not from signoff's own. In runs of
-sources from before laor_bias and laor_match were drawn, such as that of the
-table below, both were on their schematics and signoff labelled every row
-"met on the schematic". The drawn gate feed (about 1.55 ohm) is not in the
+labels these rows "configured" in its values.csv, never schematic: that is
+its word when every cell of a deck comes from its layout, and it reads the
+same with Magic's own netlist of laor_amp in place of the merged one
+(signoff/pending, extracted_label). The drawn gate feed (about 1.55 ohm) is not in the
 extracted netlist: with it added, NF at ss_hot reads 3.54 dB against
 3.41 dB and K rises (laor recorded runs, section 8).
 
