@@ -5,8 +5,8 @@
 #   source [file join [file dirname [info script]] draw.tcl]
 #
 # A cell script calls cell_begin, places its devices in rows beside a
-# channel of horizontal Metal4 tracks, one a net, and calls route_channel,
-# label_ports and cell_end. Each device terminal leaves a vertical stub that
+# channel of horizontal Metal4 tracks, and calls route_channel, label_ports
+# and cell_end. Each device terminal leaves a vertical stub that
 # route_channel takes to its net's track. A row under the channel
 # (row_side below) hangs from row_top with its gate contacts on top; a row
 # over it (row_side above) stands on row_bottom with its gate contacts
@@ -16,11 +16,15 @@
 #   x, gap                   left edge of the next device in the row, gap after it
 #   row_side, row_top, row_bottom
 #   tracks, track_pitch, track_width, channel_y
+#   track_end_space          between the ends of nets on one track
 #   stubs                    terminals waiting for route_channel
 #
-# Sizes: the generators take w per finger, the schematics w in total.
+# Each element of tracks is one track, bottom to top: a net, or a list of
+# nets that hold it end to end. Sizes: the generators take w per finger,
+# the schematics w in total.
 
-if {![info exists row_side]} { set row_side below }
+if {![info exists row_side]}        { set row_side below }
+if {![info exists track_end_space]} { set track_end_space 2.0 }
 
 # ============================================================================
 # Units, shapes and vias
@@ -217,8 +221,8 @@ proc place_c {name device x yc args} {
 }
 
 # Narrow fingers: the kit's gate contact sits too close to the drain pads,
-# and long ones' gate pads reach the drain stubs' vias. A pair's Metal2 gate
-# bar (bar 1) needs the wider gap over narrow fingers too.
+# and long ones' gate pads reach the drain stubs' vias. An array's Metal2
+# gate bar (bar 1) needs the wider gap over narrow fingers too.
 proc gate_options {w l {bar 0}} {
     if {$w < 0.3 || ($l > 0.13 && $w >= 0.6)} { return {gate_to_polycont 0.4} }
     if {$w < 0.6} { return [list gate_to_polycont [expr {$bar ? 0.4 : 0.32}]] }
@@ -230,7 +234,10 @@ proc gate_options {w l {bar 0}} {
 # ============================================================================
 proc track_y {net} {
     global tracks track_pitch channel_y
-    set i [lsearch $tracks $net]
+    set i -1
+    for {set k 0} {$k < [llength $tracks]} {incr k} {
+        if {[lsearch -exact [lindex $tracks $k] $net] >= 0} { set i $k; break }
+    }
     if {$i < 0} { error "no track for $net" }
     return [expr {$channel_y + $i * $track_pitch}]
 }
@@ -331,16 +338,38 @@ proc mims {prefix count side top bottom} {
     }
 }
 
-# Matched pair in one diffusion and guard ring: sources on rail, each unit's
-# drain strip (a unit is one drain strip and its two fingers) on the net
-# that nets maps it to, gate gnet; the end dummies have gate, strips and
-# body on rail, so that LVS drops them
-proc mos_pair {name size gnet units nets dummies {device sg13_lv_pmos} {rail VDD}} {
-    global x gap
-    lassign $size w l
+# The fingers that units give each letter, two a unit, against fingers (a
+# dict of letter and finger count)
+proc check_units {name units fingers} {
+    global top_cell
+    dict for {u nf} $fingers {
+        set n [expr {2 * [llength [lsearch -all $units $u]]}]
+        if {$n != $nf} {
+            error "$top_cell: the units of $name give $u $n fingers, not $nf"
+        }
+    }
+}
+
+# Matched array in one diffusion and guard ring: sources on rail, each unit
+# (one drain strip and its two fingers) of the device that units names;
+# devices maps each unit's letter to its drain net and size (w, l,
+# fingers), gate gnet for all. The end dummies have gate, strips and body
+# on rail, so that LVS drops them.
+proc mos_array {name gnet units devices dummies {device sg13_lv_pmos} {rail VDD}} {
+    global x gap top_cell
+    lassign [lindex [dict values $devices] 0 1] w l
+    set fingers {}
+    dict for {u unit} $devices {
+        lassign $unit net size
+        if {[lrange $size 0 1] ne [list $w $l]} {
+            error "$top_cell: $name mixes finger sizes"
+        }
+        dict set fingers $u [lindex $size 2]
+    }
+    check_units $name $units $fingers
     set strip_nets [lrepeat [expr {$dummies + 1}] $rail]
     foreach u $units {
-        lappend strip_nets [dict get $nets $u] $rail
+        lappend strip_nets [lindex [dict get $devices $u] 0] $rail
     }
     lappend strip_nets {*}[lrepeat $dummies $rail]
     set nf [expr {[llength $strip_nets] - 1}]
@@ -370,17 +399,6 @@ proc mos_pair {name size gnet units nets dummies {device sg13_lv_pmos} {rail VDD
         stub $rail m2 $dx $dy
     }
     set x [expr {[lindex $b 2] + $gap}]
-}
-
-# The finger count that a pair's units give each of its devices
-proc pair_check {units size_of} {
-    global top_cell
-    foreach {unit size} $size_of {
-        set n [llength [lsearch -all $units $unit]]
-        if {2 * $n != [lindex $size 2]} {
-            error "$top_cell: the units give $unit [expr {2 * $n}] fingers, not [lindex $size 2]"
-        }
-    }
 }
 
 # A block drawn apart reaches its net's track in Metal5
@@ -433,10 +451,10 @@ proc stub_shapes {s} {
 }
 
 # Tracks run from a net's leftmost stub to its rightmost, and a port's on to
-# x_port at the left. A stub climbs in its own layer, and its via stack
-# lands on the track.
+# x_port at the left; nets that share a track stay track_end_space apart. A
+# stub climbs in its own layer, and its via stack lands on the track.
 proc route_channel {x_port} {
-    global stubs tracks track_width ports top_cell
+    global stubs tracks track_width track_end_space ports top_cell
 
     # A Metal5 coming down from a block must not cross a rising Metal5
     foreach d $stubs {
@@ -523,13 +541,25 @@ proc route_channel {x_port} {
         lassign $span($net) a b
         set span($net) [list [expr {min($a,$sx)}] [expr {max($b,$sx)}]]
     }
-    foreach net $tracks {
-        if {![info exists span($net)]} { continue }
-        lassign $span($net) a b
-        if {[lsearch $ports $net] >= 0} { set a [expr {min($a, $x_port)}] }
-        set yt [track_y $net]
-        set h  [expr {$track_width / 2.0}]
-        rect m4 [expr {$a-0.5}] [expr {$yt-$h}] [expr {$b+0.5}] [expr {$yt+$h}]
+    foreach lane $tracks {
+        set drawn {}
+        foreach net $lane {
+            if {![info exists span($net)]} { continue }
+            lassign $span($net) a b
+            if {[lsearch $ports $net] >= 0} { set a [expr {min($a, $x_port)}] }
+            set a [expr {$a - 0.5}]
+            set b [expr {$b + 0.5}]
+            foreach {other oa ob} $drawn {
+                if {$a < $ob + $track_end_space && $oa < $b + $track_end_space} {
+                    error "$top_cell: $net and $other overlap on one track"
+                }
+            }
+            lappend drawn $net $a $b
+            set yt [track_y $net]
+            set h  [expr {$track_width / 2.0}]
+            rect m4 $a [expr {$yt-$h}] $b [expr {$yt+$h}]
+            puts "track $net [format {%.2f %.2f %.2f} $yt $a $b]"
+        }
     }
 }
 

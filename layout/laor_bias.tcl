@@ -58,14 +58,6 @@ set ports  {IREF EN NREF NB ENB VDD VSS}
 # ============================================================================
 cell_begin laor_bias
 
-foreach {units sizes} [list $nmirror_units [list A $mref_size B $mleg_size] \
-                            $pmirror_units [list A $mpd_size  B $mpout_size]] {
-    pair_check $units $sizes
-    if {[lrange [dict get $sizes A] 0 1] ne [lrange [dict get $sizes B] 0 1]} {
-        error "laor_bias: a mirror's two devices differ in w or l"
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Row under the channel
 # ----------------------------------------------------------------------------
@@ -80,7 +72,8 @@ mos xmenable  sg13_lv_nmos $menable_size  EN   PD      CASCODE ""
 mos xmcascode sg13_lv_nmos $mcascode_size IREF CASCODE LEG   ""
 set x_over $x
 res xrpin $rpin_size IREF NB
-mos_pair xnmirror $mref_size NB $nmirror_units {A NB B LEG} $nmirror_dummy sg13_lv_nmos VSS
+mos_array xnmirror NB $nmirror_units [list A [list NB $mref_size] B [list LEG $mleg_size]] \
+    $nmirror_dummy sg13_lv_nmos VSS
 mim xcnb $cnb_side NB VSS
 
 # ----------------------------------------------------------------------------
@@ -91,7 +84,8 @@ set row_side   above
 set row_bottom [expr {$channel_y + ([llength $tracks] - 1) * $track_pitch + 2.5}]
 set x          $x_over
 
-mos_pair xpmirror $mpd_size PD $pmirror_units {A PD B NREF} $pmirror_dummy sg13_lv_pmos VDD
+mos_array xpmirror PD $pmirror_units [list A [list PD $mpd_size] B [list NREF $mpout_size]] \
+    $pmirror_dummy
 
 # ----------------------------------------------------------------------------
 # Channel, ports, write
