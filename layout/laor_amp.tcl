@@ -4,9 +4,11 @@
 #
 #   magic -dnull -noconsole -rcfile <kit magicrc> layout/laor_amp.tcl
 #
-# Writes build/layout/laor_amp.mag (with its device cells) and
-# build/layout/laor_amp.gds. Sizes per finger: the generators take w per
-# finger, the schematics w in total.
+# Writes laor_amp.mag (with its device cells) and laor_amp.gds in the
+# folder it runs in, build/layout under make. Sizes per finger: the
+# generators take w per finger, the schematics w in total.
+
+source [file join [file dirname [info script]] draw.tcl]
 
 # ----------------------------------------------------------------------------
 # Sizes
@@ -110,198 +112,12 @@ set tracks {VDD {PS SENSE} {OUT REFERENCE} VSS PG {T0 GATE_BIAS} {T1 SENSE_CASCO
             {T2 CASCODE} LEG {SINK REPLICA_DRAIN} {VC PBIAS_MIRROR} MIRROR
             REPLICA_GATE G PR ENABLE NB TRIM0 TRIM1 TRIM2 ENB NREF}
 set track_end_space 2.0    ;# between the ends of nets on one track
+set x_port         -6.0    ;# port labels, left of the channel
 set ports  {G OUT NREF NB ENB TRIM2 TRIM1 TRIM0 VDD VSS}
 
 # ============================================================================
-# Helpers
+# Procedures of this cell
 # ============================================================================
-proc um {v} { return "[format %.3f $v]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-               [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-# Via centred on x y with its landing metals around it
-array set via_metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6} via6 {m6 m7}}
-array set via_margin {via1 0.1 via2 0.1 via3 0.1 via4 0.1 via5 0.35 via6 0.2}
-proc via {type x y {size 0.2}} {
-    global via_metals via_margin
-    set h [expr {$size / 2.0}]
-    set e [expr {$h + $via_margin($type)}]
-    foreach m $via_metals($type) {
-        rect $m [expr {$x-$e}] [expr {$y-$e}] [expr {$x+$e}] [expr {$y+$e}]
-    }
-    rect $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-}
-
-# Stack from metal a to metal b (1 to 7) at x y
-proc stack {a b x y} {
-    for {set m $a} {$m < $b} {incr m} {
-        switch $m {
-            5 { via via5 $x $y 1.0 }
-            6 { via via6 $x $y 2.0 }
-            default { via via$m $x $y 0.2 }
-        }
-    }
-}
-
-# Stack over an area, so that each level is an array of cuts
-proc stack_area {a b x0 y0 x1 y1} {
-    global via_margin
-    for {set m $a} {$m < $b} {incr m} {
-        set v [expr {$m == 5 ? "via5" : ($m == 6 ? "via6" : "via$m")}]
-        set e $via_margin($v)
-        rect m$m $x0 $y0 $x1 $y1
-        rect m[expr {$m+1}] $x0 $y0 $x1 $y1
-        rect $v [expr {$x0+$e}] [expr {$y0+$e}] [expr {$x1-$e}] [expr {$y1-$e}]
-    }
-}
-
-# Place a generated device with its top edge at ytop and left edge at x
-proc place {name device x ytop args} {
-    box values [um $x] 0um [um $x] 0um
-    magic::gencell sg13g2::$device $name {*}$args
-    select cell $name
-    set b [box values]
-    move s [um [expr {[lindex $b 3] - $ytop}]]
-    move e [um [expr {$x - [lindex $b 0]}]]
-    select clear
-    return [bbox $name]
-}
-
-proc bbox {name} {
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
-}
-
-# A port label of a placed cell, in top-cell coordinates
-proc pin {name label} {
-    set top laor_amp
-    set b   [bbox $name]
-    set def [instance list celldef $name]
-    load $def
-    select top cell
-    set c [box values]
-    findlabel $label
-    set l [box values]
-    load $top
-    set x [expr {[lindex $l 0] - [lindex $c 0] + [lindex $b 0]}]
-    set y [expr {[lindex $l 1] - [lindex $c 1] + [lindex $b 1]}]
-    return [list $x $y]
-}
-
-# Strip k of a multi-finger device: x of its drain or source strip
-proc strips {name nf} {
-    set d0 [lindex [pin $name D0] 0]
-    set s1 [lindex [pin $name S1] 0]
-    set out {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend out [expr {$d0 + $k * ($s1 - $d0)}]
-    }
-    return $out
-}
-
-# Via2 from a strip to the strap above (up) or below (down) its centre
-proc strip_via {xs yc side {strip 0.865}} {
-    if {$side eq "up"} {
-        rect m3   [expr {$xs-0.13}] [expr {$yc+0.2}] [expr {$xs+0.13}] [expr {$yc+$strip}]
-        rect via2 [expr {$xs-0.1}] [expr {$yc+0.3}] [expr {$xs+0.1}] [expr {$yc+$strip-0.06}]
-    } else {
-        rect m3   [expr {$xs-0.13}] [expr {$yc-$strip}] [expr {$xs+0.13}] [expr {$yc-0.2}]
-        rect via2 [expr {$xs-0.1}] [expr {$yc-$strip+0.06}] [expr {$xs+0.1}] [expr {$yc-0.3}]
-    }
-}
-
-# Channel: each terminal adds a vertical stub to its net's track
-set stubs {}
-proc track_y {net} {
-    global tracks track_pitch channel_y
-    set i -1
-    for {set k 0} {$k < [llength $tracks]} {incr k} {
-        if {[lsearch -exact [lindex $tracks $k] $net] >= 0} { set i $k }
-    }
-    if {$i < 0} { error "no track for $net" }
-    return [expr {$channel_y + $i * $track_pitch}]
-}
-proc stub {net layer x y} {
-    global stubs
-    lappend stubs [list $net $layer $x $y]
-}
-
-# ============================================================================
-# Cell
-# ============================================================================
-load laor_amp -force
-units microns
-snap internal
-box values 0 0 0 0
-
-# ----------------------------------------------------------------------------
-# Device row, top edges on row_top, stubs going up into the channel
-# ----------------------------------------------------------------------------
-set row_top 0.0
-set x 0.0
-
-# Small MOS: gate contact on top, body ring tied to the source
-proc mos {name device size gnet dnet snet body} {
-    global x row_top gap
-    lassign $size w l nf
-    set guard [expr {$body ne ""}]
-    # narrow fingers: the kit's gate contact sits too close to the drain pads
-    # and long ones' gate pads reach down to the drain stubs' vias
-    set extra [expr {$w < 0.6 ? {gate_to_polycont 0.32} : {}}]
-    if {$w < 0.3 || ($l >= 1.0 && $w >= 0.6)} { set extra {gate_to_polycont 0.4} }
-    set b [place $name $device $x $row_top w $w l $l nf $nf topc 1 botc 0 \
-               conn_gates 1 guard $guard set_y_to_guard 0.9 {*}$extra]
-    puts "place $name $b"
-    set g [pin $name G]
-    # gate: metal2 up from the gate bar; a diode's may land on a drain stub
-    set glayer [expr {$gnet eq $dnet ? "m2n" : "m2"}]
-    stub $gnet $glayer [lindex $g 0] [lindex $g 1]
-    if {$nf == 1} {
-        set ys [lindex [pin $name D] 1]
-        set xs [list [lindex [pin $name D] 0] [lindex [pin $name S] 0]]
-    } else {
-        set ys [lindex [pin $name D0] 1]
-        set xs [strips $name $nf]
-    }
-    set k 0
-    foreach sx $xs {
-        set net [expr {$k % 2 ? $snet : $dnet}]
-        stub $net m3 $sx $ys
-        rect m1 [expr {$sx-0.13}] [expr {$ys-0.45}] [expr {$sx+0.13}] $ys
-        if {$body ne "" && $k % 2} {
-            # source strip down to the guard ring
-            rect m1 [expr {$sx-0.13}] [expr {[lindex $b 1]+0.2}] [expr {$sx+0.13}] $ys
-        }
-        incr k
-    }
-    set x [expr {[lindex $b 2] + $gap}]
-}
-
-# Resistor: both heads reach the channel in metal3, jogged apart on metal2
-proc res {name size top bottom} {
-    global x row_top gap
-    lassign $size w l
-    set b [place $name rppd $x $row_top w $w l $l bar 0 guard 0 vias 0]
-    puts "place $name $b"
-    set p1 [pin $name R1]
-    set p2 [pin $name R2]
-    set xr [expr {[lindex $b 2] + 0.6}]
-    foreach p [list $p1 $p2] net [list $top $bottom] dx {-0.9 0.9} {
-        lassign $p px py
-        via via1 $px $py
-        set xs [expr {$dx < 0 ? [lindex $b 0] - 0.6 : $xr}]
-        rect m2 $px [expr {$py-0.2}] $xs [expr {$py+0.2}]
-        stub $net m2x $xs $py
-    }
-    set x [expr {$xr + 0.6 + $gap}]
-}
-
 # Matched MOS of one orientation side by side, without guard rings: each
 # letter of units is two fingers (one drain strip) of the device that
 # devices maps it to, as {name gate drain source}; a run of one letter is
@@ -310,9 +126,7 @@ proc mos_units {device size units devices} {
     global gap unit_gap
     lassign $size w l nf
     dict for {u dev} $devices {
-        if {2 * [llength [lsearch -all $units $u]] != $nf} {
-            error "laor_amp: units do not give [lindex $dev 0] its $nf fingers"
-        }
+        check_units [lindex $dev 0] $units [list $u $nf]
     }
     set row_gap $gap
     set gap $unit_gap
@@ -421,133 +235,14 @@ proc tie {x0 x1 y} {
     rect m1  $x0 [expr {$y-1.3}] $x1 [expr {$y-0.15}]
 }
 
-# MIM: top plate in TopMetal1, bottom plate in Metal5
-proc mim {name side top bottom} {
-    global x row_top gap
-    set b [place $name cap_cmim $x $row_top w $side l $side wmax 200 lmax 200]
-    set p1 [pin $name C1]
-    set p2 [pin $name C2]
-    stub $top    m6 [lindex $p1 0] [lindex $p1 1]
-    stub $bottom m5 [lindex $p2 0] [lindex $p2 1]
-    set x [expr {[lindex $b 2] + $gap + 1.0}]
-}
-
-# MIMs of one pair of nets, two to a column: the lower one's plates join
-# the upper one's, TopMetal1 to TopMetal1 and Metal5 to Metal5
-proc mims {prefix count side top bottom} {
-    global x row_top gap
-    for {set i 0} {$i < $count} {incr i 2} {
-        if {$i + 1 == $count} {
-            mim ${prefix}_$i $side $top $bottom
-            continue
-        }
-        set x_col $x
-        set upper ${prefix}_$i
-        set lower ${prefix}_[expr {$i + 1}]
-        mim $upper $side $top $bottom
-        set bu [bbox $upper]
-        place $lower cap_cmim $x_col [expr {[lindex $bu 1] - $gap}] \
-            w $side l $side wmax 200 lmax 200
-        foreach pin {C1 C2} layer {m6 m5} h {1.0 0.5} {
-            lassign [pin $upper $pin] ux uy
-            lassign [pin $lower $pin] lx ly
-            rect $layer [expr {$lx-$h}] $ly [expr {$lx+$h}] $uy
-        }
-    }
-}
-
-# PMOS array in one diffusion and guard ring on VDD: sources on VDD, each
-# unit one drain strip and its two fingers, of the device that units names;
-# devices maps each unit's letter to its drain net and size (w, l, fingers),
-# gate gnet for all. The end dummies have gate, strips and body on VDD, so
-# that LVS drops them.
-proc mos_array {name gnet units devices dummies} {
-    global x row_top gap
-    lassign [lindex [dict values $devices] 0 1] w l
-    dict for {u device} $devices {
-        lassign $device net size
-        if {[lrange $size 0 1] ne [list $w $l]} {
-            error "laor_amp: $name mixes finger sizes"
-        }
-        if {2 * [llength [lsearch -all $units $u]] != [lindex $size 2]} {
-            error "laor_amp: $name's units do not give $u its [lindex $size 2] fingers"
-        }
-    }
-    set strip_nets [lrepeat [expr {$dummies + 1}] VDD]
-    foreach u $units {
-        lappend strip_nets [lindex [dict get $devices $u] 0] VDD
-    }
-    lappend strip_nets {*}[lrepeat $dummies VDD]
-    set nf [expr {[llength $strip_nets] - 1}]
-    set b [place $name sg13_lv_pmos $x $row_top w $w l $l nf $nf topc 1 botc 0 \
-               conn_gates 0 guard 1 set_y_to_guard 0.9 gate_to_polycont 0.4]
-    puts "place $name $b"
-    set ys [lindex [pin $name D0] 1]
-    foreach sx [strips $name $nf] net $strip_nets {
-        stub $net m3 $sx $ys
-        rect m1 [expr {$sx-0.13}] [expr {$ys-0.45}] [expr {$sx+0.13}] $ys
-        if {$net eq "VDD"} {
-            rect m1 [expr {$sx-0.13}] [expr {[lindex $b 1]+0.2}] [expr {$sx+0.13}] $ys
-        }
-    }
-    # active gates joined in Metal2, fed at the middle; dummy gates to VDD
-    set first [pin $name G$dummies]
-    set last  [pin $name G[expr {$nf - $dummies - 1}]]
-    set gy [lindex $first 1]
-    rect m2 [lindex $first 0] [expr {$gy-0.145}] [lindex $last 0] [expr {$gy+0.145}]
-    lassign [pin $name G[expr {$nf / 2}]] gx
-    stub $gnet m2 $gx $gy
-    for {set k 0} {$k < $nf} {incr k} {
-        if {$k >= $dummies && $k < $nf - $dummies} { continue }
-        lassign [pin $name G$k] dx dy
-        stub VDD m2 $dx $dy
-    }
-    set x [expr {[lindex $b 2] + $gap}]
-}
-
-# laor_nbias
-mos xnbias_moff     sg13_lv_nmos $moffn_size  ENB          REPLICA_GATE VSS  VSS
-mos xnbias_mvcoff   sg13_lv_nmos $mvcoff_size ENB          VC           VSS  VSS
-mos xnbias_mshift   sg13_lv_nmos $mshift_size REPLICA_GATE REPLICA_GATE VSS  VSS
-mos xnbias_msink    sg13_lv_nmos $msink_size  REPLICA_GATE SINK         VSS  VSS
-mos xnbias_msinkc   sg13_lv_nmos $msinkc_size NREF         MIRROR       SINK ""
-mos xnbias_mvc      sg13_lv_nmos $mvc_size    VC           VC           VSS  VSS
-mos_array xnbias_mpair MIRROR $vc_mirror_units \
-    [list A [list MIRROR $mpmirror_size] B [list VC $mpvc_size]] $vc_mirror_dummy
-res xnbias_rshift $rshift_size NREF         REPLICA_GATE
-res xnbias_rfeed  $rfeedn_size REPLICA_GATE G
-mims xnbias_cdec $cdecn_count $cdecn_side REPLICA_GATE VSS
-
-# laor_core passives; C_c and C_b next to the cross-quad keep PG short
-res xcore_rd     $rd_size     VDD  OUT
-mims xcore_cvc $cvc_count $cvc_side VC VSS
-mim xcore_cd     $cd_side     VDD  VSS
-mim xcore_cc     $cc_side     PG   G
-mim xcore_cb     $cb_side     PG   OUT
-
-# PMOS cross-quad: core A (body OUT) and replica B (body PS), each half in
-# a well of its own, A B over B A. Each half's drain and source straps and
-# gate bar leave sideways into a corridor and climb there to the channel;
-# the lower half's wires run outside the upper half's. The four halves are
-# placed first, so that each column's corridor clears its wider half.
-set quad_gap      1.5
-set corridor_step 0.7
-
-# Strip x positions and the strip centre y of any finger count
-proc strip_xs {name nf} {
-    if {$nf == 1} { return [list [lindex [pin $name D] 0] [lindex [pin $name S] 0]] }
-    return [strips $name $nf]
-}
-proc strip_yc {name nf} {
-    return [lindex [pin $name [expr {$nf == 1 ? "D" : "D0"}]] 1]
-}
-
+# Half of a cross-quad PMOS, its gate contacts on top, in a guard ring
 proc quad_place {name size ytop xleft} {
     lassign $size w l nf
     return [place $name sg13_lv_pmos $xleft $ytop w $w l $l nf $nf topc 1 botc 0 \
                 conn_gates 1 guard 1 set_y_to_guard 0.9]
 }
 
+# Its straps, and its wires out to a corridor beside it at edge
 proc quad_wire {name size gnet dnet snet edge side slot} {
     global corridor_step
     lassign $size w l nf
@@ -590,6 +285,45 @@ proc quad_wire {name size gnet dnet snet edge side slot} {
     rect m2 [expr {$xg-0.13}] [expr {$gy-0.145}] [expr {$xg+0.13}] [expr {$gy+0.145}]
     stub $gnet m2 $xg $gy
 }
+
+# ============================================================================
+# Cell
+# ============================================================================
+cell_begin laor_amp
+
+# ----------------------------------------------------------------------------
+# Device row, top edges on row_top, stubs going up into the channel
+# ----------------------------------------------------------------------------
+set row_top 0.0
+set x 0.0
+
+# laor_nbias
+mos xnbias_moff     sg13_lv_nmos $moffn_size  ENB          REPLICA_GATE VSS  VSS
+mos xnbias_mvcoff   sg13_lv_nmos $mvcoff_size ENB          VC           VSS  VSS
+mos xnbias_mshift   sg13_lv_nmos $mshift_size REPLICA_GATE REPLICA_GATE VSS  VSS
+mos xnbias_msink    sg13_lv_nmos $msink_size  REPLICA_GATE SINK         VSS  VSS
+mos xnbias_msinkc   sg13_lv_nmos $msinkc_size NREF         MIRROR       SINK ""
+mos xnbias_mvc      sg13_lv_nmos $mvc_size    VC           VC           VSS  VSS
+mos_array xnbias_mpair MIRROR $vc_mirror_units \
+    [list A [list MIRROR $mpmirror_size] B [list VC $mpvc_size]] $vc_mirror_dummy
+res xnbias_rshift $rshift_size NREF         REPLICA_GATE
+res xnbias_rfeed  $rfeedn_size REPLICA_GATE G
+mims xnbias_cdec $cdecn_count $cdecn_side REPLICA_GATE VSS
+
+# laor_core passives; C_c and C_b next to the cross-quad keep PG short
+res xcore_rd     $rd_size     VDD  OUT
+mims xcore_cvc $cvc_count $cvc_side VC VSS
+mim xcore_cd     $cd_side     VDD  VSS
+mim xcore_cc     $cc_side     PG   G
+mim xcore_cb     $cb_side     PG   OUT
+
+# PMOS cross-quad: core A (body OUT) and replica B (body PS), each half in
+# a well of its own, A B over B A. Each half's drain and source straps and
+# gate bar leave sideways into a corridor and climb there to the channel;
+# the lower half's wires run outside the upper half's. The four halves are
+# placed first, so that each column's corridor clears its wider half.
+set quad_gap      1.5
+set corridor_step 0.7
 
 set pc_half [expr {$pcore_nf / 2}]
 set pr_half [expr {$prep_nf / 2}]
@@ -685,17 +419,6 @@ set y_gb1   [expr {$y_gb0 + $gate_bus_w}]
 set y_c     [expr {$y_gb1 + $hw + 0.5}]     ;# core row centre
 set y_cc    [expr {$y_c + $core_w + 1.5}]   ;# cascode row centre
 set y_out   [expr {$y_cc + $hw + 2.0}]      ;# OUT rail, bottom edge
-
-# Place a core-row device with its drain strips centred on yc
-proc place_c {name device x yc args} {
-    place $name $device $x 0 {*}$args
-    set dy [expr {$yc - [lindex [pin $name D0] 1]}]
-    select cell $name
-    move n [um $dy]
-    select clear
-    return [bbox $name]
-}
-
 
 # The core's gate is contacted below the row only, so that no gate metal
 # lies under the X band; the cascode's above the row only, for the same reason.
@@ -884,11 +607,6 @@ rect m4 [expr {$x_out-1.0}] $y_out $cas_x1 [expr {$y_out+$rail_w}]
 stack 4 5 $x_out [expr {$y_out+1.0}]
 
 # Core block to the channel in Metal5
-proc down {net x ytop} {
-    set yt [track_y $net]
-    rect m5 [expr {$x-0.5}] $yt [expr {$x+0.5}] $ytop
-    stub $net m5d $x $yt
-}
 down VSS  $x_vss  [expr {$y_vss+1.0}]
 stack 4 5 $x_vss [expr {$y_vss+0.7}]
 down G    $x_gl   $y_gmid
@@ -898,121 +616,12 @@ down VC   $x_vc   [expr {$y_cc+$hw+0.9}]
 down OUT  $x_out  [expr {$y_out+1.0}]
 
 # ----------------------------------------------------------------------------
-# Channel: stubs, vias and tracks
+# Channel, ports, write
 # ----------------------------------------------------------------------------
-# A Metal5 coming down from the core block must not cross a rising Metal5
-foreach d $stubs {
-    lassign $d dnet dlayer dx
-    if {$dlayer ne "m5d"} { continue }
-    foreach s $stubs {
-        lassign $s net layer sx
-        if {$net ne $dnet && ($layer eq "m5" || $layer eq "m6") && abs($sx - $dx) < 2.0
-            && [track_y $net] > [track_y $dnet]} {
-            error "laor_amp: $dnet's Metal5 at x $dx meets the stub of $net at x $sx"
-        }
-    }
-}
-
-array set span {}
-foreach s $stubs {
-    lassign $s net layer sx sy
-    set yt [track_y $net]
-    switch $layer {
-        m3 {
-            # via below the strip centre, clear of the gate pads of narrow fingers
-            rect m2 [expr {$sx-0.1}] [expr {$sy-0.8}] [expr {$sx+0.1}] $sy
-            rect m3 [expr {$sx-0.13}] [expr {$sy-0.75}] [expr {$sx+0.13}] [expr {$yt+0.2}]
-            rect via2 [expr {$sx-0.1}] [expr {$sy-0.65}] [expr {$sx+0.1}] [expr {$sy-0.3}]
-            rect m4 [expr {$sx-0.13}] [expr {$yt-0.25}] [expr {$sx+0.13}] [expr {$yt+0.25}]
-            rect via3 [expr {$sx-0.1}] [expr {$yt-0.15}] [expr {$sx+0.1}] [expr {$yt+0.15}]
-        }
-        m2 - m2x {
-            rect m2 [expr {$sx-0.13}] $sy [expr {$sx+0.13}] $yt
-            stack 2 4 $sx $yt
-        }
-        m3w {
-            rect m3 [expr {$sx-0.13}] [expr {$sy-0.2}] [expr {$sx+0.13}] [expr {$yt+0.2}]
-            rect m4 [expr {$sx-0.13}] [expr {$yt-0.25}] [expr {$sx+0.13}] [expr {$yt+0.25}]
-            rect via3 [expr {$sx-0.1}] [expr {$yt-0.15}] [expr {$sx+0.1}] [expr {$yt+0.15}]
-        }
-        m2n {
-            # on a drain stub's metal3 where one is under it, else to the track
-            set top 4
-            foreach o $stubs {
-                lassign $o onet olayer ox
-                if {$onet eq $net && $olayer eq "m3" && abs($ox - $sx) < 0.45} { set top 3 }
-            }
-            rect m2 [expr {$sx-0.13}] $sy [expr {$sx+0.13}] $yt
-            stack 2 $top $sx $yt
-        }
-        m6 {
-            rect m6 [expr {$sx-1.0}] $sy [expr {$sx+1.0}] $yt
-            stack 4 6 $sx $yt
-        }
-        m5 {
-            rect m5 [expr {$sx-0.5}] $sy [expr {$sx+0.5}] $yt
-            stack 4 5 $sx $yt
-        }
-        m5d {
-            stack 4 5 $sx $yt
-        }
-    }
-    if {![info exists span($net)]} { set span($net) [list $sx $sx] }
-    lassign $span($net) a b
-    set span($net) [list [expr {min($a,$sx)}] [expr {max($b,$sx)}]]
-}
-set x_port -6.0
-foreach lane $tracks {
-    set drawn {}
-    foreach net $lane {
-        if {![info exists span($net)]} { continue }
-        lassign $span($net) a b
-        if {[lsearch $ports $net] >= 0} { set a [expr {min($a, $x_port)}] }
-        set a [expr {$a - 0.5}]
-        set b [expr {$b + 0.5}]
-        foreach {other oa ob} $drawn {
-            if {$a < $ob + $track_end_space && $oa < $b + $track_end_space} {
-                error "laor_amp: $net and $other overlap on one track"
-            }
-        }
-        lappend drawn $net $a $b
-        set yt [track_y $net]
-        set h  [expr {$track_width / 2.0}]
-        rect m4 $a [expr {$yt-$h}] $b [expr {$yt+$h}]
-        puts "track $net [format {%.2f %.2f %.2f} $yt $a $b]"
-    }
-}
-
-# ----------------------------------------------------------------------------
-# Ports, on the tracks' left ends
-# ----------------------------------------------------------------------------
+route_channel $x_port
 # G on the TopMetal1 bar at its left end, OUT and VSS on their rails
-set at(G)   [list $x_gl [expr {$y_gb1-1.0}] metal6]
-set at(OUT) [list [expr {$x_out+3.0}] [expr {$y_out+$rail_w/2.0}] metal4]
-set at(VSS) [list [expr {$x_vss+3.0}] [expr {$y_vss+$rail_w/2.0}] metal4]
-set i 1
-foreach net $ports {
-    if {[info exists at($net)]} {
-        lassign $at($net) lx ly layer
-    } else {
-        lassign [list $x_port [track_y $net] metal4] lx ly layer
-    }
-    box values [um [expr {$lx-0.3}]] [um [expr {$ly-0.2}]] [um [expr {$lx+0.3}]] [um [expr {$ly+0.2}]]
-    label $net c $layer
-    port make $i
-    incr i
-}
-
-# ----------------------------------------------------------------------------
-# Write
-# ----------------------------------------------------------------------------
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "."}]
-file mkdir $out
-select top cell
-drc check
-drc catchup
-puts "laor_amp: Magic DRC errors [drc list count total]"
-cd $out
-writeall force
-gds write laor_amp.gds
-quit -noprompt
+label_ports $x_port [dict create \
+    G   [list $x_gl [expr {$y_gb1-1.0}] metal6] \
+    OUT [list [expr {$x_out+3.0}] [expr {$y_out+$rail_w/2.0}] metal4] \
+    VSS [list [expr {$x_vss+3.0}] [expr {$y_vss+$rail_w/2.0}] metal4]]
+cell_end
