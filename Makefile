@@ -118,7 +118,7 @@ magic_drc_clean = \
 
 # Magic exits 0 after most script errors, so the GDS is written only at the
 # script's end and checked for here; a GDS with Magic DRC errors is removed.
-build/layout/laor_amp.gds: layout/laor_amp.tcl layout/extblock.py
+build/layout/laor_amp.gds: layout/laor_amp.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/*.mag
 	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(KIT_MAGICRC) \
