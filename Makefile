@@ -17,9 +17,11 @@ RPPD_LEAVES    := laor_bias
 DRAWN_GDS      := $(DRAWN_LEAVES:%=build/layout/%.gds)
 ANALOG_CONFIGS := $(AMP_CONFIG) $(DRAWN_LEAVES:%=signoff/%.toml)
 
-# What the benches simulate from the layouts: laor_amp's merged extraction
-# and the leaves' GDS, which signoff extracts itself.
-DRAWN_VIEWS    := build/layout/laor_amp.sim.spice $(DRAWN_GDS)
+# What the benches simulate from the layouts: the merged extractions of
+# laor_amp and laor_bias, and laor_match's GDS, which signoff extracts itself.
+MERGED_LEAVES  := laor_bias
+DRAWN_VIEWS    := build/layout/laor_amp.sim.spice $(MERGED_LEAVES:%=build/layout/%.sim.spice) \
+                  $(DRAWN_GDS)
 
 export PDK := ihp-sg13g2
 
@@ -163,6 +165,12 @@ pex: netlist $(DRAWN_VIEWS)
 build/layout/laor_amp.sim.spice: build/layout/laor_amp.gds build/layout/laor_amp.spice laor/extracted.py
 	$(SIGNOFF) extract $(AMP_CONFIG) -D merged=
 	$(PYTHON) -m laor.extracted build/extracted/laor_amp.spice $@
+
+# laor_bias likewise: its 98 extracted fingers tripled a two-tone's time.
+$(MERGED_LEAVES:%=build/layout/%.sim.spice): build/layout/%.sim.spice: build/layout/%.gds \
+        $(NETLIST_DIR)/%.spice laor/extracted.py
+	$(SIGNOFF) extract signoff/$*.toml -D merged=
+	$(PYTHON) -m laor.extracted build/extracted/$*.spice $@
 
 # ----------------------------------------------------------------------------
 # Verilog-A model: block runs, fit and check at the five corners
