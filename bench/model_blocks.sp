@@ -41,7 +41,11 @@ rforcex  fx     fx_c   1e15
 hprobe   iprobe 0      vforceo 1
 
 * Sweep spans about the operating point; the fit takes a window of each.
-.csparam span_g = 0.25
+* The gate sweep's low end must turn the NMOS off, since the current left
+* there is taken as the other branches'; its high end stops at 0.20 V, as
+* 0.25 V found no operating point at ss_cold.
+.csparam span_g    = 0.25
+.csparam span_g_up = 0.20
 .csparam span_p = 0.70
 .csparam span_o = 0.15
 .csparam step   = 2m
@@ -75,7 +79,7 @@ let ip0 = -i(vforcep)
 echo "$vg0 $vpg0 $vo0 $vc0 $vx0 $&io0 $&ig0 $&ip0" > op.txt
 
 let g_low   = $vg0 - span_g
-let g_high  = $vg0 + span_g
+let g_high  = $vg0 + span_g_up
 let p_low   = $vpg0 - span_p
 let p_high  = $vpg0 + span_p
 let o_minus = $vo0 - span_o

@@ -300,3 +300,19 @@ The table lists each failure with its cause and fix.
      - The straps moved 0.015 to 0.03 um, no line thinner, no via removed;
        the tie's diffusion runs 0.1 um past the contact. Magic's count is
        zero and make layout fails on any other count or an unread one.
+   * - F31
+     - The model's block run at ss_cold stopped on the NMOS gate sweep's
+       last step, 0.248 V above the operating point (0.819 of 0.821 V):
+       no operating point by gmin or source stepping, and none by a
+       transient. A first fix, both halves of the sweep cut to 0.20 V,
+       moved the model's IIP3 at tt by -0.35 dB and took the model_iip3
+       row to 1.505 dB there, over its 1.5 dB.
+     - With the doubled NMOS replica the forced gate drives more current
+       into the replica gate's feed at the sweep's top end, where the
+       stage draws several milliamps through its forced OUT. The sweep's
+       low end must turn the NMOS off, since the model takes the current
+       left there as the other branches'; 0.20 V below the operating point
+       does not quite.
+     - The gate sweep runs 0.25 V down and 0.20 V up (span_g and span_g_up
+       in bench model_blocks.sp); the model fits over +-0.12 V. The
+       model_iip3 row reads 0.15 to 1.17 dB over the five corners.

@@ -141,11 +141,12 @@ def read_sweep(path: Path, start: float, stop: float, step: float,
 
 
 def read_two_sided(folder: Path, name: str, centre: float, span: float, step: float,
-                   vectors: int = 1) -> tuple[np.ndarray, np.ndarray]:
-    """The two halves of a sweep that runs outward from centre, joined in
-    ascending order."""
+                   vectors: int = 1, span_up: float | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """The two halves of a sweep that runs outward from centre, span below
+    it and span_up (span unless given) above, joined in ascending order."""
+    span_up = span if span_up is None else span_up
     low  = read_sweep(folder / f"{name}_low.txt",  centre, centre - span, step, vectors)
-    high = read_sweep(folder / f"{name}_high.txt", centre, centre + span, step, vectors)
+    high = read_sweep(folder / f"{name}_high.txt", centre, centre + span_up, step, vectors)
     if np.any(np.abs(low[1][0] - high[1][0]) > 1e-9 + 1e-6 * np.abs(high[1][0])):
         raise SweepError(f"{folder}/{name}: the two halves disagree at the operating point")
     x = np.concatenate([low[0][::-1], high[0][1:]])
@@ -389,6 +390,7 @@ def fit_stage(folder: Path, corner: str, temperature: float,
     is fitted over the NMOS polynomial's window unless told otherwise."""
     operating = read_operating_point(folder / "op.txt")
     span_g = deck_parameter(ROOT / BLOCKS_BENCH, "span_g")
+    span_g_up = deck_parameter(ROOT / BLOCKS_BENCH, "span_g_up")
     span_p = deck_parameter(ROOT / BLOCKS_BENCH, "span_p")
     span_o = deck_parameter(ROOT / BLOCKS_BENCH, "span_o")
     step   = deck_parameter(ROOT / BLOCKS_BENCH, "step")
@@ -406,7 +408,8 @@ def fit_stage(folder: Path, corner: str, temperature: float,
     # cascode carries that branch current plus what its own output
     # conductance takes back; the NMOS sinks it less what X's conductance
     # to VSS takes, so that the model's DC transfer is the swept one.
-    gate, swept = read_two_sided(folder, "nmos", vg0, span_g, step, vectors=2)
+    gate, swept = read_two_sided(folder, "nmos", vg0, span_g, step, vectors=2,
+                                 span_up=span_g_up)
     current, node = swept[:, 0], swept[:, 1]
     branch  = current - current[0]
     at_op   = int(np.argmin(np.abs(gate - vg0)))

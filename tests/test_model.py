@@ -106,6 +106,15 @@ def test_whole_sweep_reads_back(tmp_path):
     assert y[:, 0] == pytest.approx(10 * x)
 
 
+def test_sweep_with_a_shorter_upper_half_reads_back(tmp_path):
+    write_sweep(tmp_path / "s_low.txt", 0.4755, 0.2255, 0.002, lambda x: 10 * x)
+    write_sweep(tmp_path / "s_high.txt", 0.4755, 0.6755, 0.002, lambda x: 10 * x)
+    x, _ = read_two_sided(tmp_path, "s", 0.4755, 0.25, 0.002, span_up=0.20)
+    assert x[0] == pytest.approx(0.2255) and x[-1] == pytest.approx(0.6755)
+    with pytest.raises(SweepError):
+        read_two_sided(tmp_path, "s", 0.4755, 0.25, 0.002)
+
+
 def test_truncated_sweep_fails():
     with pytest.raises(SweepError, match="points"):
         read_sweep(CASES / "model_sweep_truncated.txt", 0.4755, 0.7255, 0.002)
