@@ -69,8 +69,8 @@ The table lists every finding and its state.
        (12 against 14 mV), and the replica's drain is held near VSS as the
        core PMOS drain is (section 3, E11).
      - The DIBL spread record (laor recorded runs, section 7, schematic):
-       the core PMOS current within -6.1 to +7.4 % of its nominal 57.1 to
-       62.7 uA at the kit's DIBL ends, and IIP3 at -0.30 dBm or better. With
+       the core PMOS current within -6.1 to +7.5 % of its nominal 57.0 to
+       62.6 uA at the kit's DIBL ends, and IIP3 at -0.21 dBm or better. With
        the first, diode replica it spanned 33 to 158 uA.
    * - R6
      - A cubic-only model cannot follow a cancelled stage.
@@ -102,8 +102,10 @@ The table lists every finding and its state.
      - Not taken: the RF branch's fixed 40 ohm gate offset a device would
        carry K and NF (D3, D6), so the core is on the plain branch
        (rfmode=0) in the schematic, and the extraction keeps that branch.
-     - rfmode record at tt (schematic): rfmode 0 K 1.74, NF 2.82 dB, IIP3
-       1.54 dBm; rfmode 1 K 3.60, NF 5.84 dB, IIP3 2.36 dBm, S21 11.05 dB.
+     - rfmode record at tt (schematic): rfmode 0 K 1.73, NF 2.82 dB, IIP3
+       1.32 dBm; rfmode 1 K 3.59, NF 5.84 dB, S21 11.07 dB, its two-tone
+       failed to start (laor design failures, F32; with the first PMOS
+       replica it read IIP3 2.36 dBm).
        The extracted netlist, read once, has no rfmode (laor recorded runs,
        section 8).
    * - C1
@@ -280,9 +282,10 @@ names a record of the laor recorded runs or the schematic.
        (32 and 8 fingers, the core's finger and L) with NREF at 260 uA from
        a 2 um PMOS mirror (+0.14 mA of supply current). Nothing was upsized
        for the length draw.
-     - laor recorded runs, section 18: threshold and mobility alone 2.54 %
+     - laor recorded runs, section 18: threshold and mobility alone 2.79 %
        sigma of the mean over 20 seeds at tt, length and width alone
-       5.74 %, all draws 5.05 %; section 19 gives each device's share.
+       4.68 %, all draws 4.14 %; section 19 sums the devices' shares to
+       2.51 % on the leaf schematics.
    * - E11
      - A level-shifted diode can't hold the PMOS replica at the core's
        V_SD: the shift it would need moves from 0.44 V at ss_cold to
@@ -296,7 +299,7 @@ names a record of the laor recorded runs or the schematic.
      - Rows pmos_replica_loop_gain (40 to 329) and pmos_replica_loop_pm
        (82.3 to 85.9 degrees) at five corners, the start-up row, and the
        planted fault replica_hold_swap. The DIBL spread record (section 7):
-       the core PMOS current within -6.1 to +7.4 % at the kit's DIBL ends,
+       the core PMOS current within -6.1 to +7.5 % at the kit's DIBL ends,
        against -42 to +101 % before.
 
 4. Departures from the plan

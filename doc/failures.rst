@@ -162,7 +162,7 @@ The table lists each failure with its cause and fix.
        spacing.
      - Magic read device cells of an earlier run from the working folder,
        because their names matched.
-     - make layout removes build/layout/*.mag before it draws.
+     - make layout removes ``build/layout/*.mag`` before it draws.
    * - F17
      - The extracted laor_amp read S11 of -7.25 dB at tt and -7.87 dB at
        ss_cold, against -9.9 dB on the schematic.
@@ -316,3 +316,17 @@ The table lists each failure with its cause and fix.
      - The gate sweep runs 0.25 V down and 0.20 V up (span_g and span_g_up
        in bench model_blocks.sp); the model fits over +-0.12 V. The
        model_iip3 row reads 0.15 to 1.17 dB over the five corners.
+   * - F32
+     - The RF-branch run of the rfmode record (core devices on rfmode=1,
+       leaf schematics, tt) stopped its two-tone at 50 fs: timestep too
+       small, with trouble reported on the nodes of the PMOS replica's
+       nine-unit reference chain.
+     - A numerical start of the transient: it passes with the RF branch on
+       the NMOS core and cascode alone, or on the PMOS alone, and with
+       both on it passes at reltol 1e-4 or with a 1 ps step in place of
+       the bench's 5 ps and 1e-5 (runs of the recorded deck by hand, 2 ns
+       each). The same deck on plain devices runs, and so does every
+       sign-off two-tone.
+     - Not fixed: the two-tone bench keeps its converged 5 ps step and
+       tolerance, which every recorded IIP3 is taken at. The record lists
+       the run as failed and signoff/pending keeps it (rfmode_twotone).

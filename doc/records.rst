@@ -22,22 +22,22 @@ Stability on plain devices
 
 S-parameters at the five corners with the core on plain devices (rfmode=0), which carry no RF-model gate resistance offset.
 
-Run on 2026-12-23 at commit faf99ad.
+Run on 2026-12-23 at commit b24b862.
 
 Command::
 
-    signoff sim records/laor.records.toml sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 6 --out build/records/stability_0
+    signoff sim records/laor.records.toml sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/stability_0
 
-View: extracted laor_amp, laor_bias on the schematic. Wall time 6 s on 6 cores.
+View: extracted. Wall time 6 s on 8 cores.
 
 ======  =======  ======  =========  ======  =======
 Bench   Where    k_min   delta_max  s21_db  s11_db
 ======  =======  ======  =========  ======  =======
-sparam  tt       1.7589  0.93175    14.217  -9.9379
-sparam  ss_cold  1.7831  0.92532    14.653  -9.0123
-sparam  ss_hot   1.5887  0.92366    13.85   -10.243
-sparam  ff_cold  2.0365  0.94108    14.425  -9.513
-sparam  ff_hot   1.7348  0.93982    14.043  -10.543
+sparam  tt       1.7608  0.93085    14.26   -10.031
+sparam  ss_cold  1.7977  0.92525    14.634  -9.1182
+sparam  ss_hot   1.6427  0.92418    13.834  -10.335
+sparam  ff_cold  1.908   0.93827    14.646  -9.5665
+sparam  ff_hot   1.7274  0.93799    14.132  -10.622
 ======  =======  ======  =========  ======  =======
 
 .. end stability
@@ -52,34 +52,34 @@ IIP3 against input level
 
 Two-tone IIP3 from -40 to -25 dBm per tone. Aim: within 1 dB across levels at each corner.
 
-Run on 2026-12-23 at commit faf99ad.
+Run on 2026-12-23 at commit b24b862.
 
 Command::
 
-    signoff sim records/laor.records.toml twotone --corner ss_cold,tt,ss_hot --samples 0 -j 6 --out build/records/level_sweep_0 --at pin_dbm=-40,-35,-30,-25
+    signoff sim records/laor.records.toml twotone --corner ss_cold,tt,ss_hot --samples 0 -j 8 --out build/records/level_sweep_0 --at pin_dbm=-40,-35,-30,-25
 
-View: extracted laor_amp, laor_bias on the schematic. Wall time 199 s on 6 cores.
+View: extracted. Wall time 124 s on 8 cores.
 
 =======  =====================  ========  =======  =======  ===============  =========  ==============  ==============  ==========
 Bench    Where                  iip3_dbm  gain_db  im3_dbc  floor_margin_db  floor_dbc  iip3_lower_dbm  iip3_upper_dbm  output_dbm
 =======  =====================  ========  =======  =======  ===============  =========  ==============  ==============  ==========
-twotone  ss_cold pin_dbm=-40.0  -5.35     14.6     -69.29   71.34            -140.64    -5.35           -5.3            -25.4
-twotone  ss_cold pin_dbm=-35.0  -4.81     14.59    -60.37   69.01            -129.38    -4.81           -4.76           -20.41
-twotone  ss_cold pin_dbm=-30.0  -3.51     14.55    -52.99   48.59            -101.58    -3.51           -3.47           -15.45
-twotone  ss_cold pin_dbm=-25.0  -1.73     14.48    -46.54   35.33            -81.88     -1.73           -1.65           -10.52
-twotone  tt pin_dbm=-40.0       -1.35     14.18    -77.31   62.97            -140.28    -1.35           -1.28           -25.82
-twotone  tt pin_dbm=-35.0       -0.95     14.17    -68.1    72.2             -140.3     -0.95           -0.89           -20.83
-twotone  tt pin_dbm=-30.0       0.14      14.16    -60.28   63               -123.28    0.14            0.2             -15.84
-twotone  tt pin_dbm=-25.0       2.55      14.13    -55.1    44.02            -99.12     2.55            2.59            -10.87
-twotone  ss_hot pin_dbm=-40.0   1.66      13.82    -83.33   53.53            -136.85    1.78            1.66            -26.18
-twotone  ss_hot pin_dbm=-35.0   1.8       13.82    -73.61   65.75            -139.36    1.92            1.8             -21.18
-twotone  ss_hot pin_dbm=-30.0   2.15      13.82    -64.29   66.39            -130.68    2.27            2.15            -16.18
-twotone  ss_hot pin_dbm=-25.0   2.59      13.83    -55.18   49.02            -104.19    2.67            2.59            -11.17
+twotone  ss_cold pin_dbm=-40.0  -5.32     14.58    -69.37   72.35            -141.72    -5.32           -5.27           -25.42
+twotone  ss_cold pin_dbm=-35.0  -4.77     14.57    -60.46   68.91            -129.38    -4.77           -4.73           -20.43
+twotone  ss_cold pin_dbm=-30.0  -3.44     14.53    -53.12   48.47            -101.59    -3.44           -3.44           -15.47
+twotone  ss_cold pin_dbm=-25.0  -1.64     14.46    -46.73   35.17            -81.89     -1.62           -1.64           -10.54
+twotone  tt pin_dbm=-40.0       -1.44     14.22    -77.11   63.57            -140.68    -1.44           -1.43           -25.78
+twotone  tt pin_dbm=-35.0       -1.05     14.22    -67.91   77.45            -145.36    -1.05           -1.04           -20.78
+twotone  tt pin_dbm=-30.0       0.06      14.2     -60.12   62.69            -122.81    0.08            0.06            -15.8
+twotone  tt pin_dbm=-25.0       2.46      14.17    -54.91   43.93            -98.84     2.62            2.46            -10.83
+twotone  ss_hot pin_dbm=-40.0   1.73      13.8     -83.45   54.58            -138.03    2.13            1.73            -26.2
+twotone  ss_hot pin_dbm=-35.0   1.87      13.8     -73.74   68.63            -142.38    2.28            1.87            -21.2
+twotone  ss_hot pin_dbm=-30.0   2.23      13.8     -64.46   65.49            -129.95    2.66            2.23            -16.2
+twotone  ss_hot pin_dbm=-25.0   2.66      13.81    -55.33   50.23            -105.56    3.04            2.66            -11.19
 =======  =====================  ========  =======  =======  ===============  =========  ==============  ==============  ==========
 
 Rows missed:
 
-- row iip3_typical, missed on the schematic: -5.35 dBm (at least -4) at ss_cold pin_dbm=-40.0; 12 values from -5.35 to 2.59, 2 outside
+- row iip3_typical, missed: -5.32 dBm (at least -4) at ss_cold pin_dbm=-40.0; 12 values from -5.32 to 2.66, 2 outside
 
 .. end level_sweep
 
@@ -93,42 +93,42 @@ Crossings
 
 Each bench once at the crossings of the specification's ranges: slow and cold at 1.32 V, fast and hot at 1.08 V, and passives against transistors (fast with wcs passives, slow with bcs passives).
 
-Run on 2026-12-23 at commit faf99ad.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml sparam noise core_dc function twotone --corner ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 6 --out build/records/crossings_0
+    signoff sim records/laor.records.toml sparam noise core_dc function twotone --corner ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 8 --out build/records/crossings_0
 
-View: extracted laor_amp, laor_bias, laor_core on the schematic. Wall time 135 s on 6 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 64 s on 8 cores.
 
 ========  ============  ======  =======  ======  =========  ======  ========  =======  ======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==========  ===========  ==========  ==========  ==============  ==============  =======  ============  ==============  ==========  =========  ==========  =======  ========
 Bench     Where         s21_db  s11_db   k_min   delta_max  nf_db   iip3_dbm  gain_db  idd_ma  id_core_ma  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_pmos_ua  idd_off      idd_off_ua  idd_on      iip3_lower_dbm  iip3_upper_dbm  im3_dbc  iref_pin_off  iref_pin_off_v  output_dbm  settle_ns  settled     vg_bias  vout_rms
 ========  ============  ======  =======  ======  =========  ======  ========  =======  ======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==========  ===========  ==========  ==========  ==============  ==============  =======  ============  ==============  ==========  =========  ==========  =======  ========
-sparam    ss_cold_high  14.733  -8.9691  1.9554  0.92558
-sparam    ff_hot_low    13.77   -10.624  1.6966  0.93993
-sparam    ff_hot_wcs    14.186  -9.6399  1.5688  0.92416
-sparam    ss_cold_bcs   14.6    -9.9746  1.9265  0.94071
-twotone   ss_cold_high                                              -1.82     14.66                                                         -99.37     43.01                                                                                                                                       -1.6            -1.82           -56.36                                 -15.34
-twotone   ff_hot_low                                                0.78      13.72                                                         -132.93    71.36                                                                                                                                       0.78            0.91            -61.57                                 -16.28
-twotone   ff_hot_wcs                                                2.24      14.14                                                         -131.01    66.53                                                                                                                                       2.24            2.5             -64.48                                 -15.86
-twotone   ss_cold_bcs                                               -6.22     14.44                                                         -100.13    52.57                                                                                                                                       -6.22           -6.14           -47.55                                 -15.56
-noise     ss_cold_high                                      2.321
-noise     ff_hot_low                                        3.528
-noise     ff_hot_wcs                                        3.3649
-noise     ss_cold_bcs                                       2.4211
-function  ss_cold_high                                                        14.696   3.2879                                                                                                                                                                 1.8108e-08   -0.018108   -0.0032879                                           0.74505       0.74505                     293.3      3.943e-07            0.038397
-function  ff_hot_low                                                          13.734   3.5977                                                                                                                                                                 -1.7107e-06  1.7107      -0.0035977                                           0.61884       0.61884                     303.86     4.0486e-07           0.034369
-function  ff_hot_wcs                                                          14.147   3.7593                                                                                                                                                                 -1.9542e-06  1.9542      -0.0037593                                           0.65          0.65                        214.7      3.157e-07            0.036044
-function  ss_cold_bcs                                                         14.53    3.123                                                                                                                                                                  2.237e-08    -0.02237    -0.003123                                            0.7148        0.7148                      300.66     4.0166e-07           0.037667
-core_dc   ss_cold_high                                                                         2.9135      16.622      2.3512                                           19.173      0.0029135  2.8038           2.8713           2.9138           80.121                                                                                                                                                     0.57201
-core_dc   ff_hot_low                                                                           3.3072      10.974      1.637                                            14.218      0.0033072  3.3075           3.3625           3.4095           49.252                                                                                                                                                     0.36191
-core_dc   ff_hot_wcs                                                                           3.4412      10.148      1.5861                                           14.155      0.0034412  3.3419           3.3958           3.4414           62.726                                                                                                                                                     0.36136
-core_dc   ss_cold_bcs                                                                          2.7934      16.179      1.9058                                           19.404      0.0027934  2.7938           2.8481           2.8881           53.806                                                                                                                                                     0.57206
+sparam    ss_cold_high  14.899  -9.0228  1.8308  0.92541
+sparam    ff_hot_low    13.785  -10.726  1.733   0.93815
+sparam    ff_hot_wcs    14.266  -9.6938  1.5662  0.92474
+sparam    ss_cold_bcs   14.597  -10.116  1.9297  0.93774
+twotone   ss_cold_high                                              -3.12     14.8                                                          -99.4      45.64                                                                                                                                       -3.07           -3.12           -53.77                                 -15.2
+twotone   ff_hot_low                                                0.45      13.74                                                         -133.58    72.69                                                                                                                                       0.45            0.52            -60.89                                 -16.26
+twotone   ff_hot_wcs                                                2.1       14.21                                                         -129.13    64.93                                                                                                                                       2.1             2.33            -64.2                                  -15.79
+twotone   ss_cold_bcs                                               -6.26     14.44                                                         -100.46    52.97                                                                                                                                       -6.26           -6.18           -47.48                                 -15.56
+noise     ss_cold_high                                      2.3149
+noise     ff_hot_low                                        3.5326
+noise     ff_hot_wcs                                        3.3614
+noise     ss_cold_bcs                                       2.4276
+function  ss_cold_high                                                        14.85    3.4299                                                                                                                                                                 1.8937e-08   -0.018937   -0.0034299                                           0.74505       0.74505                     218.71     3.1971e-07           0.039082
+function  ff_hot_low                                                          13.748   3.7956                                                                                                                                                                 -1.8316e-06  1.8316      -0.0037956                                           0.61884       0.61884                     243.77     3.4477e-07           0.034425
+function  ff_hot_wcs                                                          14.226   3.9616                                                                                                                                                                 -2.0807e-06  2.0807      -0.0039616                                           0.65          0.65                        230.67     3.3167e-07           0.036375
+function  ss_cold_bcs                                                         14.526   3.2558                                                                                                                                                                 2.3056e-08   -0.023057   -0.0032558                                           0.7148        0.7148                      229.81     3.3081e-07           0.037652
+core_dc   ss_cold_high                                                                         2.9119      16.642      2.6441                                           19.176      0.0029119  2.7825           2.8581           2.9123           64.061                                                                                                                                                     0.57196
+core_dc   ff_hot_low                                                                           3.3286      10.927      1.7812                                           14.199      0.0033286  3.3288           3.3892           3.4411           56.96                                                                                                                                                      0.36217
+core_dc   ff_hot_wcs                                                                           3.4706      10.088      1.7474                                           14.129      0.0034706  3.3601           3.4198           3.4708           62.94                                                                                                                                                      0.36172
+core_dc   ss_cold_bcs                                                                          2.7738      16.275      2.3276                                           19.443      0.0027738  2.7741           2.8402           2.8908           52.482                                                                                                                                                     0.57177
 ========  ============  ======  =======  ======  =========  ======  ========  =======  ======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==========  ===========  ==========  ==========  ==============  ==============  =======  ============  ==============  ==========  =========  ==========  =======  ========
 
 Rows missed:
 
-- row iip3_typical, missed on the schematic: -6.22 dBm (at least -4) at ss_cold_bcs; 4 values from -6.22 to 2.24, 1 outside
+- row iip3_typical, missed: -6.26 dBm (at least -4) at ss_cold_bcs; 4 values from -6.26 to 2.1, 1 outside
 
 .. end crossings
 
@@ -142,44 +142,44 @@ Mismatch
 
 Twenty fixed-seed mismatch samples: two-tone IIP3 at the corner of least IIP3, and the core current with the bias mismatch alone.
 
-Run on 2026-12-23 at commit faf99ad.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml twotone --corner ff_cold --samples 20 -j 6 --out build/records/mismatch_0
+    signoff sim records/laor.records.toml twotone --corner ff_cold --samples 20 -j 8 --out build/records/mismatch_0
 
-View: extracted laor_amp, laor_bias on the schematic. Wall time 336 s on 6 cores.
+View: extracted. Wall time 196 s on 8 cores.
 
-=======  ================  =========================  ============================  =========================  =========================  =========================  =========================  ==========================  ===========================
-Bench    Where             iip3_dbm                   floor_dbc                     floor_margin_db            gain_db                    iip3_lower_dbm             iip3_upper_dbm             im3_dbc                     output_dbm
-=======  ================  =========================  ============================  =========================  =========================  =========================  =========================  ==========================  ===========================
-twotone  ff_cold           -4.44                      -106.37                       55.26                      14.32                      -4.44                      -4.36                      -51.11                      -15.68
-twotone  ff_cold mismatch  -5.84..-3.46(sigma 0.696)  -109.34..-103.68(sigma 1.43)  54.29..57.28(sigma 0.889)  13.45..15.16(sigma 0.376)  -5.84..-3.46(sigma 0.696)  -5.74..-3.37(sigma 0.692)  -53.08..-48.33(sigma 1.39)  -16.55..-14.84(sigma 0.376)
-=======  ================  =========================  ============================  =========================  =========================  =========================  =========================  ==========================  ===========================
+=======  ================  =========================  ============================  ========================  =========================  =========================  =========================  ==========================  ===========================
+Bench    Where             iip3_dbm                   floor_dbc                     floor_margin_db           gain_db                    iip3_lower_dbm             iip3_upper_dbm             im3_dbc                     output_dbm
+=======  ================  =========================  ============================  ========================  =========================  =========================  =========================  ==========================  ===========================
+twotone  ff_cold           -5.14                      -109.21                       59.49                     14.52                      -5.14                      -5.06                      -49.72                      -15.48
+twotone  ff_cold mismatch  -5.93..-3.09(sigma 0.707)  -112.78..-105.63(sigma 1.78)  56.49..61.48(sigma 1.26)  14.14..14.95(sigma 0.227)  -5.93..-3.09(sigma 0.707)  -5.83..-3.08(sigma 0.689)  -53.82..-48.14(sigma 1.41)  -15.86..-15.05(sigma 0.227)
+=======  ================  =========================  ============================  ========================  =========================  =========================  =========================  ==========================  ===========================
 
 Rows missed:
 
-- row iip3_typical, missed on the schematic: -4.44 dBm (at least -4) at ff_cold
+- row iip3_typical, missed: -5.14 dBm (at least -4) at ff_cold
 
 Command::
 
-    signoff sim records/laor.records.toml core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 -j 6 --out build/records/mismatch_1
+    signoff sim records/laor.records.toml core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 -j 8 --out build/records/mismatch_1
 
-View: extracted laor_amp, laor_bias, laor_core on the schematic. Wall time 31 s on 6 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 22 s on 8 cores.
 
 =======  ================  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ==========================  ===============================
 Bench    Where             id_core_ma                   a3_over_a1                   core_vdd_spread_pct           gm_over_id                   id_core                               id_core_1v08_ma              id_core_1v20_ma              id_core_1v32_ma              id_pmos_ua                  vg_bias
 =======  ================  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ==========================  ===============================
-core_dc  tt                3.08                         15.055                       1.7704                        16.31                        0.00308                               3.0257                       3.0802                       3.1244                       59.312                      0.47551
-core_dc  ss_cold           2.7965                       16.589                       2.34                          19.403                       0.0027965                             2.7968                       2.8638                       2.9062                       57.763                      0.57145
-core_dc  ss_hot            3.0957                       11.836                       2.4196                        15.039                       0.0030957                             3.096                        3.1728                       3.2208                       47.746                      0.47892
-core_dc  ff_cold           3.0492                       15.964                       1.558                         17.87                        0.0030492                             2.9636                       3.0105                       3.0496                       77.96                       0.46402
-core_dc  ff_hot            3.4177                       10.276                       1.6349                        14.155                       0.0034177                             3.3157                       3.3708                       3.4179                       59.958                      0.362
-core_dc  tt mismatch       2.7269..3.4743(sigma 0.205)  14.094..15.955(sigma 0.571)  1.7205..1.8299(sigma 0.0325)  15.831..16.782(sigma 0.259)  0.0027269..0.0034743(sigma 0.000205)  2.6797..3.4116(sigma 0.201)  2.7272..3.4746(sigma 0.205)  2.7663..3.5247(sigma 0.207)  52.17..65.337(sigma 3.5)    0.47225..0.47873(sigma 0.00187)
-core_dc  ss_cold mismatch  2.4681..3.1696(sigma 0.192)  14.994..18.826(sigma 1.08)   2.1032..2.9275(sigma 0.213)   18.75..20.06(sigma 0.353)    0.0024681..0.0031696(sigma 0.000192)  2.4684..3.1699(sigma 0.192)  2.5214..3.2588(sigma 0.199)  2.5581..3.308(sigma 0.202)   55.392..67.646(sigma 3.39)  0.56842..0.57434(sigma 0.0017)
-core_dc  ss_hot mismatch   2.7472..3.4696(sigma 0.204)  11.016..12.851(sigma 0.546)  2.1856..2.8044(sigma 0.149)   14.583..15.49(sigma 0.276)   0.0027472..0.0034696(sigma 0.000204)  2.7475..3.4698(sigma 0.204)  2.8088..3.5699(sigma 0.213)  2.8507..3.6255(sigma 0.216)  46.241..51.454(sigma 1.53)  0.4754..0.48261(sigma 0.00201)
-core_dc  ff_cold mismatch  2.6907..3.4656(sigma 0.209)  14.66..17.732(sigma 0.86)    1.5102..1.6019(sigma 0.0254)  17.315..18.431(sigma 0.279)  0.0026907..0.0034656(sigma 0.000209)  2.615..3.3682(sigma 0.203)   2.6563..3.4217(sigma 0.206)  2.6909..3.4659(sigma 0.209)  61.5..88.762(sigma 7.27)    0.4608..0.46736(sigma 0.00185)
-core_dc  ff_hot mismatch   3.0584..3.8156(sigma 0.21)   9.5234..11.209(sigma 0.476)  1.616..1.6628(sigma 0.0137)   13.784..14.496(sigma 0.208)  0.0030584..0.0038156(sigma 0.00021)   2.9674..3.7004(sigma 0.203)  3.0165..3.7628(sigma 0.207)  3.0586..3.8158(sigma 0.21)   47.697..67.705(sigma 5.22)  0.35856..0.36542(sigma 0.00196)
+core_dc  tt                3.0875                       15.039                       2.0427                        16.301                       0.0030875                             3.0246                       3.0877                       3.1396                       59.158                      0.47556
+core_dc  ss_cold           2.7752                       16.69                        2.6385                        19.444                       0.0027752                             2.7755                       2.8507                       2.9047                       57.697                      0.57114
+core_dc  ss_hot            3.1061                       11.811                       2.3273                        15.027                       0.0031061                             3.1063                       3.1803                       3.2341                       57.074                      0.47905
+core_dc  ff_cold           3.0707                       15.932                       1.9173                        17.837                       0.0030707                             2.9647                       3.0226                       3.0709                       61.575                      0.46425
+core_dc  ff_hot            3.4494                       10.211                       1.7804                        14.127                       0.0034494                             3.337                        3.3975                       3.4496                       59.574                      0.36238
+core_dc  tt mismatch       2.8259..3.4254(sigma 0.129)  14.253..15.804(sigma 0.347)  1.9614..2.1493(sigma 0.055)   15.906..16.629(sigma 0.16)   0.0028259..0.0034254(sigma 0.000129)  2.7654..3.3556(sigma 0.126)  2.8261..3.4257(sigma 0.129)  2.8757..3.4826(sigma 0.131)  50.977..68.418(sigma 4.36)  0.4721..0.47859(sigma 0.00177)
+core_dc  ss_cold mismatch  2.5241..3.0828(sigma 0.12)   15.432..18.558(sigma 0.751)  2.3334..3.1524(sigma 0.199)   18.907..19.918(sigma 0.219)  0.0025241..0.0030828(sigma 0.00012)   2.5244..3.0831(sigma 0.12)   2.6017..3.1674(sigma 0.123)  2.6548..3.2269(sigma 0.125)  52.61..65.79(sigma 3.62)    0.56804..0.57424(sigma 0.0017)
+core_dc  ss_hot mismatch   2.8277..3.4261(sigma 0.132)  11.022..12.77(sigma 0.368)   2.1221..2.7977(sigma 0.158)   14.646..15.405(sigma 0.18)   0.0028277..0.0034261(sigma 0.000132)  2.8279..3.4263(sigma 0.132)  2.8955..3.5249(sigma 0.138)  2.9461..3.5859(sigma 0.141)  52.761..61.692(sigma 2.6)   0.47539..0.48248(sigma 0.00192)
+core_dc  ff_cold mismatch  2.8244..3.4238(sigma 0.128)  14.838..17.506(sigma 0.609)  1.8341..2.0237(sigma 0.0507)  17.384..18.139(sigma 0.168)  0.0028244..0.0034238(sigma 0.000128)  2.7219..3.3072(sigma 0.124)  2.7781..3.371(sigma 0.127)   2.8247..3.4241(sigma 0.128)  49.96..76.886(sigma 6.79)   0.46122..0.46714(sigma 0.00165)
+core_dc  ff_hot mismatch   3.1812..3.8038(sigma 0.135)  9.4301..11.01(sigma 0.324)   1.738..1.8244(sigma 0.0247)   13.834..14.377(sigma 0.132)  0.0031812..0.0038038(sigma 0.000135)  3.0755..3.6791(sigma 0.131)  3.1324..3.7466(sigma 0.133)  3.1814..3.804(sigma 0.135)   49.139..72.798(sigma 6.01)  0.35851..0.36535(sigma 0.00182)
 =======  ================  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ==========================  ===============================
 
 .. end mismatch
@@ -194,39 +194,42 @@ RF model branch
 
 The core on plain devices (rfmode=0, as drawn and extracted) against the kit's RF branch (rfmode=1: non-quasi-static delay and a 40 ohm gate offset per instance), at tt on the leaf schematics.
 
-Run on 2026-12-23 at commit faf99ad.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml sparam noise twotone --corner tt --samples 0 -j 6 --out build/records/rfmode_0 --schematic
+    signoff sim records/laor.records.toml sparam noise twotone --corner tt --samples 0 -j 8 --out build/records/rfmode_0 --schematic
 
-View: schematic. Wall time 41 s on 6 cores.
+View: schematic. Wall time 47 s on 8 cores.
 
 =======  =====  ======  ======  =======  ======  ========  =======  =========  =========  ===============  ==============  ==============  =======  ==========
 Bench    Where  k_min   s21_db  s11_db   nf_db   iip3_dbm  gain_db  delta_max  floor_dbc  floor_margin_db  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm
 =======  =====  ======  ======  =======  ======  ========  =======  =========  =========  ===============  ==============  ==============  =======  ==========
-sparam   tt     1.7382  15.231  -10.138                             0.92488
-twotone  tt                                      1.54      15.22               -122.01    58.93            1.54            2.59            -63.08   -14.78
-noise    tt                              2.8218
+sparam   tt     1.7346  15.25   -10.133                             0.92236
+twotone  tt                                      1.32      15.24               -122.06    59.43            1.32            2.61            -62.64   -14.76
+noise    tt                              2.8196
 =======  =====  ======  ======  =======  ======  ========  =======  =========  =========  ===============  ==============  ==============  =======  ==========
 
 Command::
 
-    signoff sim records/laor.records.toml sparam noise twotone --corner tt --samples 0 -j 6 --out build/records/rfmode_1 --schematic -D netlist=build/records/rfmode_netlist -D amp=build/records/rfmode_netlist/laor_amp.spice
+    signoff sim records/laor.records.toml sparam noise twotone --corner tt --samples 0 -j 8 --out build/records/rfmode_1 --schematic -D netlist=build/records/rfmode_netlist -D amp=build/records/rfmode_netlist/laor_amp.spice
 
-View: schematic. Wall time 55 s on 6 cores.
+View: schematic. Wall time 1 s on 8 cores.
 
-=======  =====  ======  ======  =======  ======  ========  =======  =========  =========  ===============  ==============  ==============  =======  ==========
-Bench    Where  k_min   s21_db  s11_db   nf_db   iip3_dbm  gain_db  delta_max  floor_dbc  floor_margin_db  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm
-=======  =====  ======  ======  =======  ======  ========  =======  =========  =========  ===============  ==============  ==============  =======  ==========
-sparam   tt     3.6022  11.052  -21.052                             0.92777
-twotone  tt                                      2.36      11.01               -142.33    77.62            2.36            2.36            -64.71   -18.99
-noise    tt                              5.8447
-=======  =====  ======  ======  =======  ======  ========  =======  =========  =========  ===============  ==============  ==============  =======  ==========
+======  =====  ======  ======  =======  ======  =========
+Bench   Where  k_min   s21_db  s11_db   nf_db   delta_max
+======  =====  ======  ======  =======  ======  =========
+sparam  tt     3.5949  11.07   -21.052          0.92547
+noise   tt                              5.8422
+======  =====  ======  ======  =======  ======  =========
 
 Rows missed:
 
-- row nf, missed on the schematic: 5.84473 dB (at most 5) at tt
+- row nf, missed on the schematic: 5.84222 dB (at most 5) at tt
+
+Failed (exit 1):
+
+- ``twotone tt: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.00242e-14, timestep = 6.25e-24: trouble with node "xdut.xamp.xpbias.reference3", tran simulation(s) aborted and 1 more; see build/records/rfmode_1/spec/twotone/tt/run.log``
 
 .. end rfmode
 
@@ -240,22 +243,22 @@ Supply ripple
 
 AC from VDD to the PMOS V_SG and to the core current, 1 MHz to 1 GHz.
 
-Run on 2026-12-23 at commit faf99ad.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml ripple --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 6 --out build/records/ripple_0 --schematic
+    signoff sim records/laor.records.toml ripple --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/ripple_0 --schematic
 
-View: schematic. Wall time 1 s on 6 cores.
+View: schematic. Wall time 1 s on 8 cores.
 
 ======  =======  =================  ================  ===============  ==============  ============  ==========  ==============  =============  ============  ===========  ============  ===========  ==========  =========
 Bench   Where    core_1000mhz_ma_v  core_100mhz_ma_v  core_12mhz_ma_v  core_1mhz_ma_v  vc_100mhz_db  vc_1mhz_db  vsg_1000mhz_db  vsg_100mhz_db  vsg_12mhz_db  vsg_1mhz_db  x_1000mhz_db  x_100mhz_db  x_12mhz_db  x_1mhz_db
 ======  =======  =================  ================  ===============  ==============  ============  ==========  ==============  =============  ============  ===========  ============  ===========  ==========  =========
-ripple  tt       3.3151             0.67575           0.77519          0.44609         -27.056       -24.58      -6.9038         -7.5997        -13.024       -32.84       -18.457       -22.731      -22.259     -20.946
-ripple  ss_cold  3.4542             0.52133           1.2548           0.94971         -27.731       -18.647     -7.603          -7.3602        -12.162       -31.913      -20.117       -23.671      -24.964     -18.154
-ripple  ss_hot   3.2808             0.6734            1.037            1.0003          -26.36        -12.019     -6.5783         -7.1063        -12.116       -31.466      -17.391       -21.044      -19.467     -11.869
-ripple  ff_cold  3.4394             0.70119           0.74622          0.34294         -26.396       -27.685     -7.3137         -8.2226        -14.095       -34.228      -19.391       -23.722      -22.764     -23.764
-ripple  ff_hot   3.1922             0.73532           0.73274          0.39652         -26.262       -25.721     -6.2479         -7.8854        -13.986       -33.968      -17.145       -21.955      -21.371     -21.115
+ripple  tt       3.3382             0.72918           1.1886           0.52963         -27.055       -23.452     -6.9089         -7.6051        -12.981       -27.005      -18.514       -22.794      -23.225     -20.421
+ripple  ss_cold  3.4408             0.571             1.4778           0.84323         -27.696       -19.32      -7.6076         -7.3637        -12.104       -27.905      -20.198       -23.707      -25.207     -18.564
+ripple  ss_hot   3.2928             0.71937           1.3296           0.83939         -26.29        -12.237     -6.6921         -7.1772        -12.243       -26.392      -17.459       -21.069      -19.67      -11.904
+ripple  ff_cold  3.5157             0.7867            1.2136           0.43827         -26.425       -26.158     -7.113          -8.1238        -13.672       -27.618      -19.382       -23.856      -23.571     -23.098
+ripple  ff_hot   3.2466             0.81813           1.0849           0.45653         -26.271       -24.635     -6.2459         -7.893         -14.052       -26.928      -17.17        -22.07       -22.205     -20.655
 ======  =======  =================  ================  ===============  ==============  ============  ==========  ==============  =============  ============  ===========  ============  ===========  ==========  =========
 
 .. end ripple
@@ -270,64 +273,68 @@ DIBL spread
 
 The lv devices' DIBL moved to the ends of its spread (CFL of the kit's lv NMOS and PMOS cards scaled in a copy of its models: NMOS 54 and 80 mV/V, PMOS 25 and 75 mV/V; the NMOS can't go lower), at 1.08 and 1.32 V and at -40 and 105 C, on the leaf schematics. The plan's cover: core PMOS current within 15 % and IIP3 >= -8 dBm.
 
-Run on 2026-12-23 at commit a7d51b1.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 2 --out build/records/dibl_spread_0 --schematic
+    signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 8 --out build/records/dibl_spread_0 --schematic
 
-View: schematic. Wall time 102 s on 2 cores.
+View: schematic. Wall time 52 s on 8 cores.
 
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 Bench    Where         iip3_dbm  id_core_ma  id_pmos_ua  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
-twotone  tt_low_cold   0.27                                                               -108.61    48.06            15.35                                                                              0.27            0.38            -60.55   -14.65
-twotone  tt_low_hot    1.57                                                               -126.41    63.26            14.61                                                                              1.57            1.73            -63.15   -15.39
-twotone  tt_high_cold  2.02                                                               -108.2     44.15            15.56                                                                              2.32            2.02            -64.05   -14.44
-twotone  tt_high_hot   0.04                                                               -124.71    64.64            14.89                                                                              0.23            0.04            -60.07   -15.11
-core_dc  tt_low_cold             2.872       57.564      16.307      1.7965                                                    18.225      0.002872   2.8724           2.9249           2.9661                                                                0.5189
-core_dc  tt_low_hot              3.2146      57.086      10.933      1.8111                                                    14.343      0.0032146  3.2147           3.274            3.3219                                                                0.4185
-core_dc  tt_high_cold            2.9735      62.712      16.355      1.7988                                                    18.053      0.0029735  2.8798           2.9325           2.9738                                                                0.51922
-core_dc  tt_high_hot             3.33        60.116      10.133      1.8119                                                    14.272      0.00333    3.2227           3.2822           3.3302                                                                0.41851
+twotone  tt_low_cold   0.55                                                               -108.67    47.56            15.32                                                                              0.55            0.81            -61.1    -14.68
+twotone  tt_low_hot    1.42                                                               -126.92    64.07            14.64                                                                              1.42            1.81            -62.85   -15.36
+twotone  tt_high_cold  2.31                                                               -108.09    43.48            15.59                                                                              2.49            2.31            -64.61   -14.41
+twotone  tt_high_hot   0.2                                                                -125.97    65.57            14.94                                                                              0.2             0.22            -60.41   -15.06
+core_dc  tt_low_cold             2.859       57.651      16.367      2.2141                                                    18.247      0.002859   2.8592           2.924            2.9755                                                                0.51869
+core_dc  tt_low_hot              3.2265      57.032      10.906      1.9468                                                    14.332      0.0032265  3.2267           3.2907           3.344                                                                 0.41863
+core_dc  tt_high_cold            2.9829      62.637      16.347      2.218                                                     18.038      0.0029829  2.8665           2.9315           2.9832                                                                0.51931
+core_dc  tt_high_hot             3.352       59.996      10.087      1.9472                                                    14.252      0.003352   3.2346           3.2988           3.3522                                                                0.41877
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 
 Command::
 
-    PDK_ROOT=/work/main/build/records/dibl_spread_1_kit signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 2 --out build/records/dibl_spread_1 --schematic
+    PDK_ROOT=/work/main/build/records/dibl_spread_1_kit signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 8 --out build/records/dibl_spread_1 --schematic
 
-View: schematic. lv CFL scaled by 0.00 (NMOS) and 0.32 (PMOS). Wall time 98 s on 2 cores.
+View: schematic. Kit cards edited, sg13g2_moslv_parm.lib: cfl in sg13g2_lv_nmos held at 0, cfl in sg13g2_lv_pmos scaled by 0.32. Wall time 51 s on 8 cores.
 
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 Bench    Where         iip3_dbm  id_core_ma  id_pmos_ua  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
-twotone  tt_low_cold   1.54                                                               -110.44    47.36            15.44                                                                              1.61            1.54            -63.08   -14.56
-twotone  tt_low_hot    1.46                                                               -127.64    64.72            14.66                                                                              1.46            1.51            -62.92   -15.34
-twotone  tt_high_cold  3.45                                                               -109.96    43.07            15.65                                                                              4.73            3.45            -66.9    -14.35
-twotone  tt_high_hot   0.28                                                               -125.65    65.09            14.93                                                                              0.57            0.28            -60.56   -15.07
-core_dc  tt_low_cold             2.8771      54.212      16.248      1.7074                                                    18.265      0.0028771  2.8774           2.9274           2.966                                                                 0.51962
-core_dc  tt_low_hot              3.2071      54.699      11.017      1.7295                                                    14.387      0.0032071  3.2073           3.2637           3.3088                                                                0.41929
-core_dc  tt_high_cold            2.9734      58.916      16.329      1.7098                                                    18.104      0.0029734  2.8847           2.9349           2.9737                                                                0.51997
-core_dc  tt_high_hot             3.3168      57.527      10.236      1.7304                                                    14.322      0.0033168  3.2152           3.2718           3.317                                                                 0.41933
+twotone  tt_low_cold   2.01                                                               -110.49    46.48            15.41                                                                              2.01            2.06            -64.01   -14.59
+twotone  tt_low_hot    1.28                                                               -127.14    64.57            14.69                                                                              1.28            1.54            -62.57   -15.31
+twotone  tt_high_cold  3.69                                                               -109.83    42.44            15.67                                                                              5.19            3.69            -67.39   -14.33
+twotone  tt_high_hot   0.47                                                               -126.78    65.85            14.98                                                                              0.53            0.47            -60.93   -15.02
+core_dc  tt_low_cold             2.8642      54.306      16.308      2.1235                                                    18.287      0.0028642  2.8644           2.9266           2.9756                                                                0.51941
+core_dc  tt_low_hot              3.2189      54.646      10.989      1.8645                                                    14.376      0.0032189  3.2191           3.2803           3.3307                                                                0.41942
+core_dc  tt_high_cold            2.9829      58.839      16.322      2.1257                                                    18.088      0.0029829  2.8717           2.9341           2.9832                                                                0.52006
+core_dc  tt_high_hot             3.3387      57.417      10.19       1.865                                                     14.302      0.0033387  3.2271           3.2884           3.3389                                                                0.41959
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 
 Command::
 
-    PDK_ROOT=/work/main/build/records/dibl_spread_2_kit signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 2 --out build/records/dibl_spread_2 --schematic
+    PDK_ROOT=/work/main/build/records/dibl_spread_2_kit signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 8 --out build/records/dibl_spread_2 --schematic
 
-View: schematic. lv CFL scaled by 9.00 (NMOS) and 1.78 (PMOS). Wall time 98 s on 2 cores.
+View: schematic. Kit cards edited, sg13g2_moslv_parm.lib: cfl in sg13g2_lv_nmos scaled by 9, cfl in sg13g2_lv_pmos scaled by 1.78. Wall time 54 s on 8 cores.
 
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 Bench    Where         iip3_dbm  id_core_ma  id_pmos_ua  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
-twotone  tt_low_cold   -0.29                                                              -108.29    48.86            14.96                                                                              -0.29           0.13            -59.43   -15.04
-twotone  tt_low_hot    1.63                                                               -125.57    62.31            14.45                                                                              1.63            1.84            -63.26   -15.55
-twotone  tt_high_cold  0.69                                                               -107.36    45.99            15.26                                                                              0.69            0.92            -61.37   -14.74
-twotone  tt_high_hot   -0.3                                                               -129.8     70.4             14.83                                                                              -0.22           -0.3            -59.4    -15.17
-core_dc  tt_low_cold             2.8423      61.842      16.508      2.6404                                                    17.892      0.0028423  2.8426           2.9197           2.9844                                                                0.5129
-core_dc  tt_low_hot              3.2862      59.636      10.284      2.5526                                                    13.989      0.0032862  3.2864           3.3725           3.4473                                                                0.41229
-core_dc  tt_high_cold            2.9918      67.203      16.258      2.6411                                                    17.628      0.0029918  2.8499           2.9272           2.9922                                                                0.513
-core_dc  tt_high_hot             3.4555      62.6        9.3392      2.5541                                                    13.867      0.0034555  3.2945           3.3809           3.4558                                                                0.41199
+twotone  tt_low_cold   -0.08                                                              -108.31    48.47            14.93                                                                              -0.08           0.55            -59.84   -15.07
+twotone  tt_low_hot    1.56                                                               -125.33    62.2             14.47                                                                              1.56            2.02            -63.13   -15.53
+twotone  tt_high_cold  0.73                                                               -107.28    45.82            15.29                                                                              0.73            1.13            -61.46   -14.71
+twotone  tt_high_hot   -0.21                                                              -128.78    69.2             14.87                                                                              -0.21           -0.13           -59.58   -15.13
+core_dc  tt_low_cold             2.828       61.956      16.573      3.0636                                                    17.916      0.002828   2.8282           2.9176           2.9932                                                                0.51267
+core_dc  tt_low_hot              3.2985      59.572      10.258      2.6877                                                    13.978      0.0032985  3.2987           3.3898           3.4702                                                                0.4124
+core_dc  tt_high_cold            3.0006      67.131      16.245      3.0655                                                    17.614      0.0030006  2.8355           2.9252           3.0009                                                                0.51305
+core_dc  tt_high_hot             3.4785      62.475      9.3009      2.6875                                                    13.846      0.0034785  3.3068           3.3981           3.4787                                                                0.41221
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
+
+Rows missed:
+
+- row core_vdd_spread, missed on the schematic: 3.06553 % (at most 3) at tt_high_cold; 4 values from 2.6875 to 3.0655, 2 outside
 
 .. end dibl_spread
 
@@ -444,33 +451,33 @@ Trim code
 
 Two-tone IIP3 and supply current at tt for the eight codes of TRIM2..0 (trim_code 0 to 7, TRIM2 the high bit); the default is 100.
 
-Run on 2026-12-23 at commit faf99ad.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml twotone function --corner tt --samples 0 -j 6 --out build/records/trim_0 --at trim_code=0,1,2,3,4,5,6,7
+    signoff sim records/laor.records.toml twotone function --corner tt --samples 0 -j 8 --out build/records/trim_0 --at trim_code=0,1,2,3,4,5,6,7
 
-View: extracted laor_amp, laor_bias on the schematic. Wall time 176 s on 6 cores.
+View: extracted. Wall time 106 s on 8 cores.
 
 ========  ================  ========  ======  =======  =======  ===============  =========  ==========  ==========  ==========  ==============  ==============  ============  ==============  ==========  =========  ==========  ========
 Bench     Where             iip3_dbm  idd_ma  gain_db  im3_dbc  floor_margin_db  floor_dbc  idd_off     idd_off_ua  idd_on      iip3_lower_dbm  iip3_upper_dbm  iref_pin_off  iref_pin_off_v  output_dbm  settle_ns  settled     vout_rms
 ========  ================  ========  ======  =======  =======  ===============  =========  ==========  ==========  ==========  ==============  ==============  ============  ==============  ==========  =========  ==========  ========
-twotone   tt trim_code=0.0  -0.04             14.35    -59.92   60.34            -120.26                                        -0.04           0.09                                          -15.65
-twotone   tt trim_code=1.0  -0.16             14.3     -59.68   62.34            -122.02                                        -0.16           -0.04                                         -15.7
-twotone   tt trim_code=2.0  -0.16             14.25    -59.68   63.72            -123.39                                        -0.16           -0.06                                         -15.75
-twotone   tt trim_code=3.0  -0.06             14.21    -59.88   63.87            -123.75                                        -0.06           0.02                                          -15.79
-twotone   tt trim_code=4.0  0.14              14.16    -60.28   63               -123.28                                        0.14            0.2                                           -15.84
-twotone   tt trim_code=5.0  0.44              14.11    -60.88   60.97            -121.84                                        0.44            0.47                                          -15.89
-twotone   tt trim_code=6.0  0.83              14.07    -61.66   58.86            -120.52                                        0.84            0.83                                          -15.93
-twotone   tt trim_code=7.0  1.28              14.02    -62.57   57.09            -119.66                                        1.36            1.28                                          -15.98
-function  tt trim_code=0.0            3.3699  14.369                                        7.1014e-09  -0.0071014  -0.00337                                    0.67854       0.67854                     254.95     3.5595e-07  0.036976
-function  tt trim_code=1.0            3.3777  14.321                                        7.101e-09   -0.007101   -0.0033777                                  0.67854       0.67854                     254.88     3.5588e-07  0.036774
-function  tt trim_code=2.0            3.3855  14.274                                        7.1015e-09  -0.0071014  -0.0033855                                  0.67854       0.67854                     254.81     3.5581e-07  0.036573
-function  tt trim_code=3.0            3.3935  14.226                                        7.1014e-09  -0.0071014  -0.0033935                                  0.67854       0.67854                     254.72     3.5573e-07  0.036372
-function  tt trim_code=4.0            3.4016  14.178                                        7.1017e-09  -0.0071018  -0.0034016                                  0.67854       0.67854                     254.61     3.5561e-07  0.036175
-function  tt trim_code=5.0            3.4099  14.131                                        7.1018e-09  -0.0071018  -0.0034099                                  0.67854       0.67854                     254.15     3.5515e-07  0.035976
-function  tt trim_code=6.0            3.4183  14.083                                        7.1015e-09  -0.0071015  -0.0034183                                  0.67854       0.67854                     254.03     3.5503e-07  0.035779
-function  tt trim_code=7.0            3.4269  14.035                                        7.1017e-09  -0.0071017  -0.0034269                                  0.67854       0.67854                     253.94     3.5494e-07  0.035582
+twotone   tt trim_code=0.0  -0.01             14.41    -59.98   60.04            -120.02                                        -0.01           0.03                                          -15.59
+twotone   tt trim_code=1.0  -0.18             14.36    -59.63   61.8             -121.43                                        -0.18           -0.15                                         -15.64
+twotone   tt trim_code=2.0  -0.22             14.3     -59.56   63.8             -123.35                                        -0.22           -0.2                                          -15.7
+twotone   tt trim_code=3.0  -0.13             14.25    -59.74   63.23            -122.96                                        -0.13           -0.12                                         -15.75
+twotone   tt trim_code=4.0  0.06              14.2     -60.12   62.69            -122.81                                        0.08            0.06                                          -15.8
+twotone   tt trim_code=5.0  0.36              14.15    -60.71   60.9             -121.62                                        0.41            0.36                                          -15.85
+twotone   tt trim_code=6.0  0.77              14.1     -61.53   58.58            -120.11                                        0.88            0.77                                          -15.9
+twotone   tt trim_code=7.0  1.29              14.04    -62.59   56.6             -119.19                                        1.51            1.29                                          -15.96
+function  tt trim_code=0.0            3.5278  14.426                                        6.5983e-09  -0.0065983  -0.0035278                                  0.67854       0.67854                     410.98     5.1198e-07  0.037222
+function  tt trim_code=1.0            3.539   14.376                                        6.5982e-09  -0.0065982  -0.003539                                   0.67854       0.67854                     344.32     4.4532e-07  0.037005
+function  tt trim_code=2.0            3.5503  14.325                                        6.5983e-09  -0.0065983  -0.0035503                                  0.67854       0.67854                     188.24     2.8924e-07  0.036789
+function  tt trim_code=3.0            3.5619  14.273                                        6.5984e-09  -0.0065984  -0.0035619                                  0.67854       0.67854                     188.2      2.892e-07   0.036571
+function  tt trim_code=4.0            3.5736  14.221                                        6.5987e-09  -0.0065987  -0.0035736                                  0.67854       0.67854                     188.15     2.8915e-07  0.036354
+function  tt trim_code=5.0            3.5857  14.168                                        6.5986e-09  -0.0065986  -0.0035857                                  0.67854       0.67854                     188.07     2.8907e-07  0.036132
+function  tt trim_code=6.0            3.5981  14.115                                        6.5987e-09  -0.0065987  -0.003598                                   0.67854       0.67854                     187.43     2.8843e-07  0.03591
+function  tt trim_code=7.0            3.6107  14.06                                         6.5986e-09  -0.0065986  -0.0036107                                  0.67854       0.67854                     187.29     2.8829e-07  0.035687
 ========  ================  ========  ======  =======  =======  ===============  =========  ==========  ==========  ==========  ==============  ==============  ============  ==============  ==========  =========  ==========  ========
 
 .. end trim
@@ -485,22 +492,22 @@ IIP3 against input level, from the model
 
 The Verilog-A model, fitted at each corner from its block runs, in the two-tone bench from -50 to -15 dBm per tone; the transistors at -40, -30 and -20 dBm beside it.
 
-Run on 2026-12-23 at commit f8fa07f.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml model_level --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/model_level_0
+    signoff sim records/laor.records.toml model_level --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/model_level_0
 
-View: extracted laor_amp, laor_bias on the schematic. Wall time 580 s on 4 cores.
+View: extracted. Wall time 286 s on 8 cores.
 
 ===========  =======  ==============  ======
 Bench        Where    model_iip3_dbm  points
 ===========  =======  ==============  ======
-model_level  tt       -0.8174         11
-model_level  ss_cold  -3.585          11
-model_level  ss_hot   1.133           11
-model_level  ff_cold  -5.241          11
-model_level  ff_hot   -1.209          11
+model_level  tt       -1.094          11
+model_level  ss_cold  -3.603          11
+model_level  ss_hot   1.066           11
+model_level  ff_cold  -5.757          11
+model_level  ff_hot   -1.51           11
 ===========  =======  ==============  ======
 
 Points, model and transistors:
@@ -508,66 +515,68 @@ Points, model and transistors:
 =======  ===========  =======  ========
 Corner   Source       pin_dbm  iip3_dbm
 =======  ===========  =======  ========
-ff_cold  model        -50      -6.38
-ff_cold  model        -45      -6.36
-ff_cold  model        -40      -6.27
-ff_cold  model        -35      -6.00
-ff_cold  model        -30      -5.24
-ff_cold  model        -25      -3.31
-ff_cold  model        -20      0.54
-ff_cold  model        -15      1.04
-ff_cold  transistors  -40      -5.77
-ff_cold  transistors  -30      -4.44
-ff_cold  transistors  -20      -2.88
-ff_hot   model        -50      -1.54
-ff_hot   model        -45      -1.53
-ff_hot   model        -40      -1.51
-ff_hot   model        -35      -1.44
-ff_hot   model        -30      -1.21
-ff_hot   model        -25      -0.50
-ff_hot   model        -20      2.08
-ff_hot   model        -15      4.21
-ff_hot   transistors  -40      -1.99
-ff_hot   transistors  -30      -1.23
-ff_hot   transistors  -20      4.69
-ss_cold  model        -50      -5.40
-ss_cold  model        -45      -5.36
+ff_cold  model        -50      -6.85
+ff_cold  model        -45      -6.82
+ff_cold  model        -40      -6.74
+ff_cold  model        -35      -6.48
+ff_cold  model        -30      -5.76
+ff_cold  model        -25      -3.91
+ff_cold  model        -20      0.81
+ff_cold  model        -15      1.55
+ff_cold  transistors  -40      -6.63
+ff_cold  transistors  -30      -5.14
+ff_cold  transistors  -20      -3.04
+ff_hot   model        -50      -1.84
+ff_hot   model        -45      -1.83
+ff_hot   model        -40      -1.81
+ff_hot   model        -35      -1.73
+ff_hot   model        -30      -1.51
+ff_hot   model        -25      -0.80
+ff_hot   model        -20      1.81
+ff_hot   model        -15      4.49
+ff_hot   transistors  -40      -2.11
+ff_hot   transistors  -30      -1.36
+ff_hot   transistors  -20      4.48
+ss_cold  model        -50      -5.41
+ss_cold  model        -45      -5.37
 ss_cold  model        -40      -5.23
-ss_cold  model        -35      -4.82
-ss_cold  model        -30      -3.59
-ss_cold  model        -25      0.15
-ss_cold  model        -20      -3.44
-ss_cold  model        -15      -0.87
-ss_cold  transistors  -40      -5.35
-ss_cold  transistors  -30      -3.51
-ss_cold  transistors  -20      -2.59
-ss_hot   model        -50      1.15
-ss_hot   model        -45      1.15
-ss_hot   model        -40      1.15
-ss_hot   model        -35      1.15
-ss_hot   model        -30      1.13
-ss_hot   model        -25      0.88
-ss_hot   model        -20      -1.24
-ss_hot   model        -15      0.63
-ss_hot   transistors  -40      1.66
-ss_hot   transistors  -30      2.15
-ss_hot   transistors  -20      1.86
-tt       model        -50      -1.57
-tt       model        -45      -1.55
-tt       model        -40      -1.50
-tt       model        -35      -1.33
-tt       model        -30      -0.82
-tt       model        -25      0.46
-tt       model        -20      -0.07
-tt       model        -15      0.76
-tt       transistors  -40      -1.35
-tt       transistors  -30      0.14
-tt       transistors  -20      3.15
+ss_cold  model        -35      -4.83
+ss_cold  model        -30      -3.60
+ss_cold  model        -25      0.19
+ss_cold  model        -20      -3.43
+ss_cold  model        -15      -0.85
+ss_cold  transistors  -40      -5.32
+ss_cold  transistors  -30      -3.44
+ss_cold  transistors  -20      -2.54
+ss_hot   model        -50      1.04
+ss_hot   model        -45      1.04
+ss_hot   model        -40      1.05
+ss_hot   model        -35      1.06
+ss_hot   model        -30      1.07
+ss_hot   model        -25      0.86
+ss_hot   model        -20      -1.23
+ss_hot   model        -15      0.52
+ss_hot   transistors  -40      1.73
+ss_hot   transistors  -30      2.23
+ss_hot   transistors  -20      1.97
+tt       model        -50      -1.84
+tt       model        -45      -1.82
+tt       model        -40      -1.77
+tt       model        -35      -1.60
+tt       model        -30      -1.09
+tt       model        -25      0.20
+tt       model        -20      0.12
+tt       model        -15      0.84
+tt       transistors  -40      -1.44
+tt       transistors  -30      0.06
+tt       transistors  -20      3.35
 =======  ===========  =======  ========
 
 Points whose IM3 lies less than 20 dB above the numeric floor:
 
-- ff_hot model pin_dbm=-15 (18.7 dB)
+- ff_cold model pin_dbm=-20 (19.4 dB)
+- ff_cold model pin_dbm=-15 (18.8 dB)
+- ff_hot model pin_dbm=-15 (18.1 dB)
 
 .. end model_level
 
@@ -581,22 +590,22 @@ IIP3 against tone spacing, from the model
 
 The Verilog-A model in the two-tone bench at -30 dBm per tone, the tones 1 to 40 MHz apart about 915 MHz; the transistors at 5, 10 and 20 MHz beside it.
 
-Run on 2026-12-23 at commit f8fa07f.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml model_spacing --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/model_spacing_0
+    signoff sim records/laor.records.toml model_spacing --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/model_spacing_0
 
-View: extracted laor_amp, laor_bias on the schematic. Wall time 497 s on 4 cores.
+View: extracted. Wall time 287 s on 8 cores.
 
 =============  =======  ==============  ======
 Bench          Where    model_iip3_dbm  points
 =============  =======  ==============  ======
-model_spacing  tt       -0.8174         9
-model_spacing  ss_cold  -3.585          9
-model_spacing  ss_hot   1.133           9
-model_spacing  ff_cold  -5.241          9
-model_spacing  ff_hot   -1.209          9
+model_spacing  tt       -1.094          9
+model_spacing  ss_cold  -3.603          9
+model_spacing  ss_hot   1.066           9
+model_spacing  ff_cold  -5.757          9
+model_spacing  ff_hot   -1.51           9
 =============  =======  ==============  ======
 
 Points, model and transistors:
@@ -604,51 +613,51 @@ Points, model and transistors:
 =======  ===========  ===========  ========
 Corner   Source       spacing_mhz  iip3_dbm
 =======  ===========  ===========  ========
-ff_cold  model        1            -5.10
-ff_cold  model        2            -5.11
-ff_cold  model        5            -5.22
-ff_cold  model        10           -5.24
-ff_cold  model        20           -5.46
-ff_cold  model        40           -5.95
-ff_cold  transistors  5            -4.44
-ff_cold  transistors  10           -4.44
-ff_cold  transistors  20           -4.64
-ff_hot   model        1            -0.61
-ff_hot   model        2            -0.67
-ff_hot   model        5            -0.97
-ff_hot   model        10           -1.21
-ff_hot   model        20           -1.91
-ff_hot   model        40           -2.98
-ff_hot   transistors  5            -1.15
-ff_hot   transistors  10           -1.23
-ff_hot   transistors  20           -1.57
-ss_cold  model        1            -3.55
-ss_cold  model        2            -3.55
-ss_cold  model        5            -3.63
-ss_cold  model        10           -3.59
-ss_cold  model        20           -3.83
-ss_cold  model        40           -4.61
-ss_cold  transistors  5            -3.48
-ss_cold  transistors  10           -3.51
-ss_cold  transistors  20           -3.66
-ss_hot   model        1            2.55
-ss_hot   model        2            2.42
-ss_hot   model        5            1.79
-ss_hot   model        10           1.13
-ss_hot   model        20           -0.34
-ss_hot   model        40           -2.21
-ss_hot   transistors  5            2.23
-ss_hot   transistors  10           2.15
-ss_hot   transistors  20           1.74
-tt       model        1            0.16
-tt       model        2            0.06
-tt       model        5            -0.44
-tt       model        10           -0.82
-tt       model        20           -1.88
-tt       model        40           -3.39
-tt       transistors  5            0.28
-tt       transistors  10           0.14
-tt       transistors  20           -0.18
+ff_cold  model        1            -5.66
+ff_cold  model        2            -5.67
+ff_cold  model        5            -5.76
+ff_cold  model        10           -5.76
+ff_cold  model        20           -5.92
+ff_cold  model        40           -6.30
+ff_cold  transistors  5            -5.17
+ff_cold  transistors  10           -5.14
+ff_cold  transistors  20           -5.29
+ff_hot   model        1            -0.98
+ff_hot   model        2            -1.03
+ff_hot   model        5            -1.30
+ff_hot   model        10           -1.51
+ff_hot   model        20           -2.14
+ff_hot   model        40           -3.13
+ff_hot   transistors  5            -1.34
+ff_hot   transistors  10           -1.36
+ff_hot   transistors  20           -1.63
+ss_cold  model        1            -3.56
+ss_cold  model        2            -3.56
+ss_cold  model        5            -3.64
+ss_cold  model        10           -3.60
+ss_cold  model        20           -3.85
+ss_cold  model        40           -4.65
+ss_cold  transistors  5            -3.46
+ss_cold  transistors  10           -3.44
+ss_cold  transistors  20           -3.59
+ss_hot   model        1            2.66
+ss_hot   model        2            2.50
+ss_hot   model        5            1.78
+ss_hot   model        10           1.07
+ss_hot   model        20           -0.45
+ss_hot   model        40           -2.31
+ss_hot   transistors  5            2.51
+ss_hot   transistors  10           2.23
+ss_hot   transistors  20           1.97
+tt       model        1            -0.20
+tt       model        2            -0.29
+tt       model        5            -0.75
+tt       model        10           -1.09
+tt       model        20           -2.08
+tt       model        40           -3.51
+tt       transistors  5            0.10
+tt       transistors  10           0.06
+tt       transistors  20           -0.22
 =======  ===========  ===========  ========
 
 .. end model_spacing
@@ -663,36 +672,36 @@ RF at the bias nodes
 
 915 MHz at the NMOS replica gate, VC and the PMOS replica's gate, against G, on the leaf schematics (their nets are not labelled in the extracted cell); and the supply current and gain with one tone of -30, -20 and -15 dBm, on the extracted laor_amp, for the bias shift that the leakage rectifies.
 
-Run on 2026-12-23 at commit 6f919a9.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml replica_leak --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 6 --out build/records/rf_leakage_0 --schematic
+    signoff sim records/laor.records.toml replica_leak --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/rf_leakage_0 --schematic
 
-View: schematic. Wall time 1 s on 6 cores.
+View: schematic. Wall time 1 s on 8 cores.
 
 ============  =======  ===============  =======  ===============
 Bench         Where    replica_gate_db  vc_db    pmos_replica_db
 ============  =======  ===============  =======  ===============
-replica_leak  tt       -27.13           -14.424  -53.243
-replica_leak  ss_cold  -28.697          -14.745  -54.883
-replica_leak  ss_hot   -28.798          -16.103  -56.599
-replica_leak  ff_cold  -25.36           -12.551  -49.704
-replica_leak  ff_hot   -25.449          -13.537  -51.013
+replica_leak  tt       -27.125          -14.432  -53.381
+replica_leak  ss_cold  -28.684          -14.806  -55.096
+replica_leak  ss_hot   -28.795          -16.142  -56.694
+replica_leak  ff_cold  -25.344          -12.46   -49.803
+replica_leak  ff_hot   -25.438          -13.505  -51.102
 ============  =======  ===============  =======  ===============
 
 Command::
 
-    signoff sim records/laor.records.toml function --corner tt --samples 0 -j 6 --out build/records/rf_leakage_1 --at pin_dbm=-30,-20,-15
+    signoff sim records/laor.records.toml function --corner tt --samples 0 -j 8 --out build/records/rf_leakage_1 --at pin_dbm=-30,-20,-15
 
-View: extracted laor_amp, laor_bias on the schematic. Wall time 43 s on 6 cores.
+View: extracted. Wall time 41 s on 8 cores.
 
 ========  ================  ======  =======  ==========  ==========  ==========  ============  ==============  =========  ==========  ========
 Bench     Where             idd_ma  gain_db  idd_off     idd_off_ua  idd_on      iref_pin_off  iref_pin_off_v  settle_ns  settled     vout_rms
 ========  ================  ======  =======  ==========  ==========  ==========  ============  ==============  =========  ==========  ========
-function  tt pin_dbm=-30.0  3.4016  14.178   7.1017e-09  -0.0071018  -0.0034016  0.67854       0.67854         254.61     3.5561e-07  0.036175
-function  tt pin_dbm=-20.0  4.026   14.242   5.8049e-08  -0.058049   -0.004026   0.67854       0.67854         898.55     9.9955e-07  0.11523
-function  tt pin_dbm=-15.0  5.4708  14.424   1.0647e-07  -0.10647    -0.0054708  0.67854       0.67854         898.58     9.9958e-07  0.20926
+function  tt pin_dbm=-30.0  3.5736  14.221   6.5987e-09  -0.0065987  -0.0035736  0.67854       0.67854         188.15     2.8915e-07  0.036354
+function  tt pin_dbm=-20.0  4.2006  14.28    5.8924e-08  -0.058924   -0.0042006  0.67854       0.67854         898.55     9.9955e-07  0.11574
+function  tt pin_dbm=-15.0  5.6515  14.456   1.0239e-07  -0.10239    -0.0056515  0.67854       0.67854         898.58     9.9958e-07  0.21002
 ========  ================  ======  =======  ==========  ==========  ==========  ============  ==============  =========  ==========  ========
 
 .. end rf_leakage
@@ -711,18 +720,18 @@ Model time step
 
 The Verilog-A model's two-tone at tt, -30 dBm, against its maximum time step from 5 to 0.25 ps (the model bench takes 0.5 ps); the transistors' at 10 and 5 ps (the two-tone bench's own) beside it.
 
-Run on 2026-12-23 at commit 0936a60.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml model_step --corner tt --samples 0 -j 6 --out build/records/model_step_0
+    signoff sim records/laor.records.toml model_step --corner tt --samples 0 -j 8 --out build/records/model_step_0
 
-View: extracted laor_amp, laor_bias on the schematic. Wall time 124 s on 6 cores.
+View: extracted. Wall time 161 s on 8 cores.
 
 ==========  =====  ==============  ======
 Bench       Where  model_iip3_dbm  points
 ==========  =====  ==============  ======
-model_step  tt     -0.8174         9
+model_step  tt     -1.094          9
 ==========  =====  ==============  ======
 
 Points, model and transistors:
@@ -730,15 +739,15 @@ Points, model and transistors:
 ======  ===========  =======  ========
 Corner  Source       step_ps  iip3_dbm
 ======  ===========  =======  ========
-tt      model        5        -0.58
-tt      model        4        -1.43
-tt      model        3        -1.31
-tt      model        2        -1.12
-tt      model        1        -0.92
-tt      model        0.5      -0.82
-tt      model        0.25     -0.77
-tt      transistors  10       0.14
-tt      transistors  5        0.14
+tt      model        5        -0.87
+tt      model        4        -1.71
+tt      model        3        -1.57
+tt      model        2        -1.38
+tt      model        1        -1.19
+tt      model        0.5      -1.09
+tt      model        0.25     -1.04
+tt      transistors  10       0.06
+tt      transistors  5        0.06
 ======  ===========  =======  ========
 
 .. end model_step
@@ -762,20 +771,20 @@ Cascode fit window of the model
 
 The Verilog-A model's two-tone at -30 dBm with the cascode law fitted over the NMOS polynomial's +-0.12 V gate window, as the model bench fits it, and over +-0.05 V; the transistors beside it.
 
-Run on 2026-12-23 at commit 0936a60.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml model_window --corner tt,ss_hot,ff_cold --samples 0 -j 6 --out build/records/model_window_0
+    signoff sim records/laor.records.toml model_window --corner tt,ss_hot,ff_cold --samples 0 -j 8 --out build/records/model_window_0
 
-View: extracted laor_amp, laor_bias on the schematic. Wall time 79 s on 6 cores.
+View: extracted. Wall time 106 s on 8 cores.
 
 ============  =======  ==============  ======
 Bench         Where    model_iip3_dbm  points
 ============  =======  ==============  ======
-model_window  tt       -0.8174         3
-model_window  ss_hot   1.133           3
-model_window  ff_cold  -5.241          3
+model_window  tt       -1.094          3
+model_window  ss_hot   1.066           3
+model_window  ff_cold  -5.757          3
 ============  =======  ==============  ======
 
 Points, model and transistors:
@@ -783,15 +792,15 @@ Points, model and transistors:
 =======  ===========  ================  ========
 Corner   Source       cascode_window_v  iip3_dbm
 =======  ===========  ================  ========
-ff_cold  model        0.12              -5.24
-ff_cold  model        0.05              -6.20
-ff_cold  transistors  -                 -4.44
-ss_hot   model        0.12              1.13
-ss_hot   model        0.05              -0.46
-ss_hot   transistors  -                 2.15
-tt       model        0.12              -0.82
-tt       model        0.05              -3.32
-tt       transistors  -                 0.14
+ff_cold  model        0.12              -5.76
+ff_cold  model        0.05              -6.61
+ff_cold  transistors  -                 -5.14
+ss_hot   model        0.12              1.07
+ss_hot   model        0.05              -0.67
+ss_hot   transistors  -                 2.23
+tt       model        0.12              -1.09
+tt       model        0.05              -3.48
+tt       transistors  -                 0.06
 =======  ===========  ================  ========
 
 .. end model_window
@@ -813,8 +822,8 @@ The core current is that of core_dc's copy of laor_core held at the
 stage's bias, so its samples carry the copy's own draws besides the
 bias's: section 4's core current is not the bias mismatch alone. In the
 run recorded below the lv MOS threshold and mobility terms alone give
-2.54 % of the mean (mean 3.066 mA), the length and width draws alone
-5.74 %, the resistor draws 0.01 %, all draws together 5.05 %. A sigma over
+2.79 % of the mean (mean 3.070 mA), the length and width draws alone
+4.68 %, the resistor draws 0.01 %, all draws together 4.14 %. A sigma over
 20 samples has a standard error of about 16 % of itself; section 19's sum
 over the devices, free of sampling, gives 2.51 % on the leaf schematics.
 Both lie under the 3 % aim. With the first NMOS replica (16 fingers and a
@@ -831,52 +840,52 @@ Core current mismatch by draw
 
 Twenty fixed-seed mismatch samples at tt of the core current, with the kit's cards as they are and with all mismatch draws but one group held at zero in a shadow copy of its cards: the lv MOS threshold and mobility terms, the lv MOS length and width draws, and the resistor draws. Capacitor draws stay on and move no DC current; laor has no hv MOS or HBT. Aim: the threshold and mobility terms at most 3 % sigma of the mean.
 
-Run on 2026-12-23 at commit 1a4dec5.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_0
+    signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 8 --out build/records/mismatch_split_0
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 63 s on 2 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 9 s on 8 cores.
 
-=======  ===========  ==========================  ==========================  ============================  ===========================  ===================================  ===========================  ===========================  ===========================  ==========================  ===============================
-Bench    Where        id_core_ma                  a3_over_a1                  core_vdd_spread_pct           gm_over_id                   id_core                              id_core_1v08_ma              id_core_1v20_ma              id_core_1v32_ma              id_pmos_ua                  vg_bias
-=======  ===========  ==========================  ==========================  ============================  ===========================  ===================================  ===========================  ===========================  ===========================  ==========================  ===============================
-core_dc  tt           3.0875                      15.039                      2.0427                        16.301                       0.0030875                            3.0246                       3.0877                       3.1396                       59.158                      0.47556
-core_dc  tt mismatch  2.8797..3.497(sigma 0.156)  13.76..15.642(sigma 0.473)  1.9588..2.1787(sigma 0.0537)  15.814..16.568(sigma 0.193)  0.0028797..0.003497(sigma 0.000156)  2.8226..3.4279(sigma 0.154)  2.8799..3.4973(sigma 0.156)  2.9276..3.5545(sigma 0.158)  52.763..63.859(sigma 3.21)  0.47275..0.47711(sigma 0.00124)
-=======  ===========  ==========================  ==========================  ============================  ===========================  ===================================  ===========================  ===========================  ===========================  ==========================  ===============================
-
-Command::
-
-    PDK_ROOT=/work/main/build/records/mismatch_split_1_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_1
-
-View: extracted laor_amp, laor_core on the schematic. Kit cards edited, resistors_mod_mismatch.lib: smm_rsh held at 0, smm_w held at 0, smm_l held at 0; sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_dw_mm held at 0, sg13g2_lv_nmos_dl_mm held at 0, sg13g2_lv_pmos_dw_mm held at 0, sg13g2_lv_pmos_dl_mm held at 0. Wall time 42 s on 2 cores.
-
-=======  ===========  ============================  ===========================  ===========================  ==========================  ====================================  ===========================  ============================  ===========================  ==========================  ===============================
-Bench    Where        id_core_ma                    a3_over_a1                   core_vdd_spread_pct          gm_over_id                  id_core                               id_core_1v08_ma              id_core_1v20_ma               id_core_1v32_ma              id_pmos_ua                  vg_bias
-=======  ===========  ============================  ===========================  ===========================  ==========================  ====================================  ===========================  ============================  ===========================  ==========================  ===============================
-core_dc  tt           3.0875                        15.039                       2.0427                       16.301                      0.0030875                             3.0246                       3.0877                        3.1396                       59.158                      0.47556
-core_dc  tt mismatch  2.8534..3.1669(sigma 0.0778)  14.636..15.419(sigma 0.166)  1.9875..2.093(sigma 0.0334)  16.18..16.59(sigma 0.0978)  0.0028534..0.0031669(sigma 7.78e-05)  2.7939..3.102(sigma 0.0764)  2.8536..3.1672(sigma 0.0778)  2.9027..3.2207(sigma 0.079)  57.256..63.358(sigma 1.95)  0.47334..0.47931(sigma 0.00121)
-=======  ===========  ============================  ===========================  ===========================  ==========================  ====================================  ===========================  ============================  ===========================  ==========================  ===============================
+=======  ===========  ===========================  ===========================  ===========================  ==========================  ====================================  ===========================  ===========================  ===========================  ==========================  ==============================
+Bench    Where        id_core_ma                   a3_over_a1                   core_vdd_spread_pct          gm_over_id                  id_core                               id_core_1v08_ma              id_core_1v20_ma              id_core_1v32_ma              id_pmos_ua                  vg_bias
+=======  ===========  ===========================  ===========================  ===========================  ==========================  ====================================  ===========================  ===========================  ===========================  ==========================  ==============================
+core_dc  tt           3.0875                       15.039                       2.0427                       16.301                      0.0030875                             3.0246                       3.0877                       3.1396                       59.158                      0.47556
+core_dc  tt mismatch  2.8259..3.4254(sigma 0.129)  14.253..15.804(sigma 0.347)  1.9614..2.1493(sigma 0.055)  15.906..16.629(sigma 0.16)  0.0028259..0.0034254(sigma 0.000129)  2.7654..3.3556(sigma 0.126)  2.8261..3.4257(sigma 0.129)  2.8757..3.4826(sigma 0.131)  50.977..68.418(sigma 4.36)  0.4721..0.47859(sigma 0.00177)
+=======  ===========  ===========================  ===========================  ===========================  ==========================  ====================================  ===========================  ===========================  ===========================  ==========================  ==============================
 
 Command::
 
-    PDK_ROOT=/work/main/build/records/mismatch_split_2_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_2
+    PDK_ROOT=/work/main/build/records/mismatch_split_1_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 8 --out build/records/mismatch_split_1
 
-View: extracted laor_amp, laor_core on the schematic. Kit cards edited, resistors_mod_mismatch.lib: smm_rsh held at 0, smm_w held at 0, smm_l held at 0; sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm held at 0, sg13g2_lv_nmos_factuo_mm held at 0, sg13g2_lv_pmos_delvto_mm held at 0, sg13g2_lv_pmos_factuo_mm held at 0. Wall time 39 s on 2 cores.
+View: extracted laor_amp, laor_core on the schematic. Kit cards edited, resistors_mod_mismatch.lib: smm_rsh held at 0, smm_w held at 0, smm_l held at 0; sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_dw_mm held at 0, sg13g2_lv_nmos_dl_mm held at 0, sg13g2_lv_pmos_dw_mm held at 0, sg13g2_lv_pmos_dl_mm held at 0. Wall time 9 s on 8 cores.
 
-=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ==========================  ==========================  ==========================  ===============================
-Bench    Where        id_core_ma                   a3_over_a1                   core_vdd_spread_pct           gm_over_id                   id_core                               id_core_1v08_ma              id_core_1v20_ma             id_core_1v32_ma             id_pmos_ua                  vg_bias
-=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ==========================  ==========================  ==========================  ===============================
-core_dc  tt           3.0875                       15.039                       2.0427                        16.301                       0.0030875                             3.0246                       3.0877                      3.1396                      59.158                      0.47556
-core_dc  tt mismatch  2.7538..3.4695(sigma 0.178)  13.788..16.238(sigma 0.548)  1.9703..2.1485(sigma 0.0385)  15.848..16.735(sigma 0.223)  0.0027538..0.0034695(sigma 0.000178)  2.6984..3.4014(sigma 0.174)  2.754..3.4698(sigma 0.178)  2.8001..3.5263(sigma 0.18)  54.505..70.572(sigma 3.49)  0.47318..0.47842(sigma 0.00138)
-=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ==========================  ==========================  ==========================  ===============================
+=======  ===========  ============================  =========================  ============================  ===========================  ====================================  ===========================  ============================  ============================  ==========================  ===============================
+Bench    Where        id_core_ma                    a3_over_a1                 core_vdd_spread_pct           gm_over_id                   id_core                               id_core_1v08_ma              id_core_1v20_ma               id_core_1v32_ma               id_pmos_ua                  vg_bias
+=======  ===========  ============================  =========================  ============================  ===========================  ====================================  ===========================  ============================  ============================  ==========================  ===============================
+core_dc  tt           3.0875                        15.039                     2.0427                        16.301                       0.0030875                             3.0246                       3.0877                        3.1396                        59.158                      0.47556
+core_dc  tt mismatch  2.8926..3.1995(sigma 0.0856)  14.7..15.383(sigma 0.178)  1.9929..2.1047(sigma 0.0282)  16.183..16.536(sigma 0.105)  0.0028926..0.0031995(sigma 8.56e-05)  2.832..3.1354(sigma 0.0843)  2.8929..3.1998(sigma 0.0856)  2.9427..3.2528(sigma 0.0867)  57.541..65.074(sigma 2.18)  0.47382..0.47843(sigma 0.00105)
+=======  ===========  ============================  =========================  ============================  ===========================  ====================================  ===========================  ============================  ============================  ==========================  ===============================
 
 Command::
 
-    PDK_ROOT=/work/main/build/records/mismatch_split_3_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 2 --out build/records/mismatch_split_3
+    PDK_ROOT=/work/main/build/records/mismatch_split_2_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 8 --out build/records/mismatch_split_2
 
-View: extracted laor_amp, laor_core on the schematic. Kit cards edited, sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm held at 0, sg13g2_lv_nmos_factuo_mm held at 0, sg13g2_lv_pmos_delvto_mm held at 0, sg13g2_lv_pmos_factuo_mm held at 0, sg13g2_lv_nmos_dw_mm held at 0, sg13g2_lv_nmos_dl_mm held at 0, sg13g2_lv_pmos_dw_mm held at 0, sg13g2_lv_pmos_dl_mm held at 0. Wall time 42 s on 2 cores.
+View: extracted laor_amp, laor_core on the schematic. Kit cards edited, resistors_mod_mismatch.lib: smm_rsh held at 0, smm_w held at 0, smm_l held at 0; sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm held at 0, sg13g2_lv_nmos_factuo_mm held at 0, sg13g2_lv_pmos_delvto_mm held at 0, sg13g2_lv_pmos_factuo_mm held at 0. Wall time 9 s on 8 cores.
+
+=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  =========================  ==========================  ===============================
+Bench    Where        id_core_ma                   a3_over_a1                   core_vdd_spread_pct           gm_over_id                   id_core                               id_core_1v08_ma              id_core_1v20_ma              id_core_1v32_ma            id_pmos_ua                  vg_bias
+=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  =========================  ==========================  ===============================
+core_dc  tt           3.0875                       15.039                       2.0427                        16.301                       0.0030875                             3.0246                       3.0877                       3.1396                     59.158                      0.47556
+core_dc  tt mismatch  2.8872..3.4112(sigma 0.145)  13.948..15.654(sigma 0.452)  1.9715..2.1723(sigma 0.0447)  15.915..16.571(sigma 0.182)  0.0028872..0.0034112(sigma 0.000145)  2.8285..3.3442(sigma 0.143)  2.8874..3.4115(sigma 0.145)  2.936..3.467(sigma 0.147)  52.361..68.231(sigma 4.29)  0.47381..0.47839(sigma 0.00128)
+=======  ===========  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  =========================  ==========================  ===============================
+
+Command::
+
+    PDK_ROOT=/work/main/build/records/mismatch_split_3_kit signoff sim records/laor.records.toml core_dc --corner tt --samples 20 -j 8 --out build/records/mismatch_split_3
+
+View: extracted laor_amp, laor_core on the schematic. Kit cards edited, sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm held at 0, sg13g2_lv_nmos_factuo_mm held at 0, sg13g2_lv_pmos_delvto_mm held at 0, sg13g2_lv_pmos_factuo_mm held at 0, sg13g2_lv_nmos_dw_mm held at 0, sg13g2_lv_nmos_dl_mm held at 0, sg13g2_lv_pmos_dw_mm held at 0, sg13g2_lv_pmos_dl_mm held at 0. Wall time 10 s on 8 cores.
 
 =======  ===========  ==============================  =============================  =============================  ==============================  ====================================  ==============================  ============================  ==============================  ===========================  ===============================
 Bench    Where        id_core_ma                      a3_over_a1                     core_vdd_spread_pct            gm_over_id                      id_core                               id_core_1v08_ma                 id_core_1v20_ma               id_core_1v32_ma                 id_pmos_ua                   vg_bias
@@ -890,13 +899,13 @@ Spread of row core_current_mismatch (mA) in each run, from its spec/values.csv:
 ===  ===================================  ======  =======  =====  ========  ==============
 Run  Draws on                             Corner  Samples  Mean   Sigma     Sigma/mean (%)
 ===  ===================================  ======  =======  =====  ========  ==============
-1    all draws                            tt      20       3.094  0.156     5.05
-2    lv MOS threshold and mobility alone  tt      20       3.066  0.0778    2.54
-3    lv MOS length and width alone        tt      20       3.097  0.178     5.74
+1    all draws                            tt      20       3.111  0.129     4.14
+2    lv MOS threshold and mobility alone  tt      20       3.07   0.0856    2.79
+3    lv MOS length and width alone        tt      20       3.109  0.145     4.68
 4    resistors alone                      tt      20       3.087  0.000289  0.01
 ===  ===================================  ======  =======  =====  ========  ==============
 
-At tt the runs on an edited kit add in quadrature to 6.27 % of the mean, against 5.05 % with all draws.
+At tt the runs on an edited kit add in quadrature to 5.44 % of the mean, against 4.14 % with all draws.
 
 .. end mismatch_split
 
@@ -927,13 +936,13 @@ Core current against each device's threshold and mobility
 
 The core current's change for one sigma of each lv MOS device's threshold and mobility draw (the kit's sigmas over 1/sqrt(m w l)), by central differences at tt on the leaf schematics, and each device's share of the summed variance. The core devices of the core_dc bench's copy of laor_core stand for the stage's core.
 
-Run on 2026-12-23 at commit d556f07 with uncommitted changes.
+Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml mismatch_devices --corner tt --samples 0 -j 2 --out build/records/mismatch_devices_0 --schematic
+    signoff sim records/laor.records.toml mismatch_devices --corner tt --samples 0 -j 8 --out build/records/mismatch_devices_0 --schematic
 
-View: schematic. Wall time 199 s on 2 cores.
+View: schematic. Wall time 222 s on 8 cores.
 
 ================  =====  ==========  =====================  =================
 Bench             Where  id_core_ma  vt_mobility_sigma_pct  largest_share_pct
