@@ -407,6 +407,12 @@ samples of the two-tone, the planted fault) took 4 min 21 s on 8 cores, and
 ``make pex`` (extraction, finger merge and ``signoff run
 signoff/laor_amp.toml``) 20 s.
 
+With laor_bias and laor_match drawn and extracted (laor_bias's fingers
+merged as laor_amp's), the drain-held PMOS replica and three planted
+faults, ``signoff run signoff/laor.toml -j 8`` took 7 min 44 s on 8 cores
+and a two-tone at tt about 60 s on one core; with laor_bias extracted finger
+by finger a two-tone took 3 min 10 s.
+
 11. Coupling from G to OUT and the capacitance at PG
 ----------------------------------------------------
 
