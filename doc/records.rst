@@ -140,7 +140,7 @@ Rows missed:
 Mismatch
 --------
 
-Twenty fixed-seed mismatch samples: two-tone IIP3 at the corner of least IIP3, and the core current with the bias mismatch alone.
+Twenty fixed-seed mismatch samples: two-tone IIP3 at the corner of least IIP3, and the core current of core_dc's copy of the core at the stage's bias, with the bias's draws and the copy's own.
 
 Run on 2026-12-23 at commit 2634933 with uncommitted changes.
 

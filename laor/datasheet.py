@@ -855,7 +855,7 @@ def records_part(inputs: Inputs) -> list[str]:
         match = re.match(r"^([-\d.eE+]+)\.\.([-\d.eE+]+)\(sigma ([\d.eE+-]+)\)$", figures[name])
         if not match:
             raise ValueError(f"mismatch record: '{figures[name]}' is not a spread")
-        label = "IIP3 (dBm)" if bench == "twotone" else "Core current, bias mismatch alone (mA)"
+        label = "IIP3 (dBm)" if bench == "twotone" else "Core current, every draw (mA)"
         rows.append([label, where.removesuffix(" mismatch"), match.group(1), match.group(2),
                      match.group(3)])
     if not rows:

@@ -133,7 +133,8 @@ STUDIES: dict[str, Study] = {
     "mismatch": Study(
         "Mismatch",
         "Twenty fixed-seed mismatch samples: two-tone IIP3 at the corner of "
-        "least IIP3, and the core current with the bias mismatch alone.",
+        "least IIP3, and the core current of core_dc's copy of the core at "
+        "the stage's bias, with the bias's draws and the copy's own.",
         (Run(("twotone",), "ff_cold", samples=20),
          Run(("core_dc",), FIVE, samples=20)),
         ("iip3_dbm", "id_core_ma")),
