@@ -409,9 +409,11 @@ signoff/laor_amp.toml``) 20 s.
 
 With laor_bias and laor_match drawn and extracted (laor_bias's fingers
 merged as laor_amp's), the drain-held PMOS replica and three planted
-faults, ``signoff run signoff/laor.toml -j 8`` took 7 min 44 s on 8 cores
-and a two-tone at tt about 60 s on one core; with laor_bias extracted finger
-by finger a two-tone took 3 min 10 s.
+faults, ``signoff run signoff/laor.toml -j 8`` took 7 min 44 s on 8 cores.
+In that run's own folders a two-tone at tt took about 60 s on one core
+(``signoff sim signoff/laor.toml twotone sparam --corner tt --samples 0 -j 2``
+read 62 s for both); in an earlier whole run with laor_bias extracted finger
+by finger, its deck's files were written 3 min 10 s apart.
 
 11. Coupling from G to OUT and the capacitance at PG
 ----------------------------------------------------

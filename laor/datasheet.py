@@ -69,7 +69,8 @@ VIEW_OF_BENCH = {
 
 # core_dc sweeps V_GS of a separate schematic copy of laor_core for a3/a1.
 VIEW_OF_ROW = {
-    "core_a3": "schematic",
+    "core_a3":         "schematic",
+    "core_vdd_spread": "schematic copy at the extracted bias",
 }
 
 # row: label, decimals
