@@ -85,6 +85,7 @@ check: netlist test signoff pex
 # Recorded runs, outside CI; each writes its section of doc/records.rst
 # ----------------------------------------------------------------------------
 RECORDS := stability level_sweep crossings mismatch mismatch_split mismatch_devices rfmode \
+           choke ground_offset \
            ripple dibl_spread trim model_level model_spacing model_step model_window rf_leakage
 .PHONY: $(RECORDS)
 CORES   ?= 4

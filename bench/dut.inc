@@ -13,4 +13,4 @@ ven      en_s   0      {vdd}
 ren      en_s   en     1k
 .include bench/pins.inc
 
-xdut     rfin rfout iref en trim2 trim1 trim0 vdd 0   laor
+xdut     rfin rfout iref en trim2 trim1 trim0 vdd 0   laor  choke_dc={choke_dc}

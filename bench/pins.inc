@@ -23,3 +23,8 @@ vtrim1   t1_s   0      {vdd*trim_bit1}
 rtrim1   t1_s   trim1  1k
 vtrim0   t0_s   0      {vdd*trim_bit0}
 rtrim0   t0_s   trim0  1k
+
+* ----------------------------------------------------------------------------
+* Choke DC resistance: the design's 4.08 ohm unless a run sets choke_dc
+* ----------------------------------------------------------------------------
+.param choke_dc = 4.08

@@ -1023,3 +1023,17 @@ laor_pbias  0.0        0.00
 ==========  =========  =========
 
 .. end mismatch_devices
+
+20. Choke DC resistance
+-----------------------
+
+.. record choke
+
+.. end choke
+
+21. Offset between the cells' VSS
+---------------------------------
+
+.. record ground_offset
+
+.. end ground_offset

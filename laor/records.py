@@ -219,6 +219,22 @@ STUDIES: dict[str, Study] = {
         (Run(("replica_leak",), FIVE, schematic=True),
          Run(("function",), "tt", at="pin_dbm=-30,-20,-15")),
         ("replica_gate_db", "vc_db", "pmos_replica_db", "idd_ma", "gain_db")),
+    "choke": Study(
+        "Choke DC resistance",
+        "The core PMOS current (core_dc's copy of the core at the stage's "
+        "bias) and two-tone IIP3 with the choke's DC resistance at 4.08, 1, "
+        "0.5 and 0.1 ohm; a 100 nH branch across the choke's loss sets it, "
+        "so the loss at 915 MHz stays about 4.05 ohm.",
+        (Run(("core_dc", "twotone"), FIVE, at="choke_dc=4.08,1,0.5,0.1"),),
+        ("id_pmos_ua", "iip3_dbm", "gain_db", "id_core_ma")),
+    "ground_offset": Study(
+        "Offset between the cells' VSS",
+        "The core PMOS and NMOS currents with laor_bias's VSS 5 mV below and "
+        "above laor_amp's, from core copies held at the stage's bias; the "
+        "choke is its DC resistance alone.",
+        (Run(("ground_offset",), FIVE),),
+        ("pmos_ua", "pmos_minus_5mv_pct", "pmos_plus_5mv_pct", "nmos_ma",
+         "nmos_minus_5mv_pct", "nmos_plus_5mv_pct")),
     "ripple": Study(
         "Supply ripple",
         "AC from VDD to the PMOS V_SG and to the core current, 1 MHz to 1 GHz.",
