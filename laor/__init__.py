@@ -3,7 +3,7 @@
 # ============================================================================
 """Python of the laor 915 MHz receive gain stage.
 
-rawfile        ngspice raw file reader
+traces         transient traces of an ngspice raw file
 twotone        two-tone IIP3 from a transient record
 worst          worst-case picker over corners
 netlist        include expansion and instance removal

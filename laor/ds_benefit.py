@@ -16,10 +16,9 @@ from pathlib import Path
 
 from laor.command import ngspice, print_figures, run, signoff_inputs
 from laor.netlist import expand_includes, remove_instance
-from laor.rawfile import read_raw, vector
+from laor.traces import transient_traces
 from laor.twotone import (TwoToneResult, ToneSpectrum, im3_share_angle_deg,
-                          measure_iip3, tone_amplitudes, tone_spectrum,
-                          transient_plot)
+                          measure_iip3, tone_amplitudes, tone_spectrum)
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -51,25 +50,22 @@ def add_probes(body: str, vectors: list[str]) -> str:
 
 
 def simulate(folder: Path, header: str, cells: str,
-             body: str) -> tuple[TwoToneResult, ToneSpectrum, object]:
+             body: str) -> tuple[TwoToneResult, ToneSpectrum]:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     deck = "\n".join([f"laor two-tone, {folder.name}", header, ".include cells.spice", body])
     ngspice(folder, deck, MINUTES)
-    plot = transient_plot(read_raw(folder / "twotone.raw"))
-    time, output = vector(plot, "time"), vector(plot, "v(rfout)")
+    time, output = transient_traces(folder / "twotone.raw", "time", "v(rfout)")
     result = measure_iip3(time, output, *TONES_HZ, PIN_DBM, SETTLE_S, WINDOW_S)
     if result.im3_dbc - result.floor_dbc < 20:
         raise RuntimeError(f"{folder.name}: numeric floor within 20 dB of the IM3")
     spectrum = tone_spectrum(time, output, *TONES_HZ, SETTLE_S, WINDOW_S)
-    return result, spectrum, plot
+    return result, spectrum
 
 
-def source_gate_mv(plot) -> float:
+def source_gate_mv(time, source, gate) -> float:
     """Larger per-tone amplitude of v(out) - v(pg), in mV."""
-    time = vector(plot, "time")
-    v_sg = vector(plot, SOURCE_NODE) - vector(plot, GATE_NODE)
-    return 1e3 * max(tone_amplitudes(time, v_sg, *TONES_HZ, SETTLE_S, WINDOW_S))
+    return 1e3 * max(tone_amplitudes(time, source - gate, *TONES_HZ, SETTLE_S, WINDOW_S))
 
 
 def main() -> int:
@@ -81,15 +77,16 @@ def main() -> int:
     print(f"removed: {removed.strip()}", file=sys.stderr)
 
     probed = add_probes(body, [SOURCE_NODE, GATE_NODE])
-    with_pmos, with_spectrum, with_plot = simulate(run / "with_pmos", header, cells, probed)
-    without_pmos, without_spectrum, _   = simulate(run / "without_pmos", header, without, body)
+    with_pmos, with_spectrum       = simulate(run / "with_pmos", header, cells, probed)
+    without_pmos, without_spectrum = simulate(run / "without_pmos", header, without, body)
+    probes = transient_traces(run / "with_pmos" / "twotone.raw", "time", SOURCE_NODE, GATE_NODE)
 
     angle = im3_share_angle_deg(without_spectrum, with_spectrum, with_pmos.worse_side)
     figures = [("iip3_with_dbm",    with_pmos.iip3_dbm),
                ("iip3_without_dbm", without_pmos.iip3_dbm),
                ("iip3_gain_db",     with_pmos.iip3_dbm - without_pmos.iip3_dbm),
                ("im3_angle_deg",    angle),
-               ("vsg_tone_mv",      source_gate_mv(with_plot))]
+               ("vsg_tone_mv",      source_gate_mv(*probes))]
     print_figures(figures, ".2f")
     return 0
 

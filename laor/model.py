@@ -30,8 +30,8 @@ from scipy.optimize import least_squares
 
 from laor.command import bench_body, ngspice, print_figures, run, signoff_inputs
 from laor.netlist import NetlistError
-from laor.rawfile import read_raw, vector
-from laor.twotone import TwoToneResult, measure_iip3, transient_plot
+from laor.traces import transient_traces
+from laor.twotone import TwoToneResult, measure_iip3
 
 __all__ = ["SweepError", "Fit", "read_operating_point", "read_sweep", "fit_polynomial",
            "fit_pmos_law", "pmos_law", "taylor", "network_elements", "fit_stage",
@@ -555,9 +555,8 @@ def twotone(folder: Path, header: str, cells: str, osdi: list[Path], pin_dbm: fl
         body = retune_twotone(body, pin_dbm, *tones, settle + window, step)
     ngspice(folder, "\n".join([f"laor two-tone, {folder.name}", header,
                                ".include cells.spice", body]), MINUTES, osdi)
-    plot = transient_plot(read_raw(folder / "twotone.raw"))
-    return measure_iip3(vector(plot, "time"), vector(plot, "v(rfout)"), *tones,
-                        pin_dbm, settle, window)
+    time, output = transient_traces(folder / "twotone.raw", "time", "v(rfout)")
+    return measure_iip3(time, output, *tones, pin_dbm, settle, window)
 
 
 def model_twotone(folder: Path, header: str, fit: Fit, osdi: Path, pin_dbm: float = PIN_DBM,

@@ -37,11 +37,11 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from laor.rawfile import Plot, RawFileError, read_raw, vector
+from laor.traces import RawFileError, transient_traces
 
 __all__ = ["TwoToneResult", "ToneSpectrum", "tone_spectrum", "measure_iip3",
            "numeric_floor_dbc", "spectrum_floor_dbc", "tone_amplitudes",
-           "im3_share_angle_deg", "transient_plot", "main"]
+           "im3_share_angle_deg", "main"]
 
 
 # ============================================================================
@@ -307,17 +307,6 @@ def im3_share_angle_deg(alone: ToneSpectrum, both: ToneSpectrum,
 # Command line
 # ============================================================================
 
-def transient_plot(plots: list[Plot]) -> Plot:
-    """The one real plot whose scale is time."""
-    found = [p for p in plots
-             if p.variables[0].lower() == "time" and not p.is_complex]
-    if len(found) != 1:
-        names = ", ".join(p.name for p in plots)
-        raise ValueError(f"expected one transient plot, found {len(found)} "
-                         f"among: {names}")
-    return found[0]
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m laor.twotone",
@@ -339,9 +328,8 @@ def main(argv: list[str] | None = None) -> int:
         args.pin_dbm = float(os.environ["SIGNOFF_PIN_DBM"])
 
     try:
-        plot   = transient_plot(read_raw(args.raw))
-        result = measure_iip3(vector(plot, "time"), vector(plot, args.node),
-                              args.f1, args.f2, args.pin_dbm,
+        time, output = transient_traces(args.raw, "time", args.node)
+        result = measure_iip3(time, output, args.f1, args.f2, args.pin_dbm,
                               args.settle, args.window, args.load)
         figures = [("iip3_dbm",       result.iip3_dbm),
                    ("iip3_lower_dbm", result.iip3_lower_dbm),
@@ -354,9 +342,10 @@ def main(argv: list[str] | None = None) -> int:
         for name, value in figures:
             if not math.isfinite(value):
                 raise ValueError(f"{name} is not finite ({value})")
-    except (OSError, RawFileError, ValueError, KeyError) as error:
-        message = error.args[0] if isinstance(error, KeyError) else error
-        print(f"twotone: {args.raw}: {message}", file=sys.stderr)
+    except ValueError as error:
+        # A raw file error names the file itself.
+        where = "" if isinstance(error, RawFileError) else f"{args.raw}: "
+        print(f"twotone: {where}{error}", file=sys.stderr)
         return 1
 
     prefix = f"{args.prefix}_" if args.prefix else ""

@@ -11,8 +11,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
-from laor.ds_benefit import GATE_NODE, SOURCE_NODE, add_probes, source_gate_mv  # noqa: E402
-from laor.rawfile import Plot  # noqa: E402
+from laor.ds_benefit import add_probes, source_gate_mv  # noqa: E402
 
 BODY = """.param pin_dbm = -30
 .control
@@ -51,36 +50,21 @@ def test_probes_refuse_missing_or_doubled_lines(body):
 # Source-gate amplitude
 # ============================================================================
 
-def plot_of(vectors):
-    names = list(vectors)
-    return Plot(title="t", name="Transient Analysis", flags=("real",),
-                variables=names, types=["time"] + ["voltage"] * (len(names) - 1),
-                points=len(vectors["time"]), data=dict(vectors))
-
-
 def record(source_mv, gate_mv):
     time = np.linspace(0.0, 400e-9, 160001)
     wave = lambda mv: 1e-3 * mv * (np.cos(2 * np.pi * F_LOW * time)
                                    + 0.5 * np.cos(2 * np.pi * F_HIGH * time))
-    return {"time": time, SOURCE_NODE: 1.2 + wave(source_mv), GATE_NODE: 0.7 + wave(gate_mv)}
+    return time, 1.2 + wave(source_mv), 0.7 + wave(gate_mv)
 
 
 def test_source_gate_is_difference_of_larger_tone():
     # Source 50 mV and gate 10 mV in phase: 40 mV on the lower tone, 20 on
     # the upper; a sum would read 60.
-    data = record(50.0, 10.0)
-    assert source_gate_mv(plot_of(data)) == pytest.approx(40.0, rel=1e-3)
-
-
-def test_source_gate_refuses_missing_gate():
-    data = record(50.0, 10.0)
-    del data[GATE_NODE]
-    with pytest.raises(KeyError):
-        source_gate_mv(plot_of(data))
+    assert source_gate_mv(*record(50.0, 10.0)) == pytest.approx(40.0, rel=1e-3)
 
 
 def test_source_gate_refuses_garbled_record():
-    data = record(50.0, 10.0)
-    data[GATE_NODE][1000] = np.inf
+    time, source, gate = record(50.0, 10.0)
+    gate[1000] = np.inf
     with pytest.raises(ValueError, match="non-finite"):
-        source_gate_mv(plot_of(data))
+        source_gate_mv(time, source, gate)

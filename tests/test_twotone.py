@@ -500,7 +500,7 @@ def test_cli_fails_on_truncated_raw(cubic_raw, tmp_path):
     run = run_cli(cut, *BASE, "--window", "100e-9")
     assert run.returncode != 0
     assert run.stdout == ""
-    assert "ends inside" in run.stderr
+    assert f"twotone: {cut}: " in run.stderr and "truncated" in run.stderr
 
 
 def test_cli_fails_on_missing_file(tmp_path):

@@ -135,7 +135,7 @@ findings and their cover, and doc/failures.rst the failures met on the way.
 Set up the Python packages, then run the build, the tests and the sign-off:
 
 ```
-python3 -m pip install numpy scipy scikit-rf pytest matplotlib
+python3 -m pip install numpy scipy scikit-rf pytest matplotlib spicelib
 make check
 ```
 
