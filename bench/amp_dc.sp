@@ -1,16 +1,15 @@
 laor_amp operating point with its references
 * ============================================================================
-* amp_dc.sp   laor_amp bias point: core current from NREF and NB
+* amp_dc.sp   laor_amp bias point: core current from NREF and PREF
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Supply, references and pins: 260 uA into NREF as the bias cell's mirror
-* gives it, NB from a 10 uA diode, enabled, trim code 100
+* Supply, references and pins: 260 uA into NREF and 10 uA into PREF as the
+* bias cell's mirrors give them, enabled, trim code 100
 * ----------------------------------------------------------------------------
 vdd      vdd    0      {vdd}
 inref    vdd    nref   260u
-inb      vdd    nb     10u
-xnbdiode nb     nb     0      0      sg13_lv_nmos  w=2.4u l=4u ng=8   ; the bias cell's NB diode
+ipref    vdd    pref   10u
 venb     enb    0      0
 vtrim2   trim2  0      {vdd}
 vtrim1   trim1  0      0
@@ -18,7 +17,7 @@ vtrim0   trim0  0      0
 vchoke   vdd    out    0                                               ; choke: OUT at the supply
 
 
-xdut     g   out nref nb enb trim2 trim1 trim0 vdd 0   laor_amp
+xdut     g   out nref pref enb trim2 trim1 trim0 vdd 0   laor_amp
 
 .control
 op

@@ -35,7 +35,7 @@ rchoke_dc out_dc OUT {choke_dc < 4.08 ? 4.08*choke_dc/(4.08 - choke_dc) : 1e12}
 * ----------------------------------------------------------------------------
 * Stage and bias distribution
 * ----------------------------------------------------------------------------
-xamp     G OUT NREF NB ENB TRIM2 TRIM1 TRIM0 VDD VSS   laor_amp
-xbias    IREF EN NREF NB ENB VDD VSS                   laor_bias
+xamp     G OUT NREF PREF ENB TRIM2 TRIM1 TRIM0 VDD VSS   laor_amp
+xbias    IREF EN NREF PREF ENB VDD VSS                 laor_bias
 
 .ends laor

@@ -11,7 +11,7 @@ T {ports} -700 -1350 0 0 0.3 0.3 {layer=4}
 C {iopin.sym} -600 -1280 0 1 {name=p1 lab=IREF}
 C {iopin.sym} -600 -1240 0 1 {name=p2 lab=EN}
 C {iopin.sym} -600 -1200 0 1 {name=p3 lab=NREF}
-C {iopin.sym} -600 -1160 0 1 {name=p4 lab=NB}
+C {iopin.sym} -600 -1160 0 1 {name=p4 lab=PREF}
 C {iopin.sym} -600 -1120 0 1 {name=p5 lab=ENB}
 C {iopin.sym} -600 -1080 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -600 -1040 0 1 {name=p7 lab=VSS}
@@ -209,3 +209,21 @@ C {lab_pin.sym} 1120 -130 0 1 {name=l26 sig_type=std_logic lab=VSS}
 N 1120 -200 1200 -200 {lab=VSS}
 C {lab_pin.sym} 1200 -200 0 1 {name=l27 sig_type=std_logic lab=VSS}
 T {16 units: 2 x IREF = 20 uA} 1290 -230 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MPREF
+l=2u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2120 -170 2120 -130 {lab=PREF}
+C {lab_pin.sym} 2120 -130 0 1 {name=l60 sig_type=std_logic lab=PREF}
+N 2080 -200 2060 -200 {lab=PD}
+C {lab_pin.sym} 2060 -200 0 0 {name=l61 sig_type=std_logic lab=PD}
+N 2120 -230 2120 -270 {lab=VDD}
+C {lab_pin.sym} 2120 -270 0 1 {name=l62 sig_type=std_logic lab=VDD}
+N 2120 -200 2200 -200 {lab=VDD}
+C {lab_pin.sym} 2200 -200 0 1 {name=l63 sig_type=std_logic lab=VDD}
+T {2 units: PREF = IREF = 10 uA into laor_pbias's
+diode, which sits among the legs it feeds} 2290 -230 0 0 0.25 0.25 {layer=8}

@@ -55,8 +55,7 @@ C {lab_pin.sym} 300 -500 0 0 {name=l6 sig_type=std_logic lab=VC}
 N 420 -530 420 -700 {lab=OUT}
 N 420 -700 780 -700 {lab=OUT}
 N 780 -700 900 -700 {lab=OUT}
-N 900 -700 1100 -700 {lab=OUT}
-N 1100 -700 1200 -700 {lab=OUT}
+N 900 -700 1200 -700 {lab=OUT}
 C {lab_pin.sym} 1200 -700 0 1 {name=l7 sig_type=std_logic lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 200 -450 0 0 {name=CC
 model=cap_cmim
@@ -99,20 +98,6 @@ N 900 -470 900 -430 {lab=VSS}
 C {lab_pin.sym} 900 -430 0 1 {name=l9 sig_type=std_logic lab=VSS}
 N 900 -500 940 -500 {lab=OUT}
 C {lab_pin.sym} 940 -500 0 1 {name=l10 sig_type=std_logic lab=OUT}
-C {sg13g2_pr/rppd.sym} 1100 -760 0 0 {name=RD
-w=1u
-l=5.4u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-T {about 1.5 kohm across the choke; keeps K > 1.1
-without the RF model's gate offset} 1130 -790 0 0 0.25 0.25 {layer=8}
-N 1100 -730 1100 -700 {lab=OUT}
-N 1100 -790 1100 -820 {lab=VDD}
-C {lab_pin.sym} 1100 -820 0 1 {name=l11 sig_type=std_logic lab=VDD}
 T {----------------------------------------
 decoupling
 ----------------------------------------} 1600 -1150 0 0 0.3 0.3 {layer=4}

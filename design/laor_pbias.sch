@@ -8,8 +8,9 @@ T {--------------------------------------------------------------------
 laor_pbias   core PMOS gate bias from a drain-held replica
 --------------------------------------------------------------------} -700 -1700 0 0 0.4 0.4 {}
 T {ports} -700 -1350 0 0 0.3 0.3 {layer=4}
-C {iopin.sym} -600 -1280 0 1 {name=p1 lab=NB}
-C {iopin.sym} -600 -1240 0 1 {name=p2 lab=PG}
+C {iopin.sym} -600 -1280 0 1 {name=p1 lab=PREF}
+C {iopin.sym} -600 -1240 0 1 {name=p2 lab=OUT}
+C {iopin.sym} -600 -1220 0 1 {name=p9 lab=PG}
 C {iopin.sym} -600 -1200 0 1 {name=p3 lab=TRIM2}
 C {iopin.sym} -600 -1160 0 1 {name=p4 lab=TRIM1}
 C {iopin.sym} -600 -1120 0 1 {name=p5 lab=TRIM0}
@@ -20,21 +21,34 @@ T {----------------------------------------
 replica and feed
 ----------------------------------------} 0 -1400 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/rppd.sym} 100 -1100 0 0 {name=RSOURCE
-w=2u
-l=3.35u
+w=1u
+l=5.4u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-N 100 -1130 100 -1150 {lab=VDD}
-C {lab_pin.sym} 100 -1150 0 1 {name=l1 sig_type=std_logic lab=VDD}
+N 100 -1130 100 -1150 {lab=OUT}
+C {lab_pin.sym} 100 -1150 0 1 {name=l1 sig_type=std_logic lab=OUT}
 N 100 -1070 100 -1050 {lab=PS}
 C {lab_pin.sym} 100 -1050 0 1 {name=l2 sig_type=std_logic lab=PS}
-T {about 430 ohm: the replica's 30 uA drops 12 mV, near the
-choke's 14 mV at the core PMOS source; sets the core
-PMOS at 59 uA at tt} 290 -1130 0 0 0.25 0.25 {layer=8}
+T {about 1.5 kohm from OUT, held at RF by CSOURCE: damps
+OUT (K > 1.1 without the RF model's gate offset) and feeds
+the replica from OUT, so the choke's drop moves both alike} 290 -1130 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 100 -1400 0 0 {name=CSOURCE
+model=cap_cmim
+w=44.7u
+l=44.7u
+m=1
+spiceprefix=X
+}
+N 100 -1430 100 -1450 {lab=VDD}
+C {lab_pin.sym} 100 -1450 0 1 {name=l200 sig_type=std_logic lab=VDD}
+N 100 -1370 100 -1350 {lab=PS}
+C {lab_pin.sym} 100 -1350 0 1 {name=l201 sig_type=std_logic lab=PS}
+T {3.0 pF: 58 ohm at 915 MHz leaves 4 % of OUT's
+carrier on the replica's source} 290 -1430 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=MR
 l=0.13u
 w=88u
@@ -80,8 +94,8 @@ spiceprefix=X
 b=0
 m=1
 }
-N 100 -230 100 -250 {lab=PR}
-C {lab_pin.sym} 100 -250 0 1 {name=l11 sig_type=std_logic lab=PR}
+N 100 -230 100 -250 {lab=PB}
+C {lab_pin.sym} 100 -250 0 1 {name=l11 sig_type=std_logic lab=PB}
 N 100 -170 100 -150 {lab=PG}
 C {lab_pin.sym} 100 -150 0 1 {name=l12 sig_type=std_logic lab=PG}
 T {49.4 kohm; about 160 fF at PG (AC run of the
@@ -165,11 +179,12 @@ N 1120 -230 1120 -270 {lab=VDD}
 C {lab_pin.sym} 1120 -270 0 1 {name=l25 sig_type=std_logic lab=VDD}
 N 1080 -200 1060 -200 {lab=MIRROR}
 C {lab_pin.sym} 1060 -200 0 0 {name=l26 sig_type=std_logic lab=MIRROR}
-N 1120 -170 1120 -130 {lab=PR}
-C {lab_pin.sym} 1120 -130 0 1 {name=l27 sig_type=std_logic lab=PR}
+N 1120 -170 1120 -130 {lab=PB}
+C {lab_pin.sym} 1120 -130 0 1 {name=l27 sig_type=std_logic lab=PB}
 N 1120 -200 1200 -200 {lab=VDD}
 C {lab_pin.sym} 1200 -200 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {2 of MMIRROR's 8 units: 3.75 uA into PR} 1290 -230 0 0 0.25 0.25 {layer=8}
+T {2 of MMIRROR's 8 units: 3.75 uA into PB,
+through RSHIFT1..8 into PR} 1290 -230 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MMIRROR
 l=2u
 w=32u
@@ -391,8 +406,8 @@ spiceprefix=X
 }
 N 3620 -830 3620 -870 {lab=LEG}
 C {lab_pin.sym} 3620 -870 0 1 {name=l67 sig_type=std_logic lab=LEG}
-N 3580 -800 3560 -800 {lab=NB}
-C {lab_pin.sym} 3560 -800 0 0 {name=l68 sig_type=std_logic lab=NB}
+N 3580 -800 3560 -800 {lab=PREF}
+C {lab_pin.sym} 3560 -800 0 0 {name=l68 sig_type=std_logic lab=PREF}
 N 3620 -770 3620 -730 {lab=VSS}
 C {lab_pin.sym} 3620 -730 0 1 {name=l69 sig_type=std_logic lab=VSS}
 N 3620 -800 3700 -800 {lab=VSS}
@@ -429,8 +444,8 @@ spiceprefix=X
 }
 N 4620 -830 4620 -870 {lab=T0}
 C {lab_pin.sym} 4620 -870 0 1 {name=l75 sig_type=std_logic lab=T0}
-N 4580 -800 4560 -800 {lab=NB}
-C {lab_pin.sym} 4560 -800 0 0 {name=l76 sig_type=std_logic lab=NB}
+N 4580 -800 4560 -800 {lab=PREF}
+C {lab_pin.sym} 4560 -800 0 0 {name=l76 sig_type=std_logic lab=PREF}
 N 4620 -770 4620 -730 {lab=VSS}
 C {lab_pin.sym} 4620 -730 0 1 {name=l77 sig_type=std_logic lab=VSS}
 N 4620 -800 4700 -800 {lab=VSS}
@@ -463,8 +478,8 @@ spiceprefix=X
 }
 N 5620 -830 5620 -870 {lab=T1}
 C {lab_pin.sym} 5620 -870 0 1 {name=l83 sig_type=std_logic lab=T1}
-N 5580 -800 5560 -800 {lab=NB}
-C {lab_pin.sym} 5560 -800 0 0 {name=l84 sig_type=std_logic lab=NB}
+N 5580 -800 5560 -800 {lab=PREF}
+C {lab_pin.sym} 5560 -800 0 0 {name=l84 sig_type=std_logic lab=PREF}
 N 5620 -770 5620 -730 {lab=VSS}
 C {lab_pin.sym} 5620 -730 0 1 {name=l85 sig_type=std_logic lab=VSS}
 N 5620 -800 5700 -800 {lab=VSS}
@@ -497,8 +512,8 @@ spiceprefix=X
 }
 N 6620 -830 6620 -870 {lab=T2}
 C {lab_pin.sym} 6620 -870 0 1 {name=l91 sig_type=std_logic lab=T2}
-N 6580 -800 6560 -800 {lab=NB}
-C {lab_pin.sym} 6560 -800 0 0 {name=l92 sig_type=std_logic lab=NB}
+N 6580 -800 6560 -800 {lab=PREF}
+C {lab_pin.sym} 6560 -800 0 0 {name=l92 sig_type=std_logic lab=PREF}
 N 6620 -770 6620 -730 {lab=VSS}
 C {lab_pin.sym} 6620 -730 0 1 {name=l93 sig_type=std_logic lab=VSS}
 N 6620 -800 6700 -800 {lab=VSS}
@@ -576,3 +591,130 @@ C {lab_pin.sym} 5620 170 0 1 {name=l109 sig_type=std_logic lab=MIRROR}
 N 5620 100 5700 100 {lab=VDD}
 C {lab_pin.sym} 5700 100 0 1 {name=l110 sig_type=std_logic lab=VDD}
 T {ENB high: the mirror off} 5790 70 0 0 0.25 0.25 {layer=8}
+T {----------------------------------------
+gate shift: eight units of RSOURCE
+----------------------------------------} 0 700 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=RSHIFT1
+w=1u
+l=5.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 100 870 100 850 {lab=PB}
+C {lab_pin.sym} 100 850 0 1 {name=l300 sig_type=std_logic lab=PB}
+N 100 930 100 950 {lab=SHIFT1}
+C {lab_pin.sym} 100 950 0 1 {name=l301 sig_type=std_logic lab=SHIFT1}
+C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=RSHIFT2
+w=1u
+l=5.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 400 870 400 850 {lab=SHIFT1}
+C {lab_pin.sym} 400 850 0 1 {name=l302 sig_type=std_logic lab=SHIFT1}
+N 400 930 400 950 {lab=SHIFT2}
+C {lab_pin.sym} 400 950 0 1 {name=l303 sig_type=std_logic lab=SHIFT2}
+C {sg13g2_pr/rppd.sym} 700 900 0 0 {name=RSHIFT3
+w=1u
+l=5.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 700 870 700 850 {lab=SHIFT2}
+C {lab_pin.sym} 700 850 0 1 {name=l304 sig_type=std_logic lab=SHIFT2}
+N 700 930 700 950 {lab=SHIFT3}
+C {lab_pin.sym} 700 950 0 1 {name=l305 sig_type=std_logic lab=SHIFT3}
+C {sg13g2_pr/rppd.sym} 1000 900 0 0 {name=RSHIFT4
+w=1u
+l=5.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 1000 870 1000 850 {lab=SHIFT3}
+C {lab_pin.sym} 1000 850 0 1 {name=l306 sig_type=std_logic lab=SHIFT3}
+N 1000 930 1000 950 {lab=SHIFT4}
+C {lab_pin.sym} 1000 950 0 1 {name=l307 sig_type=std_logic lab=SHIFT4}
+C {sg13g2_pr/rppd.sym} 100 1200 0 0 {name=RSHIFT5
+w=1u
+l=5.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 100 1170 100 1150 {lab=SHIFT4}
+C {lab_pin.sym} 100 1150 0 1 {name=l308 sig_type=std_logic lab=SHIFT4}
+N 100 1230 100 1250 {lab=SHIFT5}
+C {lab_pin.sym} 100 1250 0 1 {name=l309 sig_type=std_logic lab=SHIFT5}
+C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=RSHIFT6
+w=1u
+l=5.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 400 1170 400 1150 {lab=SHIFT5}
+C {lab_pin.sym} 400 1150 0 1 {name=l310 sig_type=std_logic lab=SHIFT5}
+N 400 1230 400 1250 {lab=SHIFT6}
+C {lab_pin.sym} 400 1250 0 1 {name=l311 sig_type=std_logic lab=SHIFT6}
+C {sg13g2_pr/rppd.sym} 700 1200 0 0 {name=RSHIFT7
+w=1u
+l=5.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 700 1170 700 1150 {lab=SHIFT6}
+C {lab_pin.sym} 700 1150 0 1 {name=l312 sig_type=std_logic lab=SHIFT6}
+N 700 1230 700 1250 {lab=SHIFT7}
+C {lab_pin.sym} 700 1250 0 1 {name=l313 sig_type=std_logic lab=SHIFT7}
+C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=RSHIFT8
+w=1u
+l=5.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 1000 1170 1000 1150 {lab=SHIFT7}
+C {lab_pin.sym} 1000 1150 0 1 {name=l314 sig_type=std_logic lab=SHIFT7}
+N 1000 1230 1000 1250 {lab=PR}
+C {lab_pin.sym} 1000 1250 0 1 {name=l315 sig_type=std_logic lab=PR}
+T {RSHIFT1..8: 3.75 uA through 8 x RSOURCE lifts PB, and so PG,
+over PR by the replica's 30 uA times RSOURCE, whatever the sheet} 100 1550 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -500 0 0 {name=MDIODE
+l=4u
+w=2.4u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3620 -530 3620 -570 {lab=PREF}
+C {lab_pin.sym} 3620 -570 0 1 {name=l330 sig_type=std_logic lab=PREF}
+N 3580 -500 3560 -500 {lab=PREF}
+C {lab_pin.sym} 3560 -500 0 0 {name=l331 sig_type=std_logic lab=PREF}
+N 3620 -470 3620 -430 {lab=VSS}
+C {lab_pin.sym} 3620 -430 0 1 {name=l332 sig_type=std_logic lab=VSS}
+N 3620 -500 3700 -500 {lab=VSS}
+C {lab_pin.sym} 3700 -500 0 1 {name=l333 sig_type=std_logic lab=VSS}
+T {8 units take PREF's 10 uA from laor_bias: the legs
+mirror a current drawn beside them, not a gate voltage} 3790 -530 0 0 0.25 0.25 {layer=8}

@@ -63,6 +63,7 @@ VIEW_OF_BENCH = {
     "ds_benefit":   "schematic",
     "replica_loop": "schematic",
     "pmos_replica_loop": "schematic",
+    "choke_dc":     "extracted",
     "model":        "model",
     "model_alone":  "model",
 }
@@ -71,6 +72,7 @@ VIEW_OF_BENCH = {
 VIEW_OF_ROW = {
     "core_a3":         "schematic",
     "core_vdd_spread": "schematic copy at the extracted bias",
+    "pmos_choke":      "schematic copy at the extracted bias",
 }
 
 # row: label, decimals
@@ -96,6 +98,7 @@ LABELS = {
     "pmos_replica_loop_gain": ("PMOS replica loop gain", 1),
     "pmos_replica_loop_pm":   ("PMOS replica phase margin", 0),
     "startup":            ("Start-up error", 3),
+    "pmos_choke":         ("Core PMOS current change, choke 4.08 to 0.1 ohm", 2),
     "ds_benefit_corners": ("IIP3 over PMOS removed, every corner", 2),
     "twotone_floor":      ("Two-tone floor margin", 1),
 }

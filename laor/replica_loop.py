@@ -1,12 +1,19 @@
 # ============================================================================
 # replica_loop.py   loop gain of a replica bias by double injection
 # ============================================================================
-"""Opens the loop of a replica bias at the gate of its replica with a series
-voltage probe and a shunt current probe, runs bench/replica_loop.sp on the
-whole stage and prints its loop figures:
+"""Opens the loop of a replica bias with a series voltage probe and a shunt
+current probe, runs bench/replica_loop.sp on the whole stage and prints its
+loop figures:
 
-    python3 -m laor.replica_loop                  NMOS replica, XMR of laor_nbias
-    python3 -m laor.replica_loop --loop pmos      PMOS replica, XMR of laor_pbias
+    python3 -m laor.replica_loop                  NMOS replica, at the gate of XMR of laor_nbias
+    python3 -m laor.replica_loop --loop pmos      PMOS replica, at the drain of XMSENSE_CASCODE
+                                                  of laor_pbias, the hold amplifier's output
+
+The PMOS replica's source follows OUT, so a second loop runs from PR through
+PG, the core PMOS and the choke back to the replica's source. Both loops pass
+the hold amplifier's output, and only there does the probe read the loop gain
+of the whole bias; at the replica's gate it reads the main loop divided by
+one minus the second, which turns negative once the second exceeds one.
 
 Exits non-zero when the probe does not go in at exactly one instance or a
 simulation fails."""
@@ -26,7 +33,8 @@ from laor.netlist import NetlistError, expand_includes, find_instance
 # Settings
 # ----------------------------------------------------------------------------
 BENCH    = Path("bench/replica_loop.sp")
-GATE     = 2                  # terminal index of the gate: d g s b
+DRAIN    = 1                  # terminal indices: d g s b
+GATE     = 2
 PROBE    = "LOOP_PROBE"
 MINUTES  = 10
 
@@ -34,19 +42,23 @@ MINUTES  = 10
 class Loop:
     """Where a replica loop opens, and the prefix of its figures."""
 
-    def __init__(self, cell: str, instance: str, path: str, prefix: str):
-        self.cell, self.instance, self.path, self.prefix = cell, instance, path, prefix
+    def __init__(self, cell: str, instance: str, terminal: int, path: str, prefix: str):
+        self.cell, self.instance, self.terminal = cell, instance, terminal
+        self.path, self.prefix = path, prefix
 
 
 LOOPS = {
-    "nmos": Loop("laor_nbias", "XMR", "xdut.xamp.xnbias", "replica_loop"),
-    "pmos": Loop("laor_pbias", "XMR", "xdut.xamp.xpbias", "pmos_replica_loop"),
+    "nmos": Loop("laor_nbias", "XMR", GATE, "xdut.xamp.xnbias", "replica_loop"),
+    "pmos": Loop("laor_pbias", "XMSENSE_CASCODE", DRAIN, "xdut.xamp.xpbias",
+                 "pmos_replica_loop"),
 }
 
 
 def insert_probe(text: str, subckt: str, instance: str, terminal: int) -> tuple[str, str]:
     """Move one terminal of one instance onto PROBE and join it back through
-    VLOOP (series, + on the instance side) with ILOOP injecting at the net.
+    VLOOP, + on the loop's input side, with ILOOP injecting on its return
+    side. A gate is the loop's input and its net the return; a drain drives
+    its net, so there the net is the input and PROBE the return.
 
     Raises NetlistError unless the subcircuit is defined once and holds
     exactly one instance of that name on a single line."""
@@ -59,9 +71,19 @@ def insert_probe(text: str, subckt: str, instance: str, terminal: int) -> tuple[
     net   = words[terminal]
     words[terminal] = PROBE
     lines[number] = " ".join(words)
-    lines[number + 1:number + 1] = [f"VLOOP {PROBE} {net} dc 0 ac 0",
-                                    f"ILOOP 0 {net} dc 0 ac 0"]
+    loop_input, loop_return = sides(terminal, net)
+    lines[number + 1:number + 1] = [f"VLOOP {loop_input} {loop_return} dc 0 ac 0",
+                                    f"ILOOP 0 {loop_return} dc 0 ac 0"]
     return "\n".join(lines) + "\n", net
+
+
+def sides(terminal: int, net: str) -> tuple[str, str]:
+    """The loop's input and return nodes at a probe on this terminal."""
+    if terminal == GATE:
+        return PROBE, net
+    if terminal == DRAIN:
+        return net, PROBE
+    raise NetlistError(f"a loop opens at a gate or a drain, not terminal {terminal}")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -73,16 +95,18 @@ def main(argv: list[str] | None = None) -> int:
     folder = run_folder / loop.prefix
     body   = expand_includes(root / BENCH, root).split("\n", 1)[1]
 
-    opened, net = insert_probe(cells, loop.cell, loop.instance, GATE)
-    print(f"probe: {loop.instance} of {loop.cell}, gate moved from {net} to {PROBE}",
+    opened, net = insert_probe(cells, loop.cell, loop.instance, loop.terminal)
+    print(f"probe: {loop.instance} of {loop.cell}, terminal {loop.terminal} moved from "
+          f"{net} to {PROBE}",
           file=sys.stderr)
 
     # The bench reads the probe's place from these variables.
+    loop_input, loop_return = sides(loop.terminal, net)
     where = [".control",
              f"set loop_vsource = v.{loop.path}.vloop",
              f"set loop_isource = i.{loop.path}.iloop",
-             f"set loop_gate    = {loop.path}.{net.lower()}",
-             f"set loop_probe   = {loop.path}.{PROBE.lower()}",
+             f"set loop_return  = {loop.path}.{loop_return.lower()}",
+             f"set loop_input   = {loop.path}.{loop_input.lower()}",
              ".endc"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(opened)

@@ -21,11 +21,13 @@ set mleg_size       {0.3  4.0  16}
 set nmirror_units   {B B A B A B B A B A B B}
 set nmirror_dummy   1
 
-# PMOS mirror: MPD (PD diode) and MPOUT (NREF), the same way, A on PD and
-# B on NREF, in the row over the channel
+# PMOS mirror: MPD (PD diode), MPOUT (NREF) and MPREF (PREF), the same
+# way, A on PD, B on NREF and C on PREF at the centre, in the row over the
+# channel
 set mpd_size        {4.0  2.0  8}
 set mpout_size      {4.0  2.0  104}
-set pmirror_units   {B B B B B B B B B B B B B B B B A B B B B B B B B B A B B A B B B B B B B B B A B B B B B B B B B B B B B B B B}
+set mpref_size      {4.0  2.0  4}
+set pmirror_units   {B B B B B B B B B B B B B B B B A B B B B B B B B B A B C C B A B B B B B B B B B A B B B B B B B B B B B B B B B B}
 set pmirror_dummy   1
 
 set mcascode_size   {2.4  0.5  4}
@@ -50,8 +52,8 @@ set x_port         -6.0
 # the row over it, below VDD and NREF. The row over the channel starts
 # after the small devices, and its tracks lie above those of the devices
 # under it, so that stubs from the two rows never share a height.
-set tracks {VSS LEG CASCODE ENB NB IREF PD VDD EN NREF}
-set ports  {IREF EN NREF NB ENB VDD VSS}
+set tracks {VSS LEG CASCODE ENB NB IREF PD VDD EN NREF PREF}
+set ports  {IREF EN NREF PREF ENB VDD VSS}
 
 # ============================================================================
 # Cell
@@ -84,8 +86,8 @@ set row_side   above
 set row_bottom [expr {$channel_y + ([llength $tracks] - 1) * $track_pitch + 2.5}]
 set x          $x_over
 
-mos_array xpmirror PD $pmirror_units [list A [list PD $mpd_size] B [list NREF $mpout_size]] \
-    $pmirror_dummy
+mos_array xpmirror PD $pmirror_units [list A [list PD $mpd_size] B [list NREF $mpout_size] \
+    C [list PREF $mpref_size]] $pmirror_dummy
 
 # ----------------------------------------------------------------------------
 # Channel, ports, write

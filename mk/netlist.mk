@@ -25,8 +25,8 @@ NETLIST_CELLS              := laor_core laor_nbias laor_pbias laor_bias laor_mat
 
 NETLIST_PORTS_laor_core    := G PG OUT VC VDD VSS
 NETLIST_PORTS_laor_nbias   := NREF G VC ENB VDD VSS
-NETLIST_PORTS_laor_pbias   := NB PG TRIM2 TRIM1 TRIM0 ENB VDD VSS
-NETLIST_PORTS_laor_bias    := IREF EN NREF NB ENB VDD VSS
+NETLIST_PORTS_laor_pbias   := PREF OUT PG TRIM2 TRIM1 TRIM0 ENB VDD VSS
+NETLIST_PORTS_laor_bias    := IREF EN NREF PREF ENB VDD VSS
 NETLIST_PORTS_laor_match   := RFIN INPUT OUT RFOUT
 
 NETLIST_FILES              := $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice)

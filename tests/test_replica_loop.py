@@ -21,9 +21,10 @@ XMRC NREF VC REPLICA_X VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 XMR REPLICA_X REPLICA_GATE VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16 m=1
 XMSHIFT REPLICA_GATE REPLICA_GATE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 .ends
-.subckt laor_pbias NB PG TRIM2 TRIM1 TRIM0 ENB VDD VSS
+.subckt laor_pbias PREF OUT PG TRIM2 TRIM1 TRIM0 ENB VDD VSS
 XMR REPLICA_DRAIN PR PS PS sg13_lv_pmos w=88u l=0.13u ng=44 m=1
 XMSENSE SENSE_CASCODE GATE_BIAS SENSE VSS sg13_lv_nmos w=8u l=2u ng=4 m=1
+XMSENSE_CASCODE PR CASCODE SENSE_CASCODE VSS sg13_lv_nmos w=8u l=2u ng=4 m=1
 .ends
 .subckt laor_core G PG OUT VC VDD VSS
 XMR X G VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -65,13 +66,16 @@ def test_loop_under_unity_has_no_crossing():
     assert loop_figures(rows)["replica_loop_pm_deg"] == 180
 
 
-def test_pmos_loop_opens_the_pmos_replica_gate():
+def test_pmos_loop_opens_the_hold_amplifier_output():
     loop = LOOPS["pmos"]
-    opened, net = insert_probe(CELLS, loop.cell, loop.instance, 2)
+    opened, net = insert_probe(CELLS, loop.cell, loop.instance, loop.terminal)
     assert net == "PR"
     lines = opened.splitlines()
-    assert f"XMR REPLICA_DRAIN {PROBE} PS PS sg13_lv_pmos w=88u l=0.13u ng=44 m=1" in lines
-    assert f"XMR REPLICA_X {PROBE} VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16 m=1" not in lines
+    assert (f"XMSENSE_CASCODE {PROBE} CASCODE SENSE_CASCODE VSS sg13_lv_nmos w=8u l=2u "
+            "ng=4 m=1") in lines
+    assert "XMR REPLICA_DRAIN PR PS PS sg13_lv_pmos w=88u l=0.13u ng=44 m=1" in lines
+    assert f"VLOOP PR {PROBE} dc 0 ac 0" in lines
+    assert f"ILOOP 0 {PROBE} dc 0 ac 0" in lines
 
 
 def test_figures_carry_the_loop_prefix():

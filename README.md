@@ -59,10 +59,12 @@ view and the bench of each row. The simulated circuit is the
 extracted laor_amp (Magic, capacitance only, fingers merged by
 laor/extracted.py), laor_bias and laor_match as signoff extracts them, and
 the lumped inductors, except where the last column says schematic. signoff
-labels these rows "configured" in its values.csv, never schematic: that is
-its word when every cell of a deck comes from its layout, and it reads the
-same with Magic's own netlist of laor_amp in place of the merged one
-(signoff/pending, extracted_label). The drawn gate feed (about 1.55 ohm) is not in the
+labels these rows "configured" in its values.csv: in a configuration of
+kind models that is its word for the netlists the configuration names,
+here the extractions of laor_amp, laor_bias and laor_match. It writes
+"schematic" only where a cell of a bench simulates from its schematic; of
+the binding rows only ds_benefit does, as the specification states it on
+the schematic. The drawn gate feed (about 1.55 ohm) is not in the
 extracted netlist: with it added, NF at ss_hot reads 3.54 dB against
 3.41 dB and K rises (laor recorded runs, section 8).
 
