@@ -29,10 +29,10 @@ rref      0       iref     10Meg
 * ----------------------------------------------------------------------------
 * Cells; the choke is its 4.08 ohm DC resistance
 * ----------------------------------------------------------------------------
-xbias     iref en nref_b nb enb vdd_b 0                laor_bias
+xbias     iref en nref_b pref enb vdd_b 0              laor_bias
 vnref     nref_b  nref     0
 xnbias    nref g vc enb vdd_n 0                        laor_nbias
-xpbias    nb pg trim2 trim1 trim0 enb vdd_p 0          laor_pbias
+xpbias    pref out pg trim2 trim1 trim0 enb vdd_p 0    laor_pbias
 xcore     g pg out vc vdd_c 0                          laor_core
 vchoke    vdd     choke    0
 rchoke    choke   out      4.08

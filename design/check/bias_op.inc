@@ -12,7 +12,7 @@ op
 * trim levels are worked out before each op
 * ----------------------------------------------------------------------------
 echo
-echo "trim   i_replica/uA   i_core_pmos/uA   v(pg)/V"
+echo "trim   i_pbias_vdd/uA   i_core_pmos/uA   v(pg)/V"
 foreach code 0 1 2 3 4 5 6 7
   let b2 = floor($code / 4)
   let b1 = floor(($code - 4 * b2) / 2)
@@ -62,7 +62,7 @@ foreach state 1 0
     echo "  i_core/i_nref    $&ratio"
   end
   echo "  i_core_pmos/uA   $&ipmos"
-  echo "  i_replica/uA     $&irep"
+  echo "  i_pbias_vdd/uA   $&irep"
   echo "  v(g)/V           $&v(g)"
   echo "  v(pg)/V          $&v(pg)"
   echo "  v(vc)/V          $&v(vc)"
@@ -71,7 +71,7 @@ foreach state 1 0
   echo "  VDD - v(nref)/V  $&vnref"
   echo "  v(out)/V         $&v(out)"
   echo "  v(iref)/V        $&v(iref)"
-  echo "  v(nb)/V          $&v(nb)"
+  echo "  v(pref)/V        $&v(pref)"
   echo "  i_pin/uA         $&ipin"
   echo "  i_vdd/mA         $&itotal"
   echo "  i_bias_vdd/uA    $&ibias"
