@@ -243,22 +243,22 @@ Supply ripple
 
 AC from VDD to the PMOS V_SG and to the core current, 1 MHz to 1 GHz.
 
-Run on 2026-12-23 at commit 2634933 with uncommitted changes.
+Run on 2026-12-23 at commit 2d4172e with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml ripple --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/ripple_0 --schematic
+    signoff sim records/laor.records.toml ripple --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/records/ripple_0 --schematic
 
-View: schematic. Wall time 1 s on 8 cores.
+View: schematic. Wall time 3 s on 2 cores.
 
 ======  =======  =================  ================  ===============  ==============  ============  ==========  ==============  =============  ============  ===========  ============  ===========  ==========  =========
 Bench   Where    core_1000mhz_ma_v  core_100mhz_ma_v  core_12mhz_ma_v  core_1mhz_ma_v  vc_100mhz_db  vc_1mhz_db  vsg_1000mhz_db  vsg_100mhz_db  vsg_12mhz_db  vsg_1mhz_db  x_1000mhz_db  x_100mhz_db  x_12mhz_db  x_1mhz_db
 ======  =======  =================  ================  ===============  ==============  ============  ==========  ==============  =============  ============  ===========  ============  ===========  ==========  =========
-ripple  tt       3.3382             0.72918           1.1886           0.52963         -27.055       -23.452     -6.9089         -7.6051        -12.981       -27.005      -18.514       -22.794      -23.225     -20.421
-ripple  ss_cold  3.4408             0.571             1.4778           0.84323         -27.696       -19.32      -7.6076         -7.3637        -12.104       -27.905      -20.198       -23.707      -25.207     -18.564
-ripple  ss_hot   3.2928             0.71937           1.3296           0.83939         -26.29        -12.237     -6.6921         -7.1772        -12.243       -26.392      -17.459       -21.069      -19.67      -11.904
-ripple  ff_cold  3.5157             0.7867            1.2136           0.43827         -26.425       -26.158     -7.113          -8.1238        -13.672       -27.618      -19.382       -23.856      -23.571     -23.098
-ripple  ff_hot   3.2466             0.81813           1.0849           0.45653         -26.271       -24.635     -6.2459         -7.893         -14.052       -26.928      -17.17        -22.07       -22.205     -20.655
+ripple  tt       3.3177             0.72687           1.1893           0.53222         -27.056       -23.421     -6.7716         -7.3382        -11.899       -26.222      -18.56        -22.788      -23.232     -20.407
+ripple  ss_cold  3.4351             0.56833           1.478            0.84534         -27.694       -19.304     -7.3433         -7.0496        -11.132       -27.299      -20.2         -23.696      -25.214     -18.554
+ripple  ss_hot   3.2767             0.71689           1.3301           0.84099         -26.29        -12.232     -6.5326         -6.9152        -10.971       -26.12       -17.488       -21.064      -19.672     -11.901
+ripple  ff_cold  3.4858             0.785             1.2131           0.44111         -26.427       -26.116     -7.0141         -7.8527        -12.899       -26.845      -19.455       -23.854      -23.579     -23.08
+ripple  ff_hot   3.2177             0.81614           1.0858           0.45934         -26.273       -24.594     -6.1809         -7.6447        -12.811       -26.156      -17.243       -22.067      -22.212     -20.638
 ======  =======  =================  ================  ===============  ==============  ============  ==========  ==============  =============  ============  ===========  ============  ===========  ==========  =========
 
 .. end ripple
