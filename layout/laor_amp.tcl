@@ -39,13 +39,12 @@ set cd_side         36.5   ;# supply decoupling
 set cdecn_side      57.7   ;# replica gate decoupling, cdecn_count squares
 set cdecn_count     2
 set cdecp_side      44.7   ;# PR decoupling
+set csource_side    44.7   ;# PS decoupling
 
 # Resistors (w, l)
-set rd_size         {1.0 5.4}    ;# damping, VDD-OUT
 set rshift_size     {1.0 15.0}   ;# NREF-REPLICA_GATE
 set rfeedn_size     {2.0 2.78}   ;# R_G, REPLICA_GATE-G
-set rsource_size    {2.0 3.35}   ;# choke-drop copy, VDD-PS
-set rfeedp_size     {0.5 97.0}   ;# PR-PG
+set rfeedp_size     {0.5 97.0}   ;# PB-PG
 
 # Small MOS: w per finger, l, fingers
 set moffn_size      {1.0  0.13 1}
@@ -62,11 +61,18 @@ set vc_mirror_units {B B A B B A A B B A B B}
 set vc_mirror_dummy 1
 set mvc_size        {0.4  1.0  1}
 set menable_size    {4.0  0.13 1}
-set mleg_size       {0.3  4.0  8}
 set mtrim_size      {1.0  0.13 1}
-set mleg0_size      {0.3  4.0  1}
-set mleg1_size      {0.3  4.0  2}
+# Trim-leg mirror in one diffusion, by drain strip as the VC pair: A
+# MDIODE (the PREF diode), B MLEG, C MLEG2, D MLEG1, symmetric about the
+# centre, with dummy fingers at both ends. MLEG0's one finger stands
+# beside the array.
+set mdiode_size     {0.3  4.0  8}
+set mleg_size       {0.3  4.0  8}
 set mleg2_size      {0.3  4.0  4}
+set mleg1_size      {0.3  4.0  2}
+set mleg0_size      {0.3  4.0  1}
+set leg_units       {C A B A B D B A B A C}
+set leg_dummy       1
 set minvp_size      {1.0  0.13 1}
 set minvn_size      {0.5  0.13 1}
 set moffp_size      {1.0  0.13 1}
@@ -90,6 +96,12 @@ set hold_source_size    {4.0  2.0  2}
 set hold_mirror_units   {A A B C A A}
 set hold_mirror_dummy   1
 
+# Source and gate shift of the PMOS replica (laor_pbias): RSOURCE and the
+# eight RSHIFT units in one row of rppd units with a dummy at each end: D
+# dummy, S RSOURCE (OUT to PS), R the shift chain from PB to PR in order.
+set shift_resistor_size  {1.0  5.4}
+set shift_resistor_units {D R R R R S R R R R D}
+
 # Drawing
 set gap             1.5    ;# between devices in a row
 set unit_gap        1.0    ;# between the pieces of matched devices
@@ -104,16 +116,18 @@ set wide_space      0.24   ;# M3.e, M4.e: beside a line over 0.39 um wide
 # down from the replica cascode over the middle of the row, so its track is
 # the top one and its Metal5 meets no capacitor's rising stub. PG lies low,
 # next to VSS, so that its stubs and track stay short. A track shared by
-# nets, as {T0 GATE_BIAS}, holds them end to end: the drain hold's nets
-# take the tracks of nets that end before it, so that the channel, and the
-# core block over it, stay where they were. PBIAS_MIRROR is laor_pbias's
-# MIRROR, apart from laor_nbias's.
+# nets, as {T0 GATE_BIAS}, holds them end to end: the drain hold's nets,
+# and PB, take the tracks of nets that end before them or start after
+# them, so that the channel, and the core block over it, stay where they
+# were. PS lies under OUT: RSOURCE's PS head climbs in Metal3 under its
+# OUT head's Metal2 stub. PBIAS_MIRROR is laor_pbias's MIRROR, apart from
+# laor_nbias's.
 set tracks {VDD {PS SENSE} {OUT REFERENCE} VSS PG {T0 GATE_BIAS} {T1 SENSE_CASCODE}
-            {T2 CASCODE} LEG {SINK REPLICA_DRAIN} {VC PBIAS_MIRROR} MIRROR
-            REPLICA_GATE G PR ENABLE NB TRIM0 TRIM1 TRIM2 ENB NREF}
+            {T2 CASCODE} {PB LEG} {SINK REPLICA_DRAIN} {VC PBIAS_MIRROR} MIRROR
+            REPLICA_GATE G PR ENABLE PREF TRIM0 TRIM1 TRIM2 ENB NREF}
 set track_end_space 2.0    ;# between the ends of nets on one track
 set x_port         -6.0    ;# port labels, left of the channel
-set ports  {G OUT NREF NB ENB TRIM2 TRIM1 TRIM0 VDD VSS}
+set ports  {G OUT NREF PREF ENB TRIM2 TRIM1 TRIM0 VDD VSS}
 
 # ============================================================================
 # Procedures of this cell
@@ -151,20 +165,26 @@ proc mos_units {device size units devices} {
 }
 
 # Row of identical rppd units in one generated cell: D a dummy on VSS, S
-# the unit from sense to VSS, R the reference chain, left to right from
-# reference at the first R's top to VSS, one unit's far end to the next
-# one's near end, alternately at the bottom and the top. Neighbours join in
-# Metal1, units with another between over it in Metal3. VSS heads at the
+# the unit from the first net of s_nets (top) to its second (bottom), R a
+# chain, left to right from chain's first net at the first R's top through
+# its prefix numbered to its last net, one unit's far end to the next
+# one's near end, alternately at the bottom and the top. VSS heads at the
 # bottom join a Metal1 bar, which climbs outside both end dummies to their
-# top heads. Returns the bar's y.
-proc res_row {name size units sense reference} {
+# top heads; other nets' top heads climb in Metal2, and their bottom heads
+# in Metal3 over their own unit. Neighbours join in Metal1, units with
+# another between over it in Metal3, or in Metal4 where a bottom head
+# climbs between them. Returns the bar's y.
+proc res_row {name size units s_nets chain} {
     global x row_top gap
     lassign $size w l
+    lassign $s_nets s_top s_bottom
+    lassign $chain first prefix final
     if {[lindex $units 0] ne "D" || [lindex $units end] ne "D"} {
         error "laor_amp: $name needs a dummy at each end"
     }
-    set n    [llength $units]
-    set last [llength [lsearch -all $units R]]
+    set n       [llength $units]
+    set last    [llength [lsearch -all $units R]]
+    set outside [list VSS $s_top $s_bottom $first $final]
     set b [place $name rppd $x $row_top w $w l $l nx $n bar 0 guard 0 vias 0]
     puts "place $name $b"
     lassign $b bx0 by0 bx1 by1
@@ -173,16 +193,24 @@ proc res_row {name size units sense reference} {
     for {set k 0} {$k < $n} {incr k} {
         switch [lindex $units $k] {
             D { set t VSS;    set o VSS }
-            S { set t $sense; set o VSS }
+            S { set t $s_top; set o $s_bottom }
             R {
                 incr j
-                set in  [expr {$j == 1 ? $reference : "$reference[expr {$j - 1}]"}]
-                set out [expr {$j == $last ? "VSS" : "$reference$j"}]
+                set in  [expr {$j == 1 ? $first : "$prefix[expr {$j - 1}]"}]
+                set out [expr {$j == $last ? $final : "$prefix$j"}]
                 if {$j % 2} { set t $in; set o $out } else { set t $out; set o $in }
             }
         }
         dict lappend ends top    [list $t [pin $name R1_$k]]
         dict lappend ends bottom [list $o [pin $name R2_$k]]
+    }
+    # bottom heads that climb, by x
+    set risers {}
+    foreach head [dict get $ends bottom] {
+        lassign $head net p
+        if {$net ne "VSS" && [lsearch -exact $outside $net] >= 0} {
+            lappend risers [lindex $p 0]
+        }
     }
     set y_bar [expr {[lindex [pin $name R2_0] 1] - 0.85}]
     set x_left  [expr {$bx0 - 0.5}]
@@ -206,14 +234,24 @@ proc res_row {name size units sense reference} {
                 if {$partner == $k + 1} {
                     rect m1 $px [expr {$py-0.1}] $qx [expr {$py+0.1}]
                 } else {
-                    stack 1 3 $px $py
-                    stack 1 3 $qx $qy
-                    rect m3 $px [expr {$py-0.15}] $qx [expr {$py+0.15}]
+                    set m 3
+                    foreach rx $risers {
+                        if {$rx > $px && $rx < $qx} { set m 4 }
+                    }
+                    stack 1 $m $px $py
+                    stack 1 $m $qx $qy
+                    rect m$m $px [expr {$py-0.15}] $qx [expr {$py+0.15}]
                 }
             }
-            if {$end eq "top" && ($net eq "VSS" || $net eq $sense || $net eq $reference)} {
+            if {[lsearch -exact $outside $net] < 0} { continue }
+            if {$end eq "top"} {
                 via via1 $px $py
                 stub $net m2 $px $py
+            } else {
+                set yt [lindex [pin $name R1_$k] 1]
+                stack 1 3 $px $py
+                rect m3 [expr {$px-0.13}] $py [expr {$px+0.13}] $yt
+                stub $net m3w $px $yt
             }
         }
     }
@@ -311,7 +349,6 @@ res xnbias_rfeed  $rfeedn_size REPLICA_GATE G
 mims xnbias_cdec $cdecn_count $cdecn_side REPLICA_GATE VSS
 
 # laor_core passives; C_c and C_b next to the cross-quad keep PG short
-res xcore_rd     $rd_size     VDD  OUT
 mims xcore_cvc $cvc_count $cvc_side VC VSS
 mim xcore_cd     $cd_side     VDD  VSS
 mim xcore_cc     $cc_side     PG   G
@@ -358,12 +395,15 @@ quad_wire xpbias_mr_a $pr_a PR REPLICA_DRAIN PS  $qx2 e 1
 set x [expr {$qx2 + $corridor + $gap}]
 
 # laor_pbias
-res xpbias_rsource $rsource_size VDD PS
-res xpbias_rfeed   $rfeedp_size  PR  PG
+mim xpbias_csource $csource_side VDD PS
+res_row xpbias_rsource_shift $shift_resistor_size $shift_resistor_units \
+    {OUT PS} {PB SHIFT PR}
+res xpbias_rfeed   $rfeedp_size  PB  PG
 mim xpbias_cdec    $cdecp_side   VDD PR
 set x_hold $x
 mos xpbias_mdrain  sg13_lv_nmos $mdrain_size  ENABLE REPLICA_DRAIN SENSE ""
-set y_hold_bar [res_row xpbias_rhold $hold_resistor_size $hold_resistor_units SENSE REFERENCE]
+set y_hold_bar [res_row xpbias_rhold $hold_resistor_size $hold_resistor_units \
+                    {SENSE VSS} {REFERENCE REFERENCE VSS}]
 mos_units sg13_lv_nmos $hold_sense_size $hold_pair_units {
     A {xpbias_msense             GATE_BIAS SENSE_CASCODE SENSE}
     B {xpbias_mreference         GATE_BIAS GATE_BIAS     REFERENCE}
@@ -376,17 +416,19 @@ mos_units sg13_lv_nmos $hold_cascode_size $hold_pair_units {
 tie $x_hold [expr {$x - $gap}] $y_hold_bar
 mos_array xpbias_mmirror PBIAS_MIRROR $hold_mirror_units [list \
     A [list PBIAS_MIRROR $hold_mirror_size] \
-    B [list PR           $hold_source_size] \
+    B [list PB           $hold_source_size] \
     C [list CASCODE      $hold_source_size]] $hold_mirror_dummy
 mos xpbias_moff_mirror sg13_lv_pmos $mirror_off_size ENABLE PBIAS_MIRROR VDD VDD
 mos xpbias_menable sg13_lv_nmos $menable_size ENABLE PBIAS_MIRROR LEG ""
-mos xpbias_mleg    sg13_lv_nmos $mleg_size    NB     LEG VSS VSS
-mos xpbias_mtrim0  sg13_lv_nmos $mtrim_size   TRIM0  LEG T0  ""
-mos xpbias_mleg0   sg13_lv_nmos $mleg0_size   NB     T0  VSS VSS
-mos xpbias_mtrim1  sg13_lv_nmos $mtrim_size   TRIM1  LEG T1  ""
-mos xpbias_mleg1   sg13_lv_nmos $mleg1_size   NB     T1  VSS VSS
 mos xpbias_mtrim2  sg13_lv_nmos $mtrim_size   TRIM2  LEG T2  ""
-mos xpbias_mleg2   sg13_lv_nmos $mleg2_size   NB     T2  VSS VSS
+mos xpbias_mtrim1  sg13_lv_nmos $mtrim_size   TRIM1  LEG T1  ""
+mos xpbias_mtrim0  sg13_lv_nmos $mtrim_size   TRIM0  LEG T0  ""
+mos xpbias_mleg0   sg13_lv_nmos $mleg0_size   PREF   T0  VSS VSS
+mos_array xpbias_mleg_mirror PREF $leg_units [list \
+    A [list PREF $mdiode_size] \
+    B [list LEG  $mleg_size] \
+    C [list T2   $mleg2_size] \
+    D [list T1   $mleg1_size]] $leg_dummy sg13_lv_nmos VSS
 mos xpbias_minvp   sg13_lv_pmos $minvp_size   ENB    ENABLE VDD VDD
 mos xpbias_minvn   sg13_lv_nmos $minvn_size   ENB    ENABLE VSS VSS
 mos xpbias_moff    sg13_lv_pmos $moffp_size   ENABLE PR  VDD VDD
