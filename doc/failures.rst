@@ -330,3 +330,33 @@ The table lists each failure with its cause and fix.
      - Not fixed: the two-tone bench keeps its converged 5 ps step and
        tolerance, which every recorded IIP3 is taken at. The record lists
        the run as failed and signoff/pending keeps it (rfmode_twotone).
+   * - F33
+     - With the PMOS replica fed from OUT and its gate decoupling CDEC
+       moved from VDD to the replica's source PS, so that the replica's
+       gate would follow its source at the carrier, the hold loop's gain
+       stopped falling above 10 MHz and stayed near 0.45 at 175 to 185
+       degrees out to 100 MHz: about 7 dB of gain margin (loop bench, tt,
+       schematic).
+     - The replica drives PS as a source follower (about 0.8 mS into
+       RSOURCE and CSOURCE), and CDEC carried PS back onto PR, the
+       replica's gate: a positive feedforward path around the hold
+       amplifier.
+     - CDEC stays on VDD, and CSOURCE (3.0 pF, PS to VDD) keeps 96 % of
+       OUT's carrier off the replica's source instead. The loop reads 87 to
+       89 degrees of phase margin at five corners.
+   * - F34
+     - The PMOS replica loop's signed gain, read with the probe at the
+       replica's gate as before, came out at -570 at ss_cold and -1325 at
+       ff_cold (+581 at tt) on the OUT-fed replica, while the stage started
+       and an operating point with 1 nA pushed into PR moved PR by
+       +16.5 uV, the sign of a stable loop.
+     - The replica's source follows OUT, so a second loop runs from PR
+       through PG, the core PMOS, the choke's 4.08 ohm and PS back to the
+       replica. With the main loop opened at the replica's gate, that
+       second loop has a gain of about three at the cold corners, and
+       double injection there reads the main loop over one minus it.
+     - The loop is opened at the hold amplifier's output (the drain of
+       MSENSE_CASCODE), which both loops pass: 30.7 to 191 at five
+       corners, 88 degrees of margin. A latched hold reads about zero
+       there (planted fault replica_hold_swap: 1e-4), so the row's limit
+       was raised from 0 to 10.

@@ -1027,13 +1027,191 @@ laor_pbias  0.0        0.00
 20. Choke DC resistance
 -----------------------
 
+The PMOS replica's source was first fed from VDD through a resistor that
+copied the choke's DC drop; it is now fed from OUT. The record just below is
+of the stage as it is. The one after it was made before the change, at the
+commit it names, with the same command.
+
 .. record choke
 
+Choke DC resistance
+-------------------
+
+The core PMOS current (core_dc's copy of the core at the stage's bias) and two-tone IIP3 with the choke's DC resistance at 4.08, 1, 0.5 and 0.1 ohm; a 100 nH branch across the choke's loss sets it, so the loss at 915 MHz stays about 4.05 ohm.
+
+Run on 2026-12-23 at commit 99d6332.
+
+Command::
+
+    signoff sim records/laor.records.toml core_dc twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/choke_0 --at choke_dc=4.08,1,0.5,0.1
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 757 s on 4 cores.
+
+=======  =====================  ==========  ========  =======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
+Bench    Where                  id_pmos_ua  iip3_dbm  gain_db  id_core_ma  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
+=======  =====================  ==========  ========  =======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
+twotone  tt choke_dc=4.08                   -0.62     14.19                                                 -99.87     41.1                                                                                       -0.51           -0.62           -58.77   -15.81
+twotone  tt choke_dc=1.0                    -1.21     14.2                                                  -115.82    58.24                                                                                      -0.81           -1.21           -57.58   -15.8
+twotone  tt choke_dc=0.5                    -1.23     14.2                                                  -107.16    49.61                                                                                      -0.79           -1.23           -57.55   -15.8
+twotone  tt choke_dc=0.1                    -1.24     14.2                                                  -103.3     45.77                                                                                      -0.77           -1.24           -57.53   -15.8
+twotone  ss_cold choke_dc=4.08              -4.2      14.58                                                 -97.54     45.94                                                                                      -4.15           -4.2            -51.6    -15.42
+twotone  ss_cold choke_dc=1.0               -4.62     14.58                                                 -101.95    51.19                                                                                      -4.32           -4.62           -50.75   -15.42
+twotone  ss_cold choke_dc=0.5               -4.63     14.58                                                 -101.85    51.11                                                                                      -4.3            -4.63           -50.74   -15.42
+twotone  ss_cold choke_dc=0.1               -4.63     14.58                                                 -100.09    49.35                                                                                      -4.28           -4.63           -50.74   -15.42
+twotone  ss_hot choke_dc=4.08               2.19      13.81                                                 -97.4      33.03                                                                                      2.69            2.19            -64.37   -16.19
+twotone  ss_hot choke_dc=1.0                1.55      13.82                                                 -131.08    67.98                                                                                      3.34            1.55            -63.1    -16.18
+twotone  ss_hot choke_dc=0.5                1.5       13.82                                                 -111.55    48.55                                                                                      3.44            1.5             -63      -16.18
+twotone  ss_hot choke_dc=0.1                1.47      13.82                                                 -105.98    43.05                                                                                      3.51            1.47            -62.93   -16.18
+twotone  ff_cold choke_dc=4.08              -5.39     14.47                                                 -106.52    57.31                                                                                      -5.39           -5.36           -49.22   -15.53
+twotone  ff_cold choke_dc=1.0               -5.66     14.47                                                 -106.55    57.88                                                                                      -5.63           -5.66           -48.68   -15.53
+twotone  ff_cold choke_dc=0.5               -5.66     14.48                                                 -106.43    57.76                                                                                      -5.62           -5.66           -48.67   -15.52
+twotone  ff_cold choke_dc=0.1               -5.66     14.48                                                 -104.05    55.38                                                                                      -5.61           -5.66           -48.67   -15.52
+twotone  ff_hot choke_dc=4.08               -1.9      14.02                                                 -102.5     46.3                                                                                       -1.9            -1.8            -56.2    -15.98
+twotone  ff_hot choke_dc=1.0                -2.15     14.03                                                 -117.27    61.57                                                                                      -2.15           -2.02           -55.7    -15.97
+twotone  ff_hot choke_dc=0.5                -2.16     14.03                                                 -109.59    53.91                                                                                      -2.16           -2.02           -55.69   -15.97
+twotone  ff_hot choke_dc=0.1                -2.16     14.03                                                 -106.01    50.34                                                                                      -2.16           -2.02           -55.68   -15.97
+core_dc  tt choke_dc=4.08       58.669                         3.0874      15.039      2.0426                                           16.301      0.0030874  3.0246           3.0877           3.1396                                                                0.47556
+core_dc  tt choke_dc=1.0        58.84                          3.0894      15.016      2.0371                                           16.299      0.0030894  3.0267           3.0896           3.1414                                                                0.47556
+core_dc  tt choke_dc=0.5        58.866                         3.0897      15.013      2.0362                                           16.298      0.0030897  3.027            3.0899           3.1417                                                                0.47556
+core_dc  tt choke_dc=0.1        58.885                         3.0899      15.01       2.0355                                           16.298      0.0030899  3.0273           3.0902           3.1419                                                                0.47556
+core_dc  ss_cold choke_dc=4.08  49.071                         2.7752      16.69       2.6385                                           19.444      0.0027752  2.7755           2.8507           2.9048                                                                0.57114
+core_dc  ss_cold choke_dc=1.0   49.186                         2.7764      16.695      2.6357                                           19.441      0.0027764  2.7768           2.8519           2.9059                                                                0.57114
+core_dc  ss_cold choke_dc=0.5   49.201                         2.7767      16.696      2.6352                                           19.441      0.0027766  2.777            2.8521           2.9061                                                                0.57114
+core_dc  ss_cold choke_dc=0.1   49.216                         2.7768      16.697      2.6349                                           19.44       0.0027768  2.7771           2.8523           2.9063                                                                0.57114
+core_dc  ss_hot choke_dc=4.08   54.364                         3.1061      11.811      2.3259                                           15.027      0.0031061  3.1063           3.1803           3.2341                                                                0.47905
+core_dc  ss_hot choke_dc=1.0    54.505                         3.1084      11.788      2.3197                                           15.025      0.0031084  3.1086           3.1825           3.2361                                                                0.47905
+core_dc  ss_hot choke_dc=0.5    54.53                          3.1088      11.784      2.3187                                           15.024      0.0031088  3.109            3.1828           3.2364                                                                0.47905
+core_dc  ss_hot choke_dc=0.1    54.548                         3.1091      11.781      2.3178                                           15.024      0.0031091  3.1093           3.1831           3.2367                                                                0.47905
+core_dc  ff_cold choke_dc=4.08  64.173                         3.0707      15.932      1.9173                                           17.837      0.0030707  2.9647           3.0226           3.071                                                                 0.46425
+core_dc  ff_cold choke_dc=1.0   64.386                         3.0722      15.925      1.9133                                           17.835      0.0030722  2.9663           3.0242           3.0725                                                                0.46425
+core_dc  ff_cold choke_dc=0.5   64.426                         3.0724      15.924      1.9127                                           17.835      0.0030724  2.9666           3.0244           3.0727                                                                0.46425
+core_dc  ff_cold choke_dc=0.1   64.446                         3.0726      15.923      1.9122                                           17.835      0.0030726  2.9668           3.0246           3.0729                                                                0.46425
+core_dc  ff_hot choke_dc=4.08   65.387                         3.4495      10.212      1.7806                                           14.127      0.0034495  3.3371           3.3976           3.4497                                                                0.36239
+core_dc  ff_hot choke_dc=1.0    66.094                         3.4518      10.188      1.773                                            14.126      0.0034518  3.3399           3.4002           3.452                                                                 0.36239
+core_dc  ff_hot choke_dc=0.5    66.2                           3.4522      10.184      1.7718                                           14.126      0.0034522  3.3403           3.4006           3.4524                                                                0.36239
+core_dc  ff_hot choke_dc=0.1    66.31                          3.4525      10.181      1.7708                                           14.126      0.0034525  3.3407           3.4009           3.4527                                                                0.36239
+=======  =====================  ==========  ========  =======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
+
+Rows missed:
+
+- row iip3_typical, missed: -5.66 dBm (at least -4) at ff_cold choke_dc=1.0; 20 values from -5.66 to 2.19, 8 outside
+
 .. end choke
+
+Before the change (replica source on VDD through a copy of the choke's drop):
+
+The core PMOS current (core_dc's copy of the core at the stage's bias) and two-tone IIP3 with the choke's DC resistance at 4.08, 1, 0.5 and 0.1 ohm; a 100 nH branch across the choke's loss sets it, so the loss at 915 MHz stays about 4.05 ohm.
+
+Run on 2026-12-23 at commit 1c9f566.
+
+Command::
+
+    signoff sim records/laor.records.toml core_dc twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out build/records/choke_0 --at choke_dc=4.08,1,0.5,0.1
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 718 s on 3 cores.
+
+=======  =====================  ==========  ========  =======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
+Bench    Where                  id_pmos_ua  iip3_dbm  gain_db  id_core_ma  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
+=======  =====================  ==========  ========  =======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
+twotone  tt choke_dc=4.08                   0.06      14.2                                                  -122.81    62.69                                                                                      0.08            0.06            -60.12   -15.8
+twotone  tt choke_dc=1.0                    0.12      14.08                                                 -119.48    59.24                                                                                      0.89            0.12            -60.24   -15.92
+twotone  tt choke_dc=0.5                    0.26      14.06                                                 -119.13    58.61                                                                                      1.21            0.26            -60.52   -15.94
+twotone  tt choke_dc=0.1                    0.38      14.04                                                 -118.85    58.08                                                                                      1.49            0.38            -60.77   -15.96
+twotone  ss_cold choke_dc=4.08              -3.44     14.53                                                 -101.59    48.47                                                                                      -3.44           -3.44           -53.12   -15.47
+twotone  ss_cold choke_dc=1.0               -2.71     14.37                                                 -100.81    46.22                                                                                      -1.78           -2.71           -54.58   -15.63
+twotone  ss_cold choke_dc=0.5               -2.49     14.34                                                 -101.02    46                                                                                         -1.26           -2.49           -55.02   -15.66
+twotone  ss_cold choke_dc=0.1               -2.31     14.32                                                 -101.28    45.9                                                                                       -0.77           -2.31           -55.38   -15.68
+twotone  ss_hot choke_dc=4.08               2.23      13.8                                                  -129.95    65.49                                                                                      2.66            2.23            -64.46   -16.2
+twotone  ss_hot choke_dc=1.0                1.75      13.72                                                 -128.67    65.18                                                                                      3.93            1.75            -63.49   -16.28
+twotone  ss_hot choke_dc=0.5                1.69      13.7                                                  -128.47    65.09                                                                                      4.12            1.69            -63.38   -16.3
+twotone  ss_hot choke_dc=0.1                1.65      13.69                                                 -128.32    65.02                                                                                      4.25            1.65            -63.3    -16.31
+twotone  ff_cold choke_dc=4.08              -5.14     14.52                                                 -109.21    59.49                                                                                      -5.14           -5.06           -49.72   -15.48
+twotone  ff_cold choke_dc=1.0               -4.6      14.35                                                 -105.5     54.69                                                                                      -4.55           -4.6            -50.8    -15.65
+twotone  ff_cold choke_dc=0.5               -4.42     14.32                                                 -105.27    54.12                                                                                      -4.35           -4.42           -51.15   -15.68
+twotone  ff_cold choke_dc=0.1               -4.27     14.3                                                  -105.17    53.71                                                                                      -4.17           -4.27           -51.46   -15.7
+twotone  ff_hot choke_dc=4.08               -1.36     14.07                                                 -131.34    74.05                                                                                      -1.36           -1.26           -57.29   -15.93
+twotone  ff_hot choke_dc=1.0                -1.66     13.98                                                 -128.74    72.05                                                                                      -1.66           -1.51           -56.68   -16.02
+twotone  ff_hot choke_dc=0.5                -1.65     13.96                                                 -128.54    71.85                                                                                      -1.65           -1.49           -56.7    -16.04
+twotone  ff_hot choke_dc=0.1                -1.64     13.95                                                 -128.23    71.51                                                                                      -1.64           -1.47           -56.72   -16.05
+core_dc  tt choke_dc=4.08       59.158                         3.0875      15.039      2.0427                                           16.301      0.0030875  3.0246           3.0877           3.1396                                                                0.47556
+core_dc  tt choke_dc=1.0        75.577                         3.0894      15.016      2.0372                                           16.299      0.0030894  3.0267           3.0896           3.1413                                                                0.47556
+core_dc  tt choke_dc=0.5        78.625                         3.0897      15.013      2.0362                                           16.298      0.0030897  3.027            3.0899           3.1416                                                                0.47556
+core_dc  tt choke_dc=0.1        81.136                         3.0899      15.01       2.0355                                           16.298      0.0030899  3.0272           3.0901           3.1419                                                                0.47556
+core_dc  ss_cold choke_dc=4.08  57.697                         2.7752      16.69       2.6385                                           19.444      0.0027752  2.7755           2.8507           2.9047                                                                0.57114
+core_dc  ss_cold choke_dc=1.0   76.986                         2.7764      16.695      2.6356                                           19.441      0.0027764  2.7768           2.8519           2.9059                                                                0.57114
+core_dc  ss_cold choke_dc=0.5   80.611                         2.7767      16.696      2.6351                                           19.441      0.0027766  2.777            2.8521           2.9061                                                                0.57114
+core_dc  ss_cold choke_dc=0.1   83.626                         2.7768      16.697      2.6348                                           19.44       0.0027768  2.7771           2.8523           2.9062                                                                0.57114
+core_dc  ss_hot choke_dc=4.08   57.074                         3.1061      11.811      2.3273                                           15.027      0.0031061  3.1063           3.1803           3.2341                                                                0.47905
+core_dc  ss_hot choke_dc=1.0    70.536                         3.1084      11.788      2.3212                                           15.025      0.0031084  3.1086           3.1825           3.2361                                                                0.47905
+core_dc  ss_hot choke_dc=0.5    73.001                         3.1087      11.784      2.3201                                           15.024      0.0031087  3.109            3.1828           3.2364                                                                0.47905
+core_dc  ss_hot choke_dc=0.1    75.031                         3.109       11.781      2.3193                                           15.024      0.003109   3.1093           3.1831           3.2367                                                                0.47905
+core_dc  ff_cold choke_dc=4.08  61.575                         3.0707      15.932      1.9173                                           17.837      0.0030707  2.9647           3.0226           3.0709                                                                0.46425
+core_dc  ff_cold choke_dc=1.0   81.683                         3.0721      15.925      1.9133                                           17.835      0.0030721  2.9663           3.0242           3.0724                                                                0.46425
+core_dc  ff_cold choke_dc=0.5   85.476                         3.0724      15.924      1.9127                                           17.835      0.0030724  2.9666           3.0244           3.0726                                                                0.46425
+core_dc  ff_cold choke_dc=0.1   88.626                         3.0725      15.923      1.9121                                           17.835      0.0030725  2.9668           3.0246           3.0728                                                                0.46425
+core_dc  ff_hot choke_dc=4.08   59.574                         3.4494      10.211      1.7804                                           14.127      0.0034494  3.337            3.3975           3.4496                                                                0.36238
+core_dc  ff_hot choke_dc=1.0    74.159                         3.4516      10.188      1.7729                                           14.127      0.0034516  3.3397           3.4              3.4518                                                                0.36238
+core_dc  ff_hot choke_dc=0.5    76.837                         3.452       10.185      1.7717                                           14.126      0.003452   3.3402           3.4004           3.4522                                                                0.36238
+core_dc  ff_hot choke_dc=0.1    79.039                         3.4523      10.182      1.7707                                           14.126      0.0034523  3.3405           3.4007           3.4525                                                                0.36238
+=======  =====================  ==========  ========  =======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
+
+Rows missed:
+
+- row iip3_typical, missed: -5.14 dBm (at least -4) at ff_cold choke_dc=4.08; 20 values from -5.14 to 2.23, 4 outside
 
 21. Offset between the cells' VSS
 ---------------------------------
 
+The PMOS bias legs in laor_amp first mirrored a gate voltage, NB, from
+laor_bias; they now mirror a current, PREF, through a diode drawn among
+them. The record just below is of the stage as it is, the one after it of
+the stage before the change.
+
 .. record ground_offset
 
+Offset between the cells' VSS
+-----------------------------
+
+The core PMOS and NMOS currents with laor_bias's VSS 5 mV below and above laor_amp's, from core copies held at the stage's bias; the choke is its DC resistance alone.
+
+Run on 2026-12-23 at commit 99d6332.
+
+Command::
+
+    signoff sim records/laor.records.toml ground_offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/ground_offset_0
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 10 s on 4 cores.
+
+=============  =======  =======  ==================  =================  =======  ==================  =================
+Bench          Where    pmos_ua  pmos_minus_5mv_pct  pmos_plus_5mv_pct  nmos_ma  nmos_minus_5mv_pct  nmos_plus_5mv_pct
+=============  =======  =======  ==================  =================  =======  ==================  =================
+ground_offset  tt       58.669   0.015027            -0.015081          3.0877   0.012345            -0.012344
+ground_offset  ss_cold  49.071   0.015051            -0.023179          2.7755   0.013065            -0.01112
+ground_offset  ss_hot   54.364   0.012011            -0.044313          3.1063   0.023612            -0.027232
+ground_offset  ff_cold  64.173   0.020865            -0.015055          3.071    0.01031             -0.010431
+ground_offset  ff_hot   65.387   0.028332            0.0099283          3.4497   0.013377            -0.013523
+=============  =======  =======  ==================  =================  =======  ==================  =================
+
 .. end ground_offset
+
+Before the change (legs on laor_bias's NB):
+
+The core PMOS and NMOS currents with laor_bias's VSS 5 mV below and above laor_amp's, from core copies held at the stage's bias; the choke is its DC resistance alone.
+
+Run on 2026-12-23 at commit 1c9f566.
+
+Command::
+
+    signoff sim records/laor.records.toml ground_offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out build/records/ground_offset_0
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 11 s on 3 cores.
+
+=============  =======  =======  ==================  =================  =======  ==================  =================
+Bench          Where    pmos_ua  pmos_minus_5mv_pct  pmos_plus_5mv_pct  nmos_ma  nmos_minus_5mv_pct  nmos_plus_5mv_pct
+=============  =======  =======  ==================  =================  =======  ==================  =================
+ground_offset  tt       59.158   -4.0792             4.2313             3.0877   0.01241             -0.012409
+ground_offset  ss_cold  57.697   -5.2634             5.4771             2.7755   0.011054            -0.011172
+ground_offset  ss_hot   57.074   -3.1582             3.1917             3.1063   0.025192            -0.025806
+ground_offset  ff_cold  61.575   -5.1614             5.4049             3.0709   0.010359            -0.010358
+ground_offset  ff_hot   59.574   -3.1139             3.1549             3.4496   0.013482            -0.015059
+=============  =======  =======  ==================  =================  =======  ==================  =================
