@@ -102,8 +102,8 @@ T {49.4 kohm; about 160 fF at PG (AC run of the
 core at tt) makes a 20 MHz pole} 290 -230 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=CDEC
 model=cap_cmim
-w=44.7u
-l=44.7u
+w=31.6u
+l=31.6u
 m=1
 spiceprefix=X
 }
@@ -111,8 +111,10 @@ N 100 70 100 50 {lab=VDD}
 C {lab_pin.sym} 100 50 0 1 {name=l13 sig_type=std_logic lab=VDD}
 N 100 130 100 150 {lab=PR}
 C {lab_pin.sym} 100 150 0 1 {name=l14 sig_type=std_logic lab=PR}
-T {3.0 pF to VDD: keeps the RF at PG off the replica, and
-is the hold loop's dominant pole} 290 70 0 0 0.25 0.25 {layer=8}
+T {1.5 pF to VDD: the hold loop's dominant pole, 2.9 to
+4.2 MHz of unity gain with RSOURCE degenerating the
+replica, so the enable settles by 0.52 us; keeps the
+RF at PG off the replica} 290 70 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
 drain hold: common-gate amplifier
 ----------------------------------------} 1000 -1400 0 0 0.3 0.3 {layer=4}

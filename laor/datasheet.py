@@ -99,6 +99,7 @@ LABELS = {
     "pmos_replica_loop_pm":   ("PMOS replica phase margin", 0),
     "startup":            ("Start-up error", 3),
     "pmos_choke":         ("Core PMOS current change, choke 4.08 to 0.1 ohm", 2),
+    "enable_time":        ("Enable time, band settle", 0),
     "ds_benefit_corners": ("IIP3 over PMOS removed, every corner", 2),
     "twotone_floor":      ("Two-tone floor margin", 1),
 }

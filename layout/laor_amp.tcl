@@ -38,7 +38,7 @@ set cvc_count       1
 set cd_side         36.5   ;# supply decoupling
 set cdecn_side      57.7   ;# replica gate decoupling, cdecn_count squares
 set cdecn_count     2
-set cdecp_side      44.7   ;# PR decoupling
+set cdecp_side      31.6   ;# PR decoupling
 set csource_side    44.7   ;# PS decoupling
 
 # Resistors (w, l)
