@@ -95,6 +95,14 @@ records: $(RECORDS)
 $(RECORDS): netlist $(DRAWN_VIEWS)
 	$(PYTHON) -m laor.records $@ --cores $(CORES)
 
+# The enable record also draws its waveforms, from its run folders.
+.PHONY: enable
+records: enable
+enable: netlist $(DRAWN_VIEWS)
+	$(PYTHON) -m laor.records $@ --cores $(CORES)
+	$(PYTHON) -m laor.enable_plot --out doc/laor_enable.png \
+	    $(MODEL_CORNERS:%=build/records/enable_0/spec/function/%)
+
 # ----------------------------------------------------------------------------
 # Layouts: laor_amp, and the leaves drawn on their own
 # ----------------------------------------------------------------------------

@@ -37,6 +37,12 @@ rforcec  fc     xamp.vc 1e15
 vforcex  fx     0      dc 0 ac 0
 rforcex  fx     fx_c   1e15
 
+* The PMOS replica is fed from OUT through RSOURCE, so its current, which
+* its hold loop moves as PG is forced, would join the current into OUT.
+* Its source PS (named by view) is probed by esource and held at its
+* operating point through vforces and rforces, lines that laor.model adds;
+* RSOURCE then loads OUT as the damping resistor it is.
+
 * Current into OUT as a voltage, for .noise
 hprobe   iprobe 0      vforceo 1
 
@@ -63,6 +69,9 @@ set vpg0 = $&v(xamp.pg)
 set vo0  = $&v(out)
 set vc0  = $&v(xamp.vc)
 set vx0  = $&v(xprobe)
+set vs0  = $&v(sprobe)
+alter vforces dc = $vs0
+alter rforces = 1e-6
 alter vforceg dc = $vg0
 alter vforcep dc = $vpg0
 alter vforceo dc = $vo0

@@ -10,7 +10,8 @@ no part in it, working concrete cases by hand. A second reading of the plan
 added cases C1 to C3. Each finding below carries its failing case, its
 severity, the fix taken and the run or test that covers it. The first cut
 added a cascode, so it was reviewed once more, and its cases D1 to D6 are in
-section 2, and the cases of the review of the drawn stage are in section 3.
+section 2; the cases of the review of the drawn stage are in section 3, and
+those of the stage with the drain-held PMOS replica in section 4.
 Figures are from ``signoff run signoff/laor.toml`` on the extracted laor_amp
 (laor_bias on its schematic) unless a row says otherwise.
 
@@ -65,9 +66,10 @@ The table lists every finding and its state.
    * - R5
      - The PMOS replica sees neither the core's source voltage nor its V_SD.
      - serious
-     - rppd of about 430 ohm in the replica source copies the choke drop
-       (12 against 14 mV), and the replica's drain is held near VSS as the
-       core PMOS drain is (section 3, E11).
+     - The replica's source is fed from OUT through the core's damping
+       resistor, its drop matched in the gate feed (section 4, G5; it first
+       copied the choke's drop from VDD), and the replica's drain is held
+       near VSS as the core PMOS drain is (section 3, E11).
      - The DIBL spread record (laor recorded runs, section 7, schematic):
        the core PMOS current within -6.1 to +7.5 % of its nominal 57.0 to
        62.6 uA at the kit's DIBL ends, and IIP3 at -0.21 dBm or better. With
@@ -302,7 +304,116 @@ names a record of the laor recorded runs or the schematic.
        the core PMOS current within -6.1 to +7.5 % at the kit's DIBL ends,
        against -42 to +101 % before.
 
-4. Departures from the plan
+4. Review of the stage with the drain-held PMOS replica
+-------------------------------------------------------
+
+The stage with laor_amp, laor_bias and laor_match drawn and the PMOS
+replica's drain held near VSS was reviewed on its sources, its extracted
+netlists and its enable waveform, and run on its sign-off decks; a second
+reviewer read the drawn stage and ran further cases (G5 to G7). The table
+lists G2 to G7 with their fixes and cover. G1, a sweep of the PMOS current
+on the drawn stage, concerns the canceller's centring and is not yet
+entered. Figures are from the sign-off run on the extracted stage unless
+the row names a record of the laor recorded runs or the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - G2
+     - signoff/pending held a 'tool:' row, extracted_label, saying that
+       signoff was wrong to label the binding rows "configured".
+     - moderate
+     - None was wrong: in a configuration of kind models "configured" is
+       signoff's word for the netlists the configuration names (here the
+       extractions of laor_amp, laor_bias and laor_match), and it writes
+       "schematic" only where a cell of a bench simulates from its
+       schematic. The row is gone; the README and the datasheet say what
+       the word means.
+     - signoff/pending holds only open items; of the binding rows only
+       ds_benefit reads schematic, as the specification states it.
+   * - G3
+     - The enable time was the last crossing of 98 % of the supply
+       current, which the rising edge passes once: 275 ns at ss_cold while
+       the current overshot by 12.3 % and stayed outside +-2 % until
+       397 ns, and the core PMOS V_SG settled later still.
+     - moderate
+     - The function bench takes one value a carrier period (the supply
+       current's mean, the amplitude's rms, the V_SG's mean) and prints the
+       band settle of each: the end of the last period outside +-2 %,
+       +-2 % and 0.5 mV of its final value. The enable time is the latest
+       of the three. The PMOS hold loop's decoupling went from 3.0 to
+       1.5 pF, which brought its unity gain back to ENABLE_UNITY after the
+       replica's new source resistor had lowered it, and the enable time
+       from 925 to ENABLE_SS_HOT ns at ss_hot. The stage still overshoots
+       (OVERSHOOT): VC's mirror is fed from the NMOS replica's own sink,
+       so VC starts about 150 ns after EN; until then the replica's
+       cascode is off, NREF winds up to 1.12 V at tt (0.71 V settled) and
+       lifts the replica gate and G by 57 mV, and the core turns on with G
+       too high. Halving VC's charging current cut the current overshoot
+       at tt from 17 to 6 % with the enable time unchanged (build copies
+       of the extracted netlist, not taken: it trims the overshoot and
+       does not remove it).
+     - Row enable_time, at most 1 us at every corner: ENABLE_RANGE ns.
+       laor recorded runs, section 22, with the waveforms in
+       doc/laor_enable.png.
+   * - G4
+     - bench/bias_dc.sp loaded NREF and NB with typed copies of the NMOS
+       replica's DC path and the PMOS mirror diode.
+     - minor
+     - The bench instantiates laor_nbias and laor_pbias themselves, from
+       the netlists of their schematics, as the loads of NREF and PREF.
+     - Row nref_current of signoff/laor_bias.toml: 239.8 to 258.2 uA
+       (234 to 286 uA).
+   * - G5
+     - The PMOS replica's source resistor copied the lumped choke's 4.08
+       ohm drop from VDD; with a real choke's DC resistance of 0.1 ohm the
+       core PMOS current rose 37 % at tt (59.2 to 81.1 uA) and 45 % at
+       ff_cold, the replica's not at all.
+     - serious
+     - The replica is fed from OUT through RSOURCE, the core's 1.5 kohm
+       damping resistor, which CSOURCE (3.0 pF) holds to VDD at the
+       carrier, so the choke's drop moves the replica and the core alike.
+       RSOURCE's own 45 mV drop is matched in the gate feed: the 3.75 uA
+       of XMSENSE_SOURCE flows through eight units of RSOURCE (RSHIFT1 to
+       8, drawn in one row with it) from PB to PR, and PG is fed from PB,
+       so the drop cancels whatever the sheet resistance. The hold loop is
+       now opened at its amplifier's output (laor design failures, F33 and
+       F34).
+     - Row pmos_choke, at most 5 % from 4.08 to 0.1 ohm at every corner:
+       0.30 to 1.41 %; planted fault replica_source_on_supply caught by
+       it. laor recorded runs, section 20: IIP3 stays -5.66 dBm or better
+       at any choke DC resistance from 0.1 to 4.08 ohm. PMOS loop rows
+       at five corners; supply ripple record (section 6).
+   * - G6
+     - The PMOS bias legs in laor_amp mirrored NB, a gate voltage from
+       laor_bias about 500 um away with separate VSS returns: 0.83 % of
+       core PMOS current per mV between the cells' VSS.
+     - serious
+     - laor_bias sends a current, PREF (10 uA, two units at the centre of
+       its PMOS mirror array), into MDIODE in laor_amp, drawn interdigitated
+       with the legs it mirrors (MLEG, MLEG1, MLEG2; MLEG0 at the array's
+       end).
+     - laor recorded runs, section 21: at +-5 mV between the cells' VSS
+       the core PMOS current moves at most 0.044 %, against 3.1 to 5.5 %
+       before. LVS of laor_amp and laor_bias; Magic DRC zero.
+   * - G7
+     - The EN-low supply current was averaged over 45.75 carrier periods,
+       where about 12 uA of the tone's current through the choke left
+       -20 nA in the mean: -0.007 uA at tt against +0.014 uA at the
+       operating point.
+     - minor
+     - EN stays low for 300 periods and the current is averaged over the
+       last 100 whole periods; the 100 before must agree within 2 %.
+     - The function bench's idd_off_ua: IDD_OFF_TT uA at tt against
+       0.0139 uA at the operating point.
+
+5. Departures from the plan
 ---------------------------
 
 The plan was followed except in the details below, none of which changes

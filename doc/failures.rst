@@ -360,3 +360,16 @@ The table lists each failure with its cause and fix.
        corners, 88 degrees of margin. A latched hold reads about zero
        there (planted fault replica_hold_swap: 1e-4), so the row's limit
        was raised from 0 to 10.
+   * - F35
+     - With the PMOS replica fed from OUT, the model's IIP3 missed the
+       transistors' by 4.84 dB at ss_cold, 3.33 dB at ss_hot and 2.14 dB
+       at ff_cold (model_iip3, at most 1.5 dB).
+     - The model's block runs force PG and read the current into OUT. The
+       feed resistor from PR to PG then carries up to 14 uA, which the hold
+       amplifier cannot supply, so the replica's current moved with the
+       forced PG, and it now flows from OUT: the PMOS law took the
+       replica's current for the core PMOS's.
+     - The block runs hold the replica's source PS at its operating point
+       (laor.model finds PS in either view and adds its forcing source), so
+       RSOURCE loads OUT as the damping resistor it is and the replica
+       draws from the source: 0.06 to 0.80 dB over the five corners.

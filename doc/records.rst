@@ -1098,6 +1098,18 @@ Rows missed:
 
 .. end choke
 
+The S-parameter and noise rows at 0.1 ohm of choke DC resistance were run
+apart, on the extracted stage of commit 87f0a0f, with::
+
+    signoff sim signoff/laor.toml sparam noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --at choke_dc=0.1
+
+They read S21 13.86 to 14.72 dB, S11 -10.66 to -9.12 dB, K 1.64 or more,
+|delta| 0.938 or less and NF 2.33 to 3.51 dB over the five corners, within
+0.02 dB of the same rows at 4.08 ohm. IIP3 falls by up to 0.64 dB from
+4.08 to 0.1 ohm (tt) while the core PMOS current moves by 0.4 %: the
+branch that lowers the DC resistance also lowers the choke's impedance at
+the 10 MHz tone spacing, where the second-order products meet it.
+
 Before the change (replica source on VDD through a copy of the choke's drop):
 
 The core PMOS current (core_dc's copy of the core at the stage's bias) and two-tone IIP3 with the choke's DC resistance at 4.08, 1, 0.5 and 0.1 ohm; a 100 nH branch across the choke's loss sets it, so the loss at 915 MHz stays about 4.05 ohm.
@@ -1215,3 +1227,19 @@ ground_offset  ss_hot   57.074   -3.1582             3.1917             3.1063  
 ground_offset  ff_cold  61.575   -5.1614             5.4049             3.0709   0.010359            -0.010358
 ground_offset  ff_hot   59.574   -3.1139             3.1549             3.4496   0.013482            -0.015059
 =============  =======  =======  ==================  =================  =======  ==================  =================
+
+22. Enable waveforms
+--------------------
+
+The enable time is the latest of three band settles after EN rises, each
+the end of the last carrier period outside its band: the supply current
+(mean over the period) within 2 % of its final value, the output amplitude
+(rms over the period) within 2 %, and the core PMOS V_SG (mean over the
+period) within 0.5 mV. The final values are the mean of the last 100
+periods, 1.3 us after EN; the 100 periods before them must agree within a
+tenth of the band. doc/laor_enable.png shows the waveforms of the run
+below.
+
+.. record enable
+
+.. end enable

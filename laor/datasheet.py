@@ -900,18 +900,27 @@ def enable_part(inputs: Inputs) -> list[str]:
     rows = []
     for corner in CORNERS:
         function = read_bench_log(SIGNOFF / "spec/function" / corner / "run.log",
-                                  ("settle_ns", "idd_off_ua", "iref_pin_off_v", "idd_ma"))
+                                  ("enable_ns", "idd_settle_ns", "amplitude_settle_ns",
+                                   "vsg_settle_ns", "idd_overshoot_pct",
+                                   "amplitude_overshoot_pct", "idd_off_ua", "iref_pin_off_v"))
         startup  = read_bench_log(SIGNOFF / "spec/startup" / corner / "run.log",
                                   ("startup_settle_us", "startup_error_pct"))
-        rows.append([corner, f"{function['settle_ns']:.0f}", f"{function['idd_off_ua']:.3f}",
-                     f"{function['iref_pin_off_v']:.3f}", f"{startup['startup_settle_us']:.2f}",
+        rows.append([corner, f"{function['enable_ns']:.0f}", f"{function['idd_settle_ns']:.0f}",
+                     f"{function['amplitude_settle_ns']:.0f}",
+                     f"{function['vsg_settle_ns']:.0f}",
+                     f"{function['idd_overshoot_pct']:.1f}",
+                     f"{function['amplitude_overshoot_pct']:.1f}",
+                     f"{function['idd_off_ua']:.3f}", f"{function['iref_pin_off_v']:.3f}",
+                     f"{startup['startup_settle_us']:.2f}",
                      f"{startup['startup_error_pct']:.3f}"])
     return [_generated_by(f"the function and startup bench logs (extracted laor_amp) of "
                           f"{inputs.run}"), "",
             "The enable and start-up figures at the five corners are below.", "",
-            *rst_table(["Corner", "Settling after EN (ns)", "VDD current, EN low (uA)",
-                        "IREF pin, EN low (V)", "Start-up settling (us)", "Start-up error (%)"],
-                       rows)]
+            *rst_table(["Corner", "Enable (ns)", "Current settle (ns)",
+                        "Amplitude settle (ns)", "V_SG settle (ns)", "Current overshoot (%)",
+                        "Amplitude overshoot (%)", "VDD current, EN low (uA)",
+                        "IREF pin, EN low (V)", "Start-up settling (us)",
+                        "Start-up error (%)"], rows)]
 
 
 def area_part(inputs: Inputs) -> list[str]:

@@ -35,6 +35,7 @@ from laor.twotone import TwoToneResult, measure_iip3
 
 __all__ = ["SweepError", "Fit", "read_operating_point", "read_sweep", "fit_polynomial",
            "fit_pmos_law", "pmos_law", "taylor", "network_elements", "fit_stage",
+           "replica_source_node",
            "model_card", "retune_twotone", "compile_model", "model_twotone",
            "transistor_twotone", "main"]
 
@@ -608,18 +609,35 @@ def cascode_node(cells: str) -> str:
     raise NetlistError("no NMOS with its gate on G in laor_amp or laor_core")
 
 
+def replica_source_node(cells: str) -> str:
+    """The PMOS replica's source PS, as the stage instance xamp names it: a
+    net of laor_amp when it is extracted, of laor_pbias (instance xpbias)
+    on the schematics."""
+    for subckt, node in (("laor_amp", "xpbias_ps"), ("laor_pbias", "ps")):
+        body = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", cells,
+                         re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if body and re.search(rf"\s{node}(\s|$)", body.group(0), re.MULTILINE | re.IGNORECASE):
+            return "xamp." + ("" if subckt == "laor_amp" else "xpbias.") + node
+    raise NetlistError("no net PS of the PMOS replica in laor_amp or laor_pbias")
+
+
 def blocks(folder: Path, header: str, cells: str) -> None:
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.txt"):
         old.unlink()
     (folder / "cells.spice").write_text(cells)
-    node = cascode_node(cells)
-    body = bench_body(BLOCKS_BENCH, ROOT, cells)
+    node   = cascode_node(cells)
+    source = replica_source_node(cells)
+    body   = bench_body(BLOCKS_BENCH, ROOT, cells)
     ngspice(folder, "\n".join(["laor model blocks", header, ".include cells.spice",
                                f".param rchoke = {choke_resistance():g}",
                                "* cascode node probe and AC hold",
                                f"ecascode xprobe 0 {node} 0 1",
-                               f"cforcex  fx_c   {node} 1", body]), MINUTES)
+                               f"cforcex  fx_c   {node} 1",
+                               "* replica source probe and hold",
+                               f"esource  sprobe 0 {source} 0 1",
+                               "vforces  fs     0      dc 0",
+                               f"rforces  fs     {source} 1e15", body]), MINUTES)
 
 
 def fit_corner(run_folder: Path, header: str, cells: str) -> tuple[Fit, Path, dict]:

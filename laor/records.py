@@ -235,6 +235,16 @@ STUDIES: dict[str, Study] = {
         (Run(("ground_offset",), FIVE),),
         ("pmos_ua", "pmos_minus_5mv_pct", "pmos_plus_5mv_pct", "nmos_ma",
          "nmos_minus_5mv_pct", "nmos_plus_5mv_pct")),
+    "enable": Study(
+        "Enable waveforms",
+        "EN rises with one -30 dBm tone running: the supply current, the "
+        "output amplitude and the core PMOS V_SG, one value a carrier period, "
+        "with their band settles and overshoots at the five corners. make "
+        "enable draws the waveforms into doc/laor_enable.png.",
+        (Run(("function",), FIVE),),
+        ("enable_ns", "idd_settle_ns", "amplitude_settle_ns", "vsg_settle_ns",
+         "idd_overshoot_pct", "amplitude_overshoot_pct", "idd_off_ua", "idd_ma",
+         "gain_db")),
     "ripple": Study(
         "Supply ripple",
         "AC from VDD to the PMOS V_SG and to the core current, 1 MHz to 1 GHz.",

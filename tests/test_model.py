@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from laor.model import (SweepError, bias_slopes, cascode_node, fit_pmos_law,
+from laor.model import (SweepError, bias_slopes, cascode_node, fit_pmos_law, replica_source_node,
                         fit_polynomial, inversion_law, network_elements, pmos_law,
                         read_sweep, read_two_sided, retune_twotone, taylor)
 from laor.netlist import NetlistError
@@ -187,17 +187,22 @@ def test_network_split_refuses_a_negative_bias_feed():
 # Netlist edits
 # ----------------------------------------------------------------------------
 
-EXTRACTED = """.subckt laor_amp G OUT NREF NB ENB TRIM2 TRIM1 TRIM0 VDD VSS
+EXTRACTED = """.subckt laor_amp G OUT NREF PREF ENB TRIM2 TRIM1 TRIM0 VDD VSS
 X0 OUT vc xcore_x VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=250
 X1 VSS G xcore_x VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=500
+X2 xpbias_replica_drain xpbias_pr xpbias_ps xpbias_ps sg13_lv_pmos w=2u l=0.13u ng=1 m=44
 .ends laor_amp
 """
 SCHEMATIC = """.subckt laor_core G PG OUT VC VDD VSS
 XMN X G VSS VSS sg13_lv_nmos w=1000u l=0.13u ng=500 m=1
 XMC OUT VC X VSS sg13_lv_nmos w=500u l=0.13u ng=250 m=1
 .ends
-.subckt laor_amp G OUT NREF NB ENB TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt laor_pbias PREF OUT PG TRIM2 TRIM1 TRIM0 ENB VDD VSS
+XMR REPLICA_DRAIN PR PS PS sg13_lv_pmos w=88u l=0.13u ng=44 m=1
+.ends
+.subckt laor_amp G OUT NREF PREF ENB TRIM2 TRIM1 TRIM0 VDD VSS
 xcore G PG OUT VC VDD VSS laor_core
+xpbias PREF OUT PG TRIM2 TRIM1 TRIM0 ENB VDD VSS laor_pbias
 .ends laor_amp
 """
 
@@ -205,6 +210,16 @@ xcore G PG OUT VC VDD VSS laor_core
 def test_cascode_node_in_either_view():
     assert cascode_node(EXTRACTED) == "xamp.xcore_x"
     assert cascode_node(SCHEMATIC) == "xamp.xcore.x"
+
+
+def test_replica_source_node_in_either_view():
+    assert replica_source_node(EXTRACTED) == "xamp.xpbias_ps"
+    assert replica_source_node(SCHEMATIC) == "xamp.xpbias.ps"
+
+
+def test_replica_source_node_missing_fails():
+    with pytest.raises(NetlistError):
+        replica_source_node(EXTRACTED.replace("xpbias_ps", "xpbias_pq"))
 
 
 def test_cascode_node_missing_fails():
