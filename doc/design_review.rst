@@ -71,8 +71,10 @@ The table lists every finding and its state.
        copied the choke's drop from VDD), and the replica's drain is held
        near VSS as the core PMOS drain is (section 3, E11).
      - The DIBL spread record (laor recorded runs, section 7, schematic):
-       the core PMOS current within -6.1 to +7.5 % of its nominal 57.0 to
-       62.6 uA at the kit's DIBL ends, and IIP3 at -0.21 dBm or better. With
+       the core PMOS current within -9.3 to +11.8 % of its nominal 53.5 to
+       62.5 uA at the kit's DIBL ends, and IIP3 at -0.39 dBm or better (the
+       replica fed from OUT sits 45 mV further below the core's V_SD than
+       the one that copied the choke's drop, which read -6.1 to +7.5 %). With
        the first, diode replica it spanned 33 to 158 uA.
    * - R6
      - A cubic-only model cannot follow a cancelled stage.
@@ -298,10 +300,12 @@ names a record of the laor recorded runs or the schematic.
        units of its drain resistor; the replica then carries 9 x 3.75 less
        3.75 = 30 uA of the trimmed leg current, whatever the sheet
        resistance (laor design failures, F28 and F29).
-     - Rows pmos_replica_loop_gain (40 to 329) and pmos_replica_loop_pm
-       (82.3 to 85.9 degrees) at five corners, the start-up row, and the
-       planted fault replica_hold_swap. The DIBL spread record (section 7):
-       the core PMOS current within -6.1 to +7.5 % at the kit's DIBL ends,
+     - Rows pmos_replica_loop_gain (30.7 to 192, opened at the hold
+       amplifier's output since the replica is fed from OUT; at least 10)
+       and pmos_replica_loop_pm (86.6 to 88.2 degrees) at five corners,
+       the start-up row, and the planted fault replica_hold_swap. The DIBL spread record (section 7):
+       the core PMOS current within -9.3 to +11.8 % at the kit's DIBL ends
+       (-6.1 to +7.5 % before the replica was fed from OUT),
        against -42 to +101 % before.
 
 4. Review of the stage with the drain-held PMOS replica
@@ -348,10 +352,11 @@ the row names a record of the laor recorded runs or the schematic.
        band settle of each: the end of the last period outside +-2 %,
        +-2 % and 0.5 mV of its final value. The enable time is the latest
        of the three. The PMOS hold loop's decoupling went from 3.0 to
-       1.5 pF, which brought its unity gain back to ENABLE_UNITY after the
+       1.5 pF, which brought its unity gain back to 3.0 to 4.3 MHz (schematic, tt and
+       ss_hot) after the
        replica's new source resistor had lowered it, and the enable time
-       from 925 to ENABLE_SS_HOT ns at ss_hot. The stage still overshoots
-       (OVERSHOOT): VC's mirror is fed from the NMOS replica's own sink,
+       from 925 to 569 ns at ss_hot. The stage still overshoots (the
+       supply current by 7.2 to 28.5 %, the amplitude by 1.7 to 15.5 %): VC's mirror is fed from the NMOS replica's own sink,
        so VC starts about 150 ns after EN; until then the replica's
        cascode is off, NREF winds up to 1.12 V at tt (0.71 V settled) and
        lifts the replica gate and G by 57 mV, and the core turns on with G
@@ -359,7 +364,8 @@ the row names a record of the laor recorded runs or the schematic.
        at tt from 17 to 6 % with the enable time unchanged (build copies
        of the extracted netlist, not taken: it trims the overshoot and
        does not remove it).
-     - Row enable_time, at most 1 us at every corner: ENABLE_RANGE ns.
+     - Row enable_time, at most 1 us at every corner: 358 to 569 ns, set
+       by the V_SG settle at every corner.
        laor recorded runs, section 22, with the waveforms in
        doc/laor_enable.png.
    * - G4
@@ -387,7 +393,7 @@ the row names a record of the laor recorded runs or the schematic.
        F34).
      - Row pmos_choke, at most 5 % from 4.08 to 0.1 ohm at every corner:
        0.30 to 1.41 %; planted fault replica_source_on_supply caught by
-       it. laor recorded runs, section 20: IIP3 stays -5.66 dBm or better
+       it. laor recorded runs, section 20: IIP3 stays -5.74 dBm or better
        at any choke DC resistance from 0.1 to 4.08 ohm. PMOS loop rows
        at five corners; supply ripple record (section 6).
    * - G6
@@ -410,8 +416,8 @@ the row names a record of the laor recorded runs or the schematic.
      - minor
      - EN stays low for 300 periods and the current is averaged over the
        last 100 whole periods; the 100 before must agree within 2 %.
-     - The function bench's idd_off_ua: IDD_OFF_TT uA at tt against
-       0.0139 uA at the operating point.
+     - The function bench's idd_off_ua: 0.0147 uA at tt against 0.0139 uA
+       at the operating point, and 0.0006 to 2.10 uA over the five corners.
 
 5. Departures from the plan
 ---------------------------

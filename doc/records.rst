@@ -273,68 +273,68 @@ DIBL spread
 
 The lv devices' DIBL moved to the ends of its spread (CFL of the kit's lv NMOS and PMOS cards scaled in a copy of its models: NMOS 54 and 80 mV/V, PMOS 25 and 75 mV/V; the NMOS can't go lower), at 1.08 and 1.32 V and at -40 and 105 C, on the leaf schematics. The plan's cover: core PMOS current within 15 % and IIP3 >= -8 dBm.
 
-Run on 2026-12-23 at commit 2634933 with uncommitted changes.
+Run on 2026-12-23 at commit 9caa82b with uncommitted changes.
 
 Command::
 
     signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 8 --out build/records/dibl_spread_0 --schematic
 
-View: schematic. Wall time 52 s on 8 cores.
+View: schematic. Wall time 82 s on 8 cores.
 
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 Bench    Where         iip3_dbm  id_core_ma  id_pmos_ua  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
-twotone  tt_low_cold   0.55                                                               -108.67    47.56            15.32                                                                              0.55            0.81            -61.1    -14.68
-twotone  tt_low_hot    1.42                                                               -126.92    64.07            14.64                                                                              1.42            1.81            -62.85   -15.36
-twotone  tt_high_cold  2.31                                                               -108.09    43.48            15.59                                                                              2.49            2.31            -64.61   -14.41
-twotone  tt_high_hot   0.2                                                                -125.97    65.57            14.94                                                                              0.2             0.22            -60.41   -15.06
-core_dc  tt_low_cold             2.859       57.651      16.367      2.2141                                                    18.247      0.002859   2.8592           2.924            2.9755                                                                0.51869
-core_dc  tt_low_hot              3.2265      57.032      10.906      1.9468                                                    14.332      0.0032265  3.2267           3.2907           3.344                                                                 0.41863
-core_dc  tt_high_cold            2.9829      62.637      16.347      2.218                                                     18.038      0.0029829  2.8665           2.9315           2.9832                                                                0.51931
-core_dc  tt_high_hot             3.352       59.996      10.087      1.9472                                                    14.252      0.003352   3.2346           3.2988           3.3522                                                                0.41877
+twotone  tt_low_cold   0.23                                                               -108.46    48               15.34                                                                              0.23            0.52            -60.46   -14.66
+twotone  tt_low_hot    1.13                                                               -116.71    54.46            14.63                                                                              1.13            2.07            -62.25   -15.37
+twotone  tt_high_cold  1.61                                                               -107.5     44.28            15.59                                                                              2.08            1.61            -63.22   -14.41
+twotone  tt_high_hot   -0.01                                                              -118.3     58.33            14.93                                                                              -0.01           0.48            -59.97   -15.07
+core_dc  tt_low_cold             2.8589      53.547      16.367      2.2141                                                    18.247      0.0028589  2.8592           2.924            2.9755                                                                0.51869
+core_dc  tt_low_hot              3.2265      57.527      10.906      1.9454                                                    14.332      0.0032265  3.2267           3.2907           3.344                                                                 0.41864
+core_dc  tt_high_cold            2.9829      61.146      16.347      2.216                                                     18.038      0.0029829  2.8665           2.9315           2.9831                                                                0.51931
+core_dc  tt_high_hot             3.352       62.502      10.087      1.9473                                                    14.252      0.003352   3.2346           3.2988           3.3522                                                                0.41877
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 
 Command::
 
     PDK_ROOT=/work/main/build/records/dibl_spread_1_kit signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 8 --out build/records/dibl_spread_1 --schematic
 
-View: schematic. Kit cards edited, sg13g2_moslv_parm.lib: cfl in sg13g2_lv_nmos held at 0, cfl in sg13g2_lv_pmos scaled by 0.32. Wall time 51 s on 8 cores.
+View: schematic. Kit cards edited, sg13g2_moslv_parm.lib: cfl in sg13g2_lv_nmos held at 0, cfl in sg13g2_lv_pmos scaled by 0.32. Wall time 84 s on 8 cores.
 
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 Bench    Where         iip3_dbm  id_core_ma  id_pmos_ua  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
-twotone  tt_low_cold   2.01                                                               -110.49    46.48            15.41                                                                              2.01            2.06            -64.01   -14.59
-twotone  tt_low_hot    1.28                                                               -127.14    64.57            14.69                                                                              1.28            1.54            -62.57   -15.31
-twotone  tt_high_cold  3.69                                                               -109.83    42.44            15.67                                                                              5.19            3.69            -67.39   -14.33
-twotone  tt_high_hot   0.47                                                               -126.78    65.85            14.98                                                                              0.53            0.47            -60.93   -15.02
-core_dc  tt_low_cold             2.8642      54.306      16.308      2.1235                                                    18.287      0.0028642  2.8644           2.9266           2.9756                                                                0.51941
-core_dc  tt_low_hot              3.2189      54.646      10.989      1.8645                                                    14.376      0.0032189  3.2191           3.2803           3.3307                                                                0.41942
-core_dc  tt_high_cold            2.9829      58.839      16.322      2.1257                                                    18.088      0.0029829  2.8717           2.9341           2.9832                                                                0.52006
-core_dc  tt_high_hot             3.3387      57.417      10.19       1.865                                                     14.302      0.0033387  3.2271           3.2884           3.3389                                                                0.41959
+twotone  tt_low_cold   1.38                                                               -109.79    47.02            15.45                                                                              1.51            1.38            -62.77   -14.55
+twotone  tt_low_hot    1.04                                                               -118.92    56.83            14.69                                                                              1.04            1.73            -62.08   -15.31
+twotone  tt_high_cold  2.16                                                               -109.62    45.3             15.69                                                                              4.18            2.16            -64.31   -14.31
+twotone  tt_high_hot   0.3                                                                -120.71    60.11            14.98                                                                              0.3             0.7             -60.59   -15.02
+core_dc  tt_low_cold             2.8641      48.923      16.308      2.1236                                                    18.287      0.0028642  2.8644           2.9266           2.9756                                                                0.51941
+core_dc  tt_low_hot              3.2189      53.807      10.989      1.8645                                                    14.376      0.0032189  3.2191           3.2803           3.3307                                                                0.41942
+core_dc  tt_high_cold            2.9829      55.48       16.323      2.1238                                                    18.088      0.0029829  2.8717           2.9341           2.9832                                                                0.52006
+core_dc  tt_high_hot             3.3388      58.202      10.19       1.8652                                                    14.302      0.0033387  3.2271           3.2884           3.3389                                                                0.41959
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 
 Command::
 
     PDK_ROOT=/work/main/build/records/dibl_spread_2_kit signoff sim records/laor.records.toml core_dc twotone --corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot --samples 0 -j 8 --out build/records/dibl_spread_2 --schematic
 
-View: schematic. Kit cards edited, sg13g2_moslv_parm.lib: cfl in sg13g2_lv_nmos scaled by 9, cfl in sg13g2_lv_pmos scaled by 1.78. Wall time 54 s on 8 cores.
+View: schematic. Kit cards edited, sg13g2_moslv_parm.lib: cfl in sg13g2_lv_nmos scaled by 9, cfl in sg13g2_lv_pmos scaled by 1.78. Wall time 81 s on 8 cores.
 
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 Bench    Where         iip3_dbm  id_core_ma  id_pmos_ua  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
-twotone  tt_low_cold   -0.08                                                              -108.31    48.47            14.93                                                                              -0.08           0.55            -59.84   -15.07
-twotone  tt_low_hot    1.56                                                               -125.33    62.2             14.47                                                                              1.56            2.02            -63.13   -15.53
-twotone  tt_high_cold  0.73                                                               -107.28    45.82            15.29                                                                              0.73            1.13            -61.46   -14.71
-twotone  tt_high_hot   -0.21                                                              -128.78    69.2             14.87                                                                              -0.21           -0.13           -59.58   -15.13
-core_dc  tt_low_cold             2.828       61.956      16.573      3.0636                                                    17.916      0.002828   2.8282           2.9176           2.9932                                                                0.51267
-core_dc  tt_low_hot              3.2985      59.572      10.258      2.6877                                                    13.978      0.0032985  3.2987           3.3898           3.4702                                                                0.4124
-core_dc  tt_high_cold            3.0006      67.131      16.245      3.0655                                                    17.614      0.0030006  2.8355           2.9252           3.0009                                                                0.51305
-core_dc  tt_high_hot             3.4785      62.475      9.3009      2.6875                                                    13.846      0.0034785  3.3068           3.3981           3.4787                                                                0.41221
+twotone  tt_low_cold   -0.39                                                              -108.17    48.95            14.94                                                                              -0.39           0.67            -59.22   -15.06
+twotone  tt_low_hot    1.3                                                                -114.82    52.22            14.46                                                                              1.3             2.38            -62.6    -15.54
+twotone  tt_high_cold  0.62                                                               -107.08    45.84            15.27                                                                              0.62            1.36            -61.24   -14.73
+twotone  tt_high_hot   -0.3                                                               -116.16    56.76            14.84                                                                              -0.3            0.14            -59.39   -15.16
+core_dc  tt_low_cold             2.8279      59.385      16.573      3.0636                                                    17.916      0.0028279  2.8282           2.9176           2.9931                                                                0.51267
+core_dc  tt_low_hot              3.2985      62.157      10.259      2.6864                                                    13.977      0.0032985  3.2987           3.3897           3.4702                                                                0.4124
+core_dc  tt_high_cold            3.0005      68.34       16.245      3.0655                                                    17.614      0.0030005  2.8354           2.9251           3.0009                                                                0.51305
+core_dc  tt_high_hot             3.4785      67.908      9.3014      2.6888                                                    13.846      0.0034785  3.3067           3.3981           3.4787                                                                0.41222
 =======  ============  ========  ==========  ==========  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 
 Rows missed:
 
-- row core_vdd_spread, missed on the schematic: 3.06553 % (at most 3) at tt_high_cold; 4 values from 2.6875 to 3.0655, 2 outside
+- row core_vdd_spread, missed on the schematic: 3.06551 % (at most 3) at tt_high_cold; 4 values from 2.6864 to 3.0655, 2 outside
 
 .. end dibl_spread
 
@@ -1039,37 +1039,37 @@ Choke DC resistance
 
 The core PMOS current (core_dc's copy of the core at the stage's bias) and two-tone IIP3 with the choke's DC resistance at 4.08, 1, 0.5 and 0.1 ohm; a 100 nH branch across the choke's loss sets it, so the loss at 915 MHz stays about 4.05 ohm.
 
-Run on 2026-12-23 at commit 99d6332.
+Run on 2026-12-23 at commit 9caa82b with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml core_dc twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/choke_0 --at choke_dc=4.08,1,0.5,0.1
+    signoff sim records/laor.records.toml core_dc twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/choke_0 --at choke_dc=4.08,1,0.5,0.1
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 757 s on 4 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 412 s on 8 cores.
 
 =======  =====================  ==========  ========  =======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
 Bench    Where                  id_pmos_ua  iip3_dbm  gain_db  id_core_ma  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm  vg_bias
 =======  =====================  ==========  ========  =======  ==========  ==========  ===================  =========  ===============  ==========  =========  ===============  ===============  ===============  ==============  ==============  =======  ==========  =======
-twotone  tt choke_dc=4.08                   -0.62     14.19                                                 -99.87     41.1                                                                                       -0.51           -0.62           -58.77   -15.81
-twotone  tt choke_dc=1.0                    -1.21     14.2                                                  -115.82    58.24                                                                                      -0.81           -1.21           -57.58   -15.8
-twotone  tt choke_dc=0.5                    -1.23     14.2                                                  -107.16    49.61                                                                                      -0.79           -1.23           -57.55   -15.8
-twotone  tt choke_dc=0.1                    -1.24     14.2                                                  -103.3     45.77                                                                                      -0.77           -1.24           -57.53   -15.8
-twotone  ss_cold choke_dc=4.08              -4.2      14.58                                                 -97.54     45.94                                                                                      -4.15           -4.2            -51.6    -15.42
-twotone  ss_cold choke_dc=1.0               -4.62     14.58                                                 -101.95    51.19                                                                                      -4.32           -4.62           -50.75   -15.42
-twotone  ss_cold choke_dc=0.5               -4.63     14.58                                                 -101.85    51.11                                                                                      -4.3            -4.63           -50.74   -15.42
-twotone  ss_cold choke_dc=0.1               -4.63     14.58                                                 -100.09    49.35                                                                                      -4.28           -4.63           -50.74   -15.42
-twotone  ss_hot choke_dc=4.08               2.19      13.81                                                 -97.4      33.03                                                                                      2.69            2.19            -64.37   -16.19
-twotone  ss_hot choke_dc=1.0                1.55      13.82                                                 -131.08    67.98                                                                                      3.34            1.55            -63.1    -16.18
-twotone  ss_hot choke_dc=0.5                1.5       13.82                                                 -111.55    48.55                                                                                      3.44            1.5             -63      -16.18
-twotone  ss_hot choke_dc=0.1                1.47      13.82                                                 -105.98    43.05                                                                                      3.51            1.47            -62.93   -16.18
-twotone  ff_cold choke_dc=4.08              -5.39     14.47                                                 -106.52    57.31                                                                                      -5.39           -5.36           -49.22   -15.53
-twotone  ff_cold choke_dc=1.0               -5.66     14.47                                                 -106.55    57.88                                                                                      -5.63           -5.66           -48.68   -15.53
-twotone  ff_cold choke_dc=0.5               -5.66     14.48                                                 -106.43    57.76                                                                                      -5.62           -5.66           -48.67   -15.52
-twotone  ff_cold choke_dc=0.1               -5.66     14.48                                                 -104.05    55.38                                                                                      -5.61           -5.66           -48.67   -15.52
-twotone  ff_hot choke_dc=4.08               -1.9      14.02                                                 -102.5     46.3                                                                                       -1.9            -1.8            -56.2    -15.98
-twotone  ff_hot choke_dc=1.0                -2.15     14.03                                                 -117.27    61.57                                                                                      -2.15           -2.02           -55.7    -15.97
-twotone  ff_hot choke_dc=0.5                -2.16     14.03                                                 -109.59    53.91                                                                                      -2.16           -2.02           -55.69   -15.97
-twotone  ff_hot choke_dc=0.1                -2.16     14.03                                                 -106.01    50.34                                                                                      -2.16           -2.02           -55.68   -15.97
+twotone  tt choke_dc=4.08                   -0.67     14.19                                                 -118.65    59.99                                                                                      -0.4            -0.67           -58.66   -15.81
+twotone  tt choke_dc=1.0                    -1.29     14.2                                                  -121.18    63.77                                                                                      -0.82           -1.29           -57.42   -15.8
+twotone  tt choke_dc=0.5                    -1.32     14.2                                                  -117.04    59.67                                                                                      -0.81           -1.32           -57.37   -15.8
+twotone  tt choke_dc=0.1                    -1.33     14.2                                                  -113.62    56.28                                                                                      -0.8            -1.33           -57.34   -15.8
+twotone  ss_cold choke_dc=4.08              -4.24     14.58                                                 -101.89    50.37                                                                                      -4.07           -4.24           -51.52   -15.42
+twotone  ss_cold choke_dc=1.0               -4.7      14.58                                                 -101.97    51.36                                                                                      -4.34           -4.7            -50.6    -15.42
+twotone  ss_cold choke_dc=0.5               -4.71     14.58                                                 -101.9     51.32                                                                                      -4.32           -4.71           -50.58   -15.42
+twotone  ss_cold choke_dc=0.1               -4.72     14.58                                                 -101.85    51.28                                                                                      -4.3            -4.72           -50.57   -15.42
+twotone  ss_hot choke_dc=4.08               2.03      13.81                                                 -109.78    45.72                                                                                      2.88            2.03            -64.06   -16.19
+twotone  ss_hot choke_dc=1.0                1.46      13.82                                                 -123.29    60.37                                                                                      3.48            1.46            -62.92   -16.18
+twotone  ss_hot choke_dc=0.5                1.41      13.82                                                 -115.24    52.42                                                                                      3.58            1.41            -62.82   -16.18
+twotone  ss_hot choke_dc=0.1                1.38      13.82                                                 -111.39    48.64                                                                                      3.65            1.38            -62.75   -16.18
+twotone  ff_cold choke_dc=4.08              -5.39     14.47                                                 -106.59    57.37                                                                                      -5.39           -5.39           -49.21   -15.53
+twotone  ff_cold choke_dc=1.0               -5.73     14.47                                                 -106.63    58.1                                                                                       -5.68           -5.73           -48.54   -15.53
+twotone  ff_cold choke_dc=0.5               -5.74     14.48                                                 -106.56    58.04                                                                                      -5.68           -5.74           -48.52   -15.52
+twotone  ff_cold choke_dc=0.1               -5.74     14.48                                                 -106.5     57.99                                                                                      -5.68           -5.74           -48.52   -15.52
+twotone  ff_hot choke_dc=4.08               -1.88     14.02                                                 -119.17    62.93                                                                                      -1.88           -1.78           -56.24   -15.98
+twotone  ff_hot choke_dc=1.0                -2.16     14.03                                                 -123.9     68.22                                                                                      -2.16           -2.03           -55.67   -15.97
+twotone  ff_hot choke_dc=0.5                -2.17     14.03                                                 -118.64    62.98                                                                                      -2.17           -2.04           -55.65   -15.97
+twotone  ff_hot choke_dc=0.1                -2.18     14.03                                                 -115.47    59.83                                                                                      -2.18           -2.04           -55.64   -15.97
 core_dc  tt choke_dc=4.08       58.669                         3.0874      15.039      2.0426                                           16.301      0.0030874  3.0246           3.0877           3.1396                                                                0.47556
 core_dc  tt choke_dc=1.0        58.84                          3.0894      15.016      2.0371                                           16.299      0.0030894  3.0267           3.0896           3.1414                                                                0.47556
 core_dc  tt choke_dc=0.5        58.866                         3.0897      15.013      2.0362                                           16.298      0.0030897  3.027            3.0899           3.1417                                                                0.47556
@@ -1094,7 +1094,7 @@ core_dc  ff_hot choke_dc=0.1    66.31                          3.4525      10.18
 
 Rows missed:
 
-- row iip3_typical, missed: -5.66 dBm (at least -4) at ff_cold choke_dc=1.0; 20 values from -5.66 to 2.19, 8 outside
+- row iip3_typical, missed: -5.74 dBm (at least -4) at ff_cold choke_dc=0.5; 20 values from -5.74 to 2.03, 8 outside
 
 .. end choke
 
@@ -1105,7 +1105,7 @@ apart, on the extracted stage of commit 87f0a0f, with::
 
 They read S21 13.86 to 14.72 dB, S11 -10.66 to -9.12 dB, K 1.64 or more,
 |delta| 0.938 or less and NF 2.33 to 3.51 dB over the five corners, within
-0.02 dB of the same rows at 4.08 ohm. IIP3 falls by up to 0.64 dB from
+0.02 dB of the same rows at 4.08 ohm. IIP3 falls by up to 0.66 dB from
 4.08 to 0.1 ohm (tt) while the core PMOS current moves by 0.4 %: the
 branch that lowers the DC resistance also lowers the choke's impedance at
 the 10 MHz tone spacing, where the second-order products meet it.
@@ -1186,13 +1186,13 @@ Offset between the cells' VSS
 
 The core PMOS and NMOS currents with laor_bias's VSS 5 mV below and above laor_amp's, from core copies held at the stage's bias; the choke is its DC resistance alone.
 
-Run on 2026-12-23 at commit 99d6332.
+Run on 2026-12-23 at commit 9caa82b with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml ground_offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/ground_offset_0
+    signoff sim records/laor.records.toml ground_offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/ground_offset_0
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 10 s on 4 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 9 s on 8 cores.
 
 =============  =======  =======  ==================  =================  =======  ==================  =================
 Bench          Where    pmos_ua  pmos_minus_5mv_pct  pmos_plus_5mv_pct  nmos_ma  nmos_minus_5mv_pct  nmos_plus_5mv_pct
@@ -1241,5 +1241,28 @@ tenth of the band. doc/laor_enable.png shows the waveforms of the run
 below.
 
 .. record enable
+
+Enable waveforms
+----------------
+
+EN rises with one -30 dBm tone running: the supply current, the output amplitude and the core PMOS V_SG, one value a carrier period, with their band settles and overshoots at the five corners. make enable draws the waveforms into doc/laor_enable.png.
+
+Run on 2026-12-23 at commit 9caa82b.
+
+Command::
+
+    signoff sim records/laor.records.toml function --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/enable_0
+
+View: extracted. Wall time 181 s on 8 cores.
+
+========  =======  =========  =============  ===================  =============  =================  =======================  ==========  ======  =======  ===================  =============  =================  =============  ==============  =========  ============  ======
+Bench     Where    enable_ns  idd_settle_ns  amplitude_settle_ns  vsg_settle_ns  idd_overshoot_pct  amplitude_overshoot_pct  idd_off_ua  idd_ma  gain_db  amplitude_drift_pct  idd_drift_pct  idd_off_drift_pct  idd_off_op_ua  iref_pin_off_v  settle_ns  vsg_drift_mv  vsg_mv
+========  =======  =========  =============  ===================  =============  =================  =======================  ==========  ======  =======  ===================  =============  =================  =============  ==============  =========  ============  ======
+function  tt       449.82     220.31         333.97               449.82         17.051             11.04                    0.014657    3.5823  14.217   4.8053e-06           4.4309e-07     0.31635            0.013936       0.67855         449.82     4.0634e-06    351.27
+function  ss_cold  448.73     349.27         394.08               448.73         10.71              14.508                   0.00059049  3.2673  14.648   -1.0887e-05          -4.8581e-07    0.11533            0.00010824     0.74434         448.73     1.219e-05     478.08
+function  ss_hot   568.95     294.63         387.52               568.95         7.1978             8.5036                   0.068395    3.5775  13.816   -2.6396e-06          -1.1092e-06    0.23211            0.067122       0.77128         568.95     6.0951e-06    357.15
+function  ff_cold  358.02     237.8          281.51               358.02         28.533             15.489                   0.0067188   3.592   14.546   8.9037e-06           -2.6514e-06    0.14001            0.0062042      0.59572         358.02     -6.0951e-06   336.64
+function  ff_hot   436.7      256.38         152.55               436.7          11.41              1.728                    2.0991      3.9455  14.047   -2.5008e-05          8.0461e-07     0.080475           2.0581         0.61965         436.7      3.0476e-06    204.08
+========  =======  =========  =============  ===================  =============  =================  =======================  ==========  ======  =======  ===================  =============  =================  =============  ==============  =========  ============  ======
 
 .. end enable
