@@ -243,22 +243,22 @@ Supply ripple
 
 AC from VDD to the PMOS V_SG and to the core current, 1 MHz to 1 GHz.
 
-Run on 2026-12-23 at commit 2d4172e with uncommitted changes.
+Run on 2026-12-23 at commit 348cd99.
 
 Command::
 
-    signoff sim records/laor.records.toml ripple --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/records/ripple_0 --schematic
+    signoff sim records/laor.records.toml ripple --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/ripple_0 --schematic
 
-View: schematic. Wall time 3 s on 2 cores.
+View: schematic. Wall time 3 s on 8 cores.
 
 ======  =======  =================  ================  ===============  ==============  ============  ==========  ==============  =============  ============  ===========  ============  ===========  ==========  =========
 Bench   Where    core_1000mhz_ma_v  core_100mhz_ma_v  core_12mhz_ma_v  core_1mhz_ma_v  vc_100mhz_db  vc_1mhz_db  vsg_1000mhz_db  vsg_100mhz_db  vsg_12mhz_db  vsg_1mhz_db  x_1000mhz_db  x_100mhz_db  x_12mhz_db  x_1mhz_db
 ======  =======  =================  ================  ===============  ==============  ============  ==========  ==============  =============  ============  ===========  ============  ===========  ==========  =========
-ripple  tt       3.3177             0.72687           1.1893           0.53222         -27.056       -23.421     -6.7716         -7.3382        -11.899       -26.222      -18.56        -22.788      -23.232     -20.407
-ripple  ss_cold  3.4351             0.56833           1.478            0.84534         -27.694       -19.304     -7.3433         -7.0496        -11.132       -27.299      -20.2         -23.696      -25.214     -18.554
-ripple  ss_hot   3.2767             0.71689           1.3301           0.84099         -26.29        -12.232     -6.5326         -6.9152        -10.971       -26.12       -17.488       -21.064      -19.672     -11.901
-ripple  ff_cold  3.4858             0.785             1.2131           0.44111         -26.427       -26.116     -7.0141         -7.8527        -12.899       -26.845      -19.455       -23.854      -23.579     -23.08
-ripple  ff_hot   3.2177             0.81614           1.0858           0.45934         -26.273       -24.594     -6.1809         -7.6447        -12.811       -26.156      -17.243       -22.067      -22.212     -20.638
+ripple  tt       3.3175             0.72671           1.1885           0.53223         -27.056       -23.421     -6.7708         -7.3492        -11.746       -25.946      -18.56        -22.788      -23.232     -20.407
+ripple  ss_cold  3.435              0.56817           1.4772           0.84536         -27.694       -19.304     -7.3427         -7.058         -11.083       -26.865      -20.2         -23.696      -25.214     -18.554
+ripple  ss_hot   3.2766             0.71677           1.3292           0.84102         -26.29        -12.232     -6.5321         -6.9248        -10.964       -25.335      -17.488       -21.064      -19.672     -11.901
+ripple  ff_cold  3.4855             0.78478           1.2125           0.44111         -26.428       -26.116     -7.0128         -7.8654        -12.507       -26.784      -19.455       -23.854      -23.58      -23.08
+ripple  ff_hot   3.2176             0.81597           1.085            0.45936         -26.273       -24.594     -6.1802         -7.6598        -12.585       -25.792      -17.243       -22.067      -22.212     -20.637
 ======  =======  =================  ================  ===============  ==============  ============  ==========  ==============  =============  ============  ===========  ============  ===========  ==========  =========
 
 .. end ripple
@@ -680,37 +680,37 @@ RF at the bias nodes
 
 915 MHz at the NMOS replica gate, VC and the PMOS replica's gate, against G, on the leaf schematics (their nets are not labelled in the extracted cell); and the supply current and gain with one tone of -30, -20 and -15 dBm, on the extracted laor_amp, for the bias shift that the leakage rectifies.
 
-Run on 2026-12-23 at commit 2634933 with uncommitted changes.
+Run on 2026-12-23 at commit 348cd99.
 
 Command::
 
     signoff sim records/laor.records.toml replica_leak --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8 --out build/records/rf_leakage_0 --schematic
 
-View: schematic. Wall time 1 s on 8 cores.
+View: schematic. Wall time 2 s on 8 cores.
 
 ============  =======  ===============  =======  ===============
 Bench         Where    replica_gate_db  vc_db    pmos_replica_db
 ============  =======  ===============  =======  ===============
-replica_leak  tt       -27.125          -14.432  -53.381
-replica_leak  ss_cold  -28.684          -14.806  -55.096
-replica_leak  ss_hot   -28.795          -16.142  -56.694
-replica_leak  ff_cold  -25.344          -12.46   -49.803
-replica_leak  ff_hot   -25.438          -13.505  -51.102
+replica_leak  tt       -27.126          -14.424  -40.264
+replica_leak  ss_cold  -28.685          -14.757  -41.847
+replica_leak  ss_hot   -28.796          -16.128  -44.319
+replica_leak  ff_cold  -25.346          -12.464  -35.952
+replica_leak  ff_hot   -25.439          -13.518  -38.09
 ============  =======  ===============  =======  ===============
 
 Command::
 
     signoff sim records/laor.records.toml function --corner tt --samples 0 -j 8 --out build/records/rf_leakage_1 --at pin_dbm=-30,-20,-15
 
-View: extracted. Wall time 41 s on 8 cores.
+View: extracted. Wall time 176 s on 8 cores.
 
-========  ================  ======  =======  ==========  ==========  ==========  ============  ==============  =========  ==========  ========
-Bench     Where             idd_ma  gain_db  idd_off     idd_off_ua  idd_on      iref_pin_off  iref_pin_off_v  settle_ns  settled     vout_rms
-========  ================  ======  =======  ==========  ==========  ==========  ============  ==============  =========  ==========  ========
-function  tt pin_dbm=-30.0  3.5736  14.221   6.5987e-09  -0.0065987  -0.0035736  0.67854       0.67854         188.15     2.8915e-07  0.036354
-function  tt pin_dbm=-20.0  4.2006  14.28    5.8924e-08  -0.058924   -0.0042006  0.67854       0.67854         898.55     9.9955e-07  0.11574
-function  tt pin_dbm=-15.0  5.6515  14.456   1.0239e-07  -0.10239    -0.0056515  0.67854       0.67854         898.58     9.9958e-07  0.21002
-========  ================  ======  =======  ==========  ==========  ==========  ============  ==============  =========  ==========  ========
+========  ================  ======  =======  ===================  =======================  ===================  =========  =============  =================  =============  ==========  =================  =============  ==============  =========  ============  ======  =============
+Bench     Where             idd_ma  gain_db  amplitude_drift_pct  amplitude_overshoot_pct  amplitude_settle_ns  enable_ns  idd_drift_pct  idd_off_drift_pct  idd_off_op_ua  idd_off_ua  idd_overshoot_pct  idd_settle_ns  iref_pin_off_v  settle_ns  vsg_drift_mv  vsg_mv  vsg_settle_ns
+========  ================  ======  =======  ===================  =======================  ===================  =========  =============  =================  =============  ==========  =================  =============  ==============  =========  ============  ======  =============
+function  tt pin_dbm=-30.0  3.5823  14.217   4.8053e-06           11.04                    333.97               449.82     4.4309e-07     0.31635            0.013936       0.014657    17.051             220.31         0.67855         449.82     4.0634e-06    351.27  449.82
+function  tt pin_dbm=-20.0  4.2212  14.239   -2.6796e-05          9.8021                   331.79               454.19     -7.5205e-06                                                  0.0011709          301.19                         454.19     1.8285e-05    351.06  454.19
+function  tt pin_dbm=-15.0  5.7141  14.357   2.1193e-05           8.1733                   326.32               460.75     1.4445e-05                                                   0.0032423          323.04                         460.75     -2.6412e-05   350.55  460.75
+========  ================  ======  =======  ===================  =======================  ===================  =========  =============  =================  =============  ==========  =================  =============  ==============  =========  ============  ======  =============
 
 .. end rf_leakage
 
