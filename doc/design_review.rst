@@ -379,7 +379,7 @@ the row names a record of the laor recorded runs or the schematic.
    * - G5
      - The PMOS replica's source resistor copied the lumped choke's 4.08
        ohm drop from VDD; with a real choke's DC resistance of 0.1 ohm the
-       core PMOS current rose 37 % at tt (59.2 to 81.1 uA) and 45 % at
+       core PMOS current rose 37 % at tt (59.2 to 81.1 uA) and 44 % at
        ff_cold, the replica's not at all.
      - serious
      - The replica is fed from OUT through RSOURCE, the core's 1.5 kohm
