@@ -59,9 +59,14 @@ let change = abs(pmos_ua[1] / pmos_ua[0] - 1) * 100
 let design_ua = pmos_ua[0]
 let low_ua    = pmos_ua[1]
 let out_step  = (out_v[1] - out_v[0]) * 1e3
-echo "pmos_choke_design_ua = $&design_ua"
-echo "pmos_choke_low_ua = $&low_ua"
+* The change prints only if OUT rose with the lower resistance (about
+* 11 to 14 mV), so a choke_dc that failed to take leaves the row unmeasured.
+let ok_step = (out_step gt 5) and (design_ua gt 1) and (low_ua gt 1)
 echo "out_step_mv = $&out_step"
-echo "pmos_choke_change_pct = $&change"
+if ok_step
+  echo "pmos_choke_design_ua = $&design_ua"
+  echo "pmos_choke_low_ua = $&low_ua"
+  echo "pmos_choke_change_pct = $&change"
+end
 .endc
 .end

@@ -187,7 +187,6 @@ if ok_vsg
 end
 if ok_enable
   echo "enable_ns = $&enable_ns"
-  echo "settle_ns = $&enable_ns"
 end
 if ok_off
   echo "idd_off_ua = $&idd_off_ua"

@@ -255,8 +255,10 @@ names a record of the laor recorded runs or the schematic.
        ``space(0.24.um, projection_limits(1.001.um, nil))`` now finds 0
        pairs on Metal3 and Metal4 of laor_amp, against 12 and 2.
      - make layout in CI: Magic DRC 0 for laor_amp, laor_bias and
-       laor_match. The deck's form of Mn.e stays in signoff/pending under a
-       'tool:' reason; Magic's check stands in for it.
+       laor_match. signoff's drc runs the kit's KLayout deck, as its help
+       states, so the deck's form of Mn.e is the kit's and no fault of
+       signoff; on the cells as drawn nothing fails under it, and Magic's
+       count, gated by make layout, keeps the rule checked.
    * - E4
      - signoff labelled every row of the sign-off run schematic, because
        laor_bias and the two match capacitors had no layout.
@@ -272,7 +274,8 @@ names a record of the laor recorded runs or the schematic.
        same with Magic's own netlist of laor_amp in place of the merged
        one). The rows of benches that list the leaf cells (ds_benefit, the
        replica loops, core_a3) keep their schematics by design. The label
-       itself stays in signoff/pending under a 'tool:' reason.
+       was then kept in signoff/pending under a 'tool:' reason, wrongly
+       (section 4, G2).
    * - E8
      - The kit draws an lv MOS instance's length and width once, with
        fixed sigmas, so the merged replica and the core each take one
