@@ -52,34 +52,34 @@ IIP3 against input level
 
 Two-tone IIP3 from -40 to -25 dBm per tone. Aim: within 1 dB across levels at each corner.
 
-Run on 2026-12-23 at commit b24b862.
+Run on 2026-12-23 at commit 05043dc.
 
 Command::
 
     signoff sim records/laor.records.toml twotone --corner ss_cold,tt,ss_hot --samples 0 -j 8 --out build/records/level_sweep_0 --at pin_dbm=-40,-35,-30,-25
 
-View: extracted. Wall time 124 s on 8 cores.
+View: extracted. Wall time 344 s on 8 cores.
 
 =======  =====================  ========  =======  =======  ===============  =========  ==============  ==============  ==========
 Bench    Where                  iip3_dbm  gain_db  im3_dbc  floor_margin_db  floor_dbc  iip3_lower_dbm  iip3_upper_dbm  output_dbm
 =======  =====================  ========  =======  =======  ===============  =========  ==============  ==============  ==========
-twotone  ss_cold pin_dbm=-40.0  -5.32     14.58    -69.37   72.35            -141.72    -5.32           -5.27           -25.42
-twotone  ss_cold pin_dbm=-35.0  -4.77     14.57    -60.46   68.91            -129.38    -4.77           -4.73           -20.43
-twotone  ss_cold pin_dbm=-30.0  -3.44     14.53    -53.12   48.47            -101.59    -3.44           -3.44           -15.47
-twotone  ss_cold pin_dbm=-25.0  -1.64     14.46    -46.73   35.17            -81.89     -1.62           -1.64           -10.54
-twotone  tt pin_dbm=-40.0       -1.44     14.22    -77.11   63.57            -140.68    -1.44           -1.43           -25.78
-twotone  tt pin_dbm=-35.0       -1.05     14.22    -67.91   77.45            -145.36    -1.05           -1.04           -20.78
-twotone  tt pin_dbm=-30.0       0.06      14.2     -60.12   62.69            -122.81    0.08            0.06            -15.8
-twotone  tt pin_dbm=-25.0       2.46      14.17    -54.91   43.93            -98.84     2.62            2.46            -10.83
-twotone  ss_hot pin_dbm=-40.0   1.73      13.8     -83.45   54.58            -138.03    2.13            1.73            -26.2
-twotone  ss_hot pin_dbm=-35.0   1.87      13.8     -73.74   68.63            -142.38    2.28            1.87            -21.2
-twotone  ss_hot pin_dbm=-30.0   2.23      13.8     -64.46   65.49            -129.95    2.66            2.23            -16.2
-twotone  ss_hot pin_dbm=-25.0   2.66      13.81    -55.33   50.23            -105.56    3.04            2.66            -11.19
+twotone  ss_cold pin_dbm=-40.0  -6.28     14.66    -67.44   69.86            -137.31    -6.26           -6.28           -25.34
+twotone  ss_cold pin_dbm=-35.0  -5.67     14.64    -58.65   69.04            -127.69    -5.63           -5.67           -20.36
+twotone  ss_cold pin_dbm=-30.0  -4.24     14.58    -51.52   50.37            -101.89    -4.07           -4.24           -15.42
+twotone  ss_cold pin_dbm=-25.0  -2.2      14.48    -45.6    36.12            -81.72     -1.69           -2.2            -10.52
+twotone  tt pin_dbm=-40.0       -2.14     14.22    -75.71   62.6             -138.32    -2.01           -2.14           -25.78
+twotone  tt pin_dbm=-35.0       -1.75     14.21    -66.49   61.99            -128.48    -1.59           -1.75           -20.79
+twotone  tt pin_dbm=-30.0       -0.67     14.19    -58.66   59.99            -118.65    -0.4            -0.67           -15.81
+twotone  tt pin_dbm=-25.0       1.68      14.14    -53.36   44               -97.36     2.48            1.68            -10.86
+twotone  ss_hot pin_dbm=-40.0   1.43      13.82    -82.87   46.75            -129.62    2.15            1.43            -26.18
+twotone  ss_hot pin_dbm=-35.0   1.6       13.81    -73.2    46.55            -119.75    2.36            1.6             -21.19
+twotone  ss_hot pin_dbm=-30.0   2.03      13.81    -64.06   45.72            -109.78    2.88            2.03            -16.19
+twotone  ss_hot pin_dbm=-25.0   2.61      13.81    -55.21   44.5             -99.71     3.52            2.61            -11.19
 =======  =====================  ========  =======  =======  ===============  =========  ==============  ==============  ==========
 
 Rows missed:
 
-- row iip3_typical, missed: -5.32 dBm (at least -4) at ss_cold pin_dbm=-40.0; 12 values from -5.32 to 2.66, 2 outside
+- row iip3_typical, missed: -6.28 dBm (at least -4) at ss_cold pin_dbm=-40.0; 12 values from -6.28 to 2.61, 3 outside
 
 .. end level_sweep
 
