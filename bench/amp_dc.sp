@@ -5,19 +5,20 @@ laor_amp operating point with its references
 
 * ----------------------------------------------------------------------------
 * Supply, references and pins: 260 uA into NREF and 10 uA into PREF as the
-* bias cell's mirrors give them, enabled, trim code 100
+* bias cell's mirrors give them, enabled, canceller on, trim code 100
 * ----------------------------------------------------------------------------
 vdd      vdd    0      {vdd}
 inref    vdd    nref   260u
 ipref    vdd    pref   10u
 venb     enb    0      0
+vcancelb cancelb 0     0
 vtrim2   trim2  0      {vdd}
 vtrim1   trim1  0      0
 vtrim0   trim0  0      0
 vchoke   vdd    out    0                                               ; choke: OUT at the supply
 
 
-xdut     g   out nref pref enb trim2 trim1 trim0 vdd 0   laor_amp
+xdut     g   out nref pref enb cancelb trim2 trim1 trim0 vdd 0   laor_amp
 
 .control
 op

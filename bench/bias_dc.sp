@@ -13,7 +13,7 @@ ren      en_s   en     1k
 
 * The cell's own supply current through an ammeter
 vcell    vdd    vdd_c  0
-xdut     iref en nref pref enb vdd_c 0   laor_bias
+xdut     iref en cancel nref pref enb cancelb vdd_c 0   laor_bias
 
 * ----------------------------------------------------------------------------
 * Loads: laor_nbias and laor_pbias themselves, from the netlists that make
@@ -26,7 +26,7 @@ xdut     iref en nref pref enb vdd_c 0   laor_bias
 vnref    nref   nref_l 0
 vpref    pref   pref_l 0
 xnload   nref_l g_l vc_l enb vdd 0                         laor_nbias
-xpload   pref_l vdd pg_l trim2 trim1 trim0 enb vdd 0       laor_pbias
+xpload   pref_l vdd pg_l trim2 trim1 trim0 enb cancelb vdd 0   laor_pbias
 
 .control
 op

@@ -6,11 +6,11 @@
 .include design/laor_amp.spice
 
 * ----------------------------------------------------------------------------
-* Supply, reference and pins: enabled, trim code trim_code
+* Supply, reference and pins: enabled, canceller on, trim code trim_code
 * ----------------------------------------------------------------------------
 vdd      vdd    0      {vdd}
 ven      en_s   0      {vdd}
 ren      en_s   en     1k
 .include bench/pins.inc
 
-xdut     rfin rfout iref en trim2 trim1 trim0 vdd 0   laor  choke_dc={choke_dc}
+xdut     rfin rfout iref en cancel trim2 trim1 trim0 vdd 0   laor  choke_dc={choke_dc}

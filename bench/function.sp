@@ -39,7 +39,7 @@ ven      en_s   0      pwl(0 0 {en_start} 0 {en_high} {vdd})
 ren      en_s   en     1k
 .include bench/pins.inc
 
-xdut     rfin rfout iref en trim2 trim1 trim0 vdd 0   laor
+xdut     rfin rfout iref en cancel trim2 trim1 trim0 vdd 0   laor
 
 * ----------------------------------------------------------------------------
 * One -30 dBm tone from 50 ohm, running from the start

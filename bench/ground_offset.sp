@@ -14,8 +14,8 @@ ren      en_s     en       1k
 
 vbiasvss vss_bias 0        0
 rchoke   vdd      out      {choke_dc}
-xbias    iref en nref nb enb vdd vss_bias                laor_bias
-xamp     g out nref nb enb trim2 trim1 trim0 vdd 0       laor_amp
+xbias    iref en cancel nref nb enb cancelb vdd vss_bias   laor_bias
+xamp     g out nref nb enb cancelb trim2 trim1 trim0 vdd 0 laor_amp
 
 * ----------------------------------------------------------------------------
 * Copy of the core held at the stage's bias, as in choke_dc.sp

@@ -14,8 +14,8 @@ ren      en_s   en     1k
 * ----------------------------------------------------------------------------
 * Stage without its passives; OUT fed through the choke's DC resistance
 * ----------------------------------------------------------------------------
-xamp     g out nref nb enb trim2 trim1 trim0 vdd 0   laor_amp
-xbias    iref en nref nb enb vdd 0                   laor_bias
+xamp     g out nref nb enb cancelb trim2 trim1 trim0 vdd 0   laor_amp
+xbias    iref en cancel nref nb enb cancelb vdd 0           laor_bias
 rfeed    vdd    out    {rchoke}
 
 * ----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 * ============================================================================
-* pins.inc   reference and trim pins of the stage's benches
+* pins.inc   reference, cancel and trim pins of the stage's benches
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -8,6 +8,14 @@
 vref     vref   0      {vdd}
 iref     vref   iref   10u                ; bench reference current
 rrefout  vref   iref   10Meg              ; finite output resistance of the reference
+
+* ----------------------------------------------------------------------------
+* Cancel pin: canceller on (cancel = 1) unless a run sets cancel = 0
+* ----------------------------------------------------------------------------
+.param cancel = 1
+
+vcancel  cancel_s 0    {vdd*cancel}
+rcancel  cancel_s cancel 1k
 
 * ----------------------------------------------------------------------------
 * Trim pins: trim code trim_code (default 4, binary 100), through 1 kohm

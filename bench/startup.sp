@@ -7,8 +7,8 @@ laor bias start-up from the supply rising
 .include design/laor_amp.spice
 
 * ----------------------------------------------------------------------------
-* Supply, reference and static pins all ramp from 0 V in 1 us; EN is tied
-* high and the trim code is the default 100
+* Supply, reference and static pins all ramp from 0 V in 1 us; EN and
+* CANCEL are tied high and the trim code is the default 100
 * ----------------------------------------------------------------------------
 vdd      vdd    0      dc {vdd} pwl(0 0 1u {vdd})
 vref     vref   0      dc {vdd} pwl(0 0 1u {vdd})
@@ -16,6 +16,8 @@ iref     vref   iref   10u                ; bench reference current
 rrefout  vref   iref   10Meg              ; finite output resistance of the reference
 ven      en_s   0      dc {vdd} pwl(0 0 1u {vdd})
 ren      en_s   en     1k
+vcancel  cancel_s 0    dc {vdd} pwl(0 0 1u {vdd})
+rcancel  cancel_s cancel 1k
 vtrim2   t2_s   0      dc {vdd} pwl(0 0 1u {vdd})
 rtrim2   t2_s   trim2  1k
 rtrim1   trim1  0      1k
@@ -23,7 +25,7 @@ rtrim0   trim0  0      1k
 
 rsource  rfin   0      50
 rload    rfout  0      50
-xdut     rfin rfout iref en trim2 trim1 trim0 vdd 0   laor
+xdut     rfin rfout iref en cancel trim2 trim1 trim0 vdd 0   laor
 
 .options method=gear reltol=1e-4
 

@@ -7,8 +7,12 @@
 * has no inductor model and extraction gives no inductance. choke_dc lowers
 * the choke's DC resistance alone, for the benches that ask how the bias
 * follows a real choke; its default is the design's 4.08 ohm.
+*
+* CANCEL high (the default) runs the PMOS canceller; low turns the core
+* PMOS off through laor_pbias's pull-up, as EN low does, and leaves the
+* NMOS bias as it is. laor_bias makes CANCELB from it.
 
-.subckt laor RFIN RFOUT IREF EN TRIM2 TRIM1 TRIM0 VDD VSS choke_dc=4.08
+.subckt laor RFIN RFOUT IREF EN CANCEL TRIM2 TRIM1 TRIM0 VDD VSS choke_dc=4.08
 
 * ----------------------------------------------------------------------------
 * Matching capacitors: C_blk (RFIN-INPUT) and C_out (OUT-RFOUT), drawn
@@ -35,7 +39,7 @@ rchoke_dc out_dc OUT {choke_dc < 4.08 ? 4.08*choke_dc/(4.08 - choke_dc) : 1e12}
 * ----------------------------------------------------------------------------
 * Stage and bias distribution
 * ----------------------------------------------------------------------------
-xamp     G OUT NREF PREF ENB TRIM2 TRIM1 TRIM0 VDD VSS   laor_amp
-xbias    IREF EN NREF PREF ENB VDD VSS                 laor_bias
+xamp     G OUT NREF PREF ENB CANCELB TRIM2 TRIM1 TRIM0 VDD VSS   laor_amp
+xbias    IREF EN CANCEL NREF PREF ENB CANCELB VDD VSS          laor_bias
 
 .ends laor

@@ -5,14 +5,16 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------------------
-laor_bias   reference diode, 260 uA source, enable inverter
+laor_bias   reference diode, 260 uA source, enable and cancel inverters
 --------------------------------------------------------------------} -700 -1700 0 0 0.4 0.4 {}
 T {ports} -700 -1350 0 0 0.3 0.3 {layer=4}
 C {iopin.sym} -600 -1280 0 1 {name=p1 lab=IREF}
 C {iopin.sym} -600 -1240 0 1 {name=p2 lab=EN}
+C {iopin.sym} -600 -1220 0 1 {name=p8 lab=CANCEL}
 C {iopin.sym} -600 -1200 0 1 {name=p3 lab=NREF}
 C {iopin.sym} -600 -1160 0 1 {name=p4 lab=PREF}
 C {iopin.sym} -600 -1120 0 1 {name=p5 lab=ENB}
+C {iopin.sym} -600 -1100 0 1 {name=p9 lab=CANCELB}
 C {iopin.sym} -600 -1080 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -600 -1040 0 1 {name=p7 lab=VSS}
 T {----------------------------------------
@@ -227,3 +229,40 @@ N 2120 -200 2200 -200 {lab=VDD}
 C {lab_pin.sym} 2200 -200 0 1 {name=l63 sig_type=std_logic lab=VDD}
 T {2 units: PREF = IREF = 10 uA into laor_pbias's
 diode, which sits among the legs it feeds} 2290 -230 0 0 0.25 0.25 {layer=8}
+T {----------------------------------------
+cancel inverter
+----------------------------------------} 4000 -1400 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -1100 0 0 {name=MCANCELP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4120 -1070 4120 -1030 {lab=CANCELB}
+C {lab_pin.sym} 4120 -1030 0 1 {name=l70 sig_type=std_logic lab=CANCELB}
+N 4080 -1100 4060 -1100 {lab=CANCEL}
+C {lab_pin.sym} 4060 -1100 0 0 {name=l71 sig_type=std_logic lab=CANCEL}
+N 4120 -1130 4120 -1170 {lab=VDD}
+C {lab_pin.sym} 4120 -1170 0 1 {name=l72 sig_type=std_logic lab=VDD}
+N 4120 -1100 4200 -1100 {lab=VDD}
+C {lab_pin.sym} 4200 -1100 0 1 {name=l73 sig_type=std_logic lab=VDD}
+T {CANCELB = not CANCEL, as MINVP; static pin} 4290 -1130 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -800 0 0 {name=MCANCELN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4120 -830 4120 -870 {lab=CANCELB}
+C {lab_pin.sym} 4120 -870 0 1 {name=l74 sig_type=std_logic lab=CANCELB}
+N 4080 -800 4060 -800 {lab=CANCEL}
+C {lab_pin.sym} 4060 -800 0 0 {name=l75 sig_type=std_logic lab=CANCEL}
+N 4120 -770 4120 -730 {lab=VSS}
+C {lab_pin.sym} 4120 -730 0 1 {name=l76 sig_type=std_logic lab=VSS}
+N 4120 -800 4200 -800 {lab=VSS}
+C {lab_pin.sym} 4200 -800 0 1 {name=l77 sig_type=std_logic lab=VSS}
+T {half the PMOS width, as MINVN} 4290 -830 0 0 0.25 0.25 {layer=8}

@@ -92,7 +92,8 @@ spiceprefix=X
 }
 T {canceller; 75 fingers of 2 um at about
 0.4 uA/um (60 uA); there its fifth-order
-term opposes the core's, so IIP3 holds over level} 950 -490 0 0 0.25 0.25 {layer=8}
+term opposes the core's, so IIP3 holds over level;
+off with CANCEL low, its gate pulled to VDD in laor_pbias} 950 -490 0 0 0.25 0.25 {layer=8}
 N 900 -530 900 -700 {lab=OUT}
 N 900 -470 900 -430 {lab=VSS}
 C {lab_pin.sym} 900 -430 0 1 {name=l9 sig_type=std_logic lab=VSS}

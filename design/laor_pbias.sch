@@ -15,6 +15,7 @@ C {iopin.sym} -600 -1200 0 1 {name=p3 lab=TRIM2}
 C {iopin.sym} -600 -1160 0 1 {name=p4 lab=TRIM1}
 C {iopin.sym} -600 -1120 0 1 {name=p5 lab=TRIM0}
 C {iopin.sym} -600 -1080 0 1 {name=p6 lab=ENB}
+C {iopin.sym} -600 -1060 0 1 {name=p10 lab=CANCELB}
 C {iopin.sym} -600 -1040 0 1 {name=p7 lab=VDD}
 C {iopin.sym} -600 -1000 0 1 {name=p8 lab=VSS}
 T {----------------------------------------
@@ -84,7 +85,7 @@ N 120 -470 120 -430 {lab=SENSE}
 C {lab_pin.sym} 120 -430 0 1 {name=l9 sig_type=std_logic lab=SENSE}
 N 120 -500 200 -500 {lab=VSS}
 C {lab_pin.sym} 200 -500 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {off with ENB: no replica leakage into RSENSE; 1 mV on} 290 -530 0 0 0.25 0.25 {layer=8}
+T {off with ENB or CANCELB: no replica leakage into RSENSE; 1 mV on} 290 -530 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=RFEED
 w=0.5u
 l=97u
@@ -522,9 +523,9 @@ N 6620 -800 6700 -800 {lab=VSS}
 C {lab_pin.sym} 6700 -800 0 1 {name=l94 sig_type=std_logic lab=VSS}
 T {4 units: 0.5 x IREF} 6790 -830 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
-disable
+disable: ENB or CANCELB high
 ----------------------------------------} 4500 -500 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -200 0 0 {name=MINVP
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -200 0 0 {name=MNORP_ENB
 l=0.13u
 w=1u
 ng=1
@@ -532,16 +533,17 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 4620 -230 4620 -270 {lab=VDD}
-C {lab_pin.sym} 4620 -270 0 1 {name=l95 sig_type=std_logic lab=VDD}
+N 4620 -230 4620 -270 {lab=NOR_SERIES}
+C {lab_pin.sym} 4620 -270 0 1 {name=l95 sig_type=std_logic lab=NOR_SERIES}
 N 4580 -200 4560 -200 {lab=ENB}
 C {lab_pin.sym} 4560 -200 0 0 {name=l96 sig_type=std_logic lab=ENB}
 N 4620 -170 4620 -130 {lab=ENABLE}
 C {lab_pin.sym} 4620 -130 0 1 {name=l97 sig_type=std_logic lab=ENABLE}
 N 4620 -200 4700 -200 {lab=VDD}
 C {lab_pin.sym} 4700 -200 0 1 {name=l98 sig_type=std_logic lab=VDD}
-T {ENABLE = not ENB; small, static pin} 4790 -230 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 100 0 0 {name=MINVN
+T {ENABLE = not (ENB or CANCELB); series pair,
+each the 1u of the old inverter; static pins} 4790 -230 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 100 0 0 {name=MNORN_ENB
 l=0.13u
 w=0.5u
 ng=1
@@ -558,7 +560,7 @@ C {lab_pin.sym} 4620 170 0 1 {name=l101 sig_type=std_logic lab=VSS}
 N 4620 100 4700 100 {lab=VSS}
 C {lab_pin.sym} 4700 100 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {half the PMOS width; static pin} 4790 70 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -200 0 0 {name=MOFF
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -200 0 0 {name=MNORP_CANCEL
 l=0.13u
 w=1u
 ng=1
@@ -567,16 +569,35 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 5620 -230 5620 -270 {lab=VDD}
-C {lab_pin.sym} 5620 -270 0 1 {name=l103 sig_type=std_logic lab=VDD}
-N 5580 -200 5560 -200 {lab=ENABLE}
-C {lab_pin.sym} 5560 -200 0 0 {name=l104 sig_type=std_logic lab=ENABLE}
-N 5620 -170 5620 -130 {lab=PR}
-C {lab_pin.sym} 5620 -130 0 1 {name=l105 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 5620 -270 0 1 {name=l400 sig_type=std_logic lab=VDD}
+N 5580 -200 5560 -200 {lab=CANCELB}
+C {lab_pin.sym} 5560 -200 0 0 {name=l401 sig_type=std_logic lab=CANCELB}
+N 5620 -170 5620 -130 {lab=NOR_SERIES}
+C {lab_pin.sym} 5620 -130 0 1 {name=l402 sig_type=std_logic lab=NOR_SERIES}
 N 5620 -200 5700 -200 {lab=VDD}
-C {lab_pin.sym} 5700 -200 0 1 {name=l106 sig_type=std_logic lab=VDD}
-T {ENB high: pulls the replica gate,
-and PG through RFEED, to VDD} 5790 -230 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 100 0 0 {name=MOFF_MIRROR
+C {lab_pin.sym} 5700 -200 0 1 {name=l403 sig_type=std_logic lab=VDD}
+T {CANCELB high (CANCEL low): ENABLE low,
+the canceller off, the NMOS bias as it was;
+on the VDD side, as the cell checks' operating
+points converge so (laor design failures, F37)} 5790 -230 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 100 0 0 {name=MNORN_CANCEL
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 5620 70 5620 30 {lab=ENABLE}
+C {lab_pin.sym} 5620 30 0 1 {name=l404 sig_type=std_logic lab=ENABLE}
+N 5580 100 5560 100 {lab=CANCELB}
+C {lab_pin.sym} 5560 100 0 0 {name=l405 sig_type=std_logic lab=CANCELB}
+N 5620 130 5620 170 {lab=VSS}
+C {lab_pin.sym} 5620 170 0 1 {name=l406 sig_type=std_logic lab=VSS}
+N 5620 100 5700 100 {lab=VSS}
+C {lab_pin.sym} 5700 100 0 1 {name=l407 sig_type=std_logic lab=VSS}
+T {as MNORN_ENB; static pin} 5790 70 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 -200 0 0 {name=MOFF
 l=0.13u
 w=1u
 ng=1
@@ -584,15 +605,33 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 5620 70 5620 30 {lab=VDD}
-C {lab_pin.sym} 5620 30 0 1 {name=l107 sig_type=std_logic lab=VDD}
-N 5580 100 5560 100 {lab=ENABLE}
-C {lab_pin.sym} 5560 100 0 0 {name=l108 sig_type=std_logic lab=ENABLE}
-N 5620 130 5620 170 {lab=MIRROR}
-C {lab_pin.sym} 5620 170 0 1 {name=l109 sig_type=std_logic lab=MIRROR}
-N 5620 100 5700 100 {lab=VDD}
-C {lab_pin.sym} 5700 100 0 1 {name=l110 sig_type=std_logic lab=VDD}
-T {ENB high: the mirror off} 5790 70 0 0 0.25 0.25 {layer=8}
+N 6620 -230 6620 -270 {lab=VDD}
+C {lab_pin.sym} 6620 -270 0 1 {name=l103 sig_type=std_logic lab=VDD}
+N 6580 -200 6560 -200 {lab=ENABLE}
+C {lab_pin.sym} 6560 -200 0 0 {name=l104 sig_type=std_logic lab=ENABLE}
+N 6620 -170 6620 -130 {lab=PR}
+C {lab_pin.sym} 6620 -130 0 1 {name=l105 sig_type=std_logic lab=PR}
+N 6620 -200 6700 -200 {lab=VDD}
+C {lab_pin.sym} 6700 -200 0 1 {name=l106 sig_type=std_logic lab=VDD}
+T {ENB or CANCELB high: pulls the replica gate,
+and PG through RFEED, to VDD} 6790 -230 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 100 0 0 {name=MOFF_MIRROR
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 6620 70 6620 30 {lab=VDD}
+C {lab_pin.sym} 6620 30 0 1 {name=l107 sig_type=std_logic lab=VDD}
+N 6580 100 6560 100 {lab=ENABLE}
+C {lab_pin.sym} 6560 100 0 0 {name=l108 sig_type=std_logic lab=ENABLE}
+N 6620 130 6620 170 {lab=MIRROR}
+C {lab_pin.sym} 6620 170 0 1 {name=l109 sig_type=std_logic lab=MIRROR}
+N 6620 100 6700 100 {lab=VDD}
+C {lab_pin.sym} 6700 100 0 1 {name=l110 sig_type=std_logic lab=VDD}
+T {ENB or CANCELB high: the mirror off} 6790 70 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
 gate shift: eight units of RSOURCE
 ----------------------------------------} 0 700 0 0 0.3 0.3 {layer=4}

@@ -373,3 +373,28 @@ The table lists each failure with its cause and fix.
        (laor.model finds PS in either view and adds its forcing source), so
        RSOURCE loads OUT as the damping resistor it is and the replica
        draws from the source: 0.06 to 0.80 dB over the five corners.
+   * - F36
+     - The first draw of laor_pbias's NOR (its ENB and CANCELB PMOS in
+       series, two fingers of one diffusion with their gates apart) stopped
+       in the channel router: the Metal2 of ENB's gate met CANCELB's.
+     - At the kit's strip width the two gate contacts of l = 0.13 um
+       fingers lie 0.51 um apart, so the 0.4 um landing of one gate on its
+       track comes 0.18 um from the other gate's climbing Metal2, under
+       the 0.21 um rule.
+     - The pair is drawn with gate_to_diffcont 0.25 (strips 0.12 um wider),
+       which sets its gates 0.63 um apart; Magic's DRC reads 0 and
+       signoff's LVS of laor_amp matches (make pex).
+   * - F37
+     - With the NOR's ENB PMOS on the VDD side, the bias_tt cell check
+       (make cell-check) failed: ngspice printed "Pivot for step = 342 not
+       found" inside the gmin stepping of one trim code's operating point,
+       and six singular-matrix warnings against one before; its figures
+       agreed with the inverter's to four digits.
+     - The series node adds an unknown that changes the matrix's pivot
+       order; the direct Newton solve of some trim codes then fails at
+       the rppd chains' inner nodes and gmin stepping is taken.
+     - The CANCELB PMOS stands on the VDD side and the ENB PMOS at ENABLE,
+       the same gate: bias_tt, bias_ss, bias_ff and enable_tt pass, their
+       figures within 2 nA of the inverter's (bias_ss and bias_ff still
+       print five and seven singular-matrix warnings that gmin stepping
+       clears, against none before).

@@ -9,6 +9,7 @@ worst          worst-case picker over corners
 netlist        include expansion and instance removal
 command        entry point and ngspice runs of the command benches
 ds_benefit     IIP3 with and without the core PMOS
+cancel         IIP3 with the CANCEL pin high and low
 replica_loop   loop gain of the NMOS replica
 extracted      finger merge of the extracted laor_amp
 model          Verilog-A model: block runs, fit, model bench

@@ -73,8 +73,8 @@ set mleg1_size      {0.3  4.0  2}
 set mleg0_size      {0.3  4.0  1}
 set leg_units       {C A B A B D B A B A C}
 set leg_dummy       1
-set minvp_size      {1.0  0.13 1}
-set minvn_size      {0.5  0.13 1}
+set norp_size       {1.0  0.13 2}   ;# CANCELB and ENB PMOS in series
+set norn_size       {0.5  0.13 1}   ;# ENB and CANCELB NMOS, each
 set moffp_size      {1.0  0.13 1}
 set mirror_off_size {1.0  0.13 1}
 set mdrain_size     {4.0  0.13 1}
@@ -124,10 +124,10 @@ set wide_space      0.24   ;# M3.e, M4.e: beside a line over 0.39 um wide
 # laor_nbias's.
 set tracks {VDD {PS SENSE} {OUT REFERENCE} VSS PG {T0 GATE_BIAS} {T1 SENSE_CASCODE}
             {T2 CASCODE} {PB LEG} {SINK REPLICA_DRAIN} {VC PBIAS_MIRROR} MIRROR
-            REPLICA_GATE G PR ENABLE PREF TRIM0 TRIM1 TRIM2 ENB NREF}
+            REPLICA_GATE G PR ENABLE PREF TRIM0 TRIM1 TRIM2 ENB CANCELB NREF}
 set track_end_space 2.0    ;# between the ends of nets on one track
 set x_port         -6.0    ;# port labels, left of the channel
-set ports  {G OUT NREF PREF ENB TRIM2 TRIM1 TRIM0 VDD VSS}
+set ports  {G OUT NREF PREF ENB CANCELB TRIM2 TRIM1 TRIM0 VDD VSS}
 
 # ============================================================================
 # Procedures of this cell
@@ -162,6 +162,40 @@ proc mos_units {device size units devices} {
         if {[incr i] == [llength $runs]} { set gap $row_gap }
         mos ${name}_$k $device [list $w $l $fingers] $gnet $dnet $snet ""
     }
+}
+
+# Two MOS in series in one diffusion, each finger's gate apart: the strips
+# on nets left to right, the fingers' gates on gates, the body ring on the
+# first strip. The middle strip joins the two and needs no wire. The
+# strips are drawn 0.12 um wider than the kit's, so that each gate's
+# Metal2 clears the other's landing on its track.
+proc mos_series {name device size gates nets} {
+    global x gap
+    lassign $size w l nf
+    if {$nf != 2 || [llength $gates] != 2 || [llength $nets] != 3} {
+        error "laor_amp: $name is two fingers, two gates and three strips"
+    }
+    set b [place_row $name $device {*}[gate_side] w $w l $l nf 2 \
+               conn_gates 0 guard 1 set_y_to_guard 0.9 gate_to_diffcont 0.25 \
+               {*}[gate_options $w $l]]
+    puts "place $name $b"
+    foreach k {0 1} gnet $gates {
+        lassign [pin $name G$k] gx gy
+        stub $gnet m2 $gx $gy
+    }
+    set ys [strip_yc $name 2]
+    set a  [away]
+    set yr [expr {$a < 0 ? [lindex $b 1]+0.2 : [lindex $b 3]-0.2}]
+    foreach sx [strips $name 2] net $nets k {0 1 2} {
+        if {$k == 1} { continue }
+        stub $net m3 $sx $ys
+        rect m1 [expr {$sx-0.13}] [expr {$ys+$a*0.45}] [expr {$sx+0.13}] $ys
+        if {$k == 0} {
+            # first strip to the body ring on the far side
+            rect m1 [expr {$sx-0.13}] $yr [expr {$sx+0.13}] $ys
+        }
+    }
+    set x [expr {[lindex $b 2] + $gap}]
 }
 
 # Row of identical rppd units in one generated cell: D a dummy on VSS, S
@@ -429,8 +463,9 @@ mos_array xpbias_mleg_mirror PREF $leg_units [list \
     B [list LEG  $mleg_size] \
     C [list T2   $mleg2_size] \
     D [list T1   $mleg1_size]] $leg_dummy sg13_lv_nmos VSS
-mos xpbias_minvp   sg13_lv_pmos $minvp_size   ENB    ENABLE VDD VDD
-mos xpbias_minvn   sg13_lv_nmos $minvn_size   ENB    ENABLE VSS VSS
+mos_series xpbias_mnorp sg13_lv_pmos $norp_size {CANCELB ENB} {VDD NOR_SERIES ENABLE}
+mos xpbias_mnorn_enb    sg13_lv_nmos $norn_size   ENB     ENABLE VSS VSS
+mos xpbias_mnorn_cancel sg13_lv_nmos $norn_size   CANCELB ENABLE VSS VSS
 mos xpbias_moff    sg13_lv_pmos $moffp_size   ENABLE PR  VDD VDD
 set row_right $x
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# laor_bias.tcl   drawn reference diode, 260 uA source, enable inverter
+# laor_bias.tcl   drawn reference, 260 uA source, enable and cancel inverters
 # ============================================================================
 #
 #   magic -dnull -noconsole -rcfile <kit magicrc> layout/laor_bias.tcl
@@ -35,6 +35,8 @@ set menable_size    {4.0  0.13 1}
 set moff_size       {1.0  0.13 1}
 set minvp_size      {1.0  0.13 1}
 set minvn_size      {0.5  0.13 1}
+set mcancelp_size   {1.0  0.13 1}
+set mcanceln_size   {0.5  0.13 1}
 
 set rpin_size       {1.0  58.0}    ;# RPIN, w l
 set cnb_side        25.8           ;# CNB, NB decoupling
@@ -52,8 +54,8 @@ set x_port         -6.0
 # the row over it, below VDD and NREF. The row over the channel starts
 # after the small devices, and its tracks lie above those of the devices
 # under it, so that stubs from the two rows never share a height.
-set tracks {VSS LEG CASCODE ENB NB IREF PD VDD EN NREF PREF}
-set ports  {IREF EN NREF PREF ENB VDD VSS}
+set tracks {VSS LEG CASCODE ENB CANCELB NB IREF PD VDD EN CANCEL NREF PREF}
+set ports  {IREF EN CANCEL NREF PREF ENB CANCELB VDD VSS}
 
 # ============================================================================
 # Cell
@@ -67,11 +69,13 @@ set row_side below
 set row_top  0.0
 set x        0.0
 
-mos xminvp    sg13_lv_pmos $minvp_size    EN   ENB     VDD   VDD
-mos xminvn    sg13_lv_nmos $minvn_size    EN   ENB     VSS   VSS
-mos xmoff     sg13_lv_pmos $moff_size     EN   PD      VDD   VDD
-mos xmenable  sg13_lv_nmos $menable_size  EN   PD      CASCODE ""
-mos xmcascode sg13_lv_nmos $mcascode_size IREF CASCODE LEG   ""
+mos xmcancelp sg13_lv_pmos $mcancelp_size CANCEL CANCELB VDD     VDD
+mos xmcanceln sg13_lv_nmos $mcanceln_size CANCEL CANCELB VSS     VSS
+mos xminvp    sg13_lv_pmos $minvp_size    EN     ENB     VDD     VDD
+mos xminvn    sg13_lv_nmos $minvn_size    EN     ENB     VSS     VSS
+mos xmoff     sg13_lv_pmos $moff_size     EN     PD      VDD     VDD
+mos xmenable  sg13_lv_nmos $menable_size  EN     PD      CASCODE ""
+mos xmcascode sg13_lv_nmos $mcascode_size IREF   CASCODE LEG     ""
 set x_over $x
 res xrpin $rpin_size IREF NB
 mos_array xnmirror NB $nmirror_units [list A [list NB $mref_size] B [list LEG $mleg_size]] \

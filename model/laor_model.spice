@@ -6,12 +6,13 @@
 * laor_bias is folded into the model's operating point, so its outputs are
 * only tied off.
 
-.subckt laor_amp G OUT NREF NB ENB TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt laor_amp G OUT NREF NB ENB CANCELB TRIM2 TRIM1 TRIM0 VDD VSS
 nstage   G     OUT   PG    VSS   laor_card
 .ends laor_amp
 
-.subckt laor_bias IREF EN NREF NB ENB VDD VSS
+.subckt laor_bias IREF EN CANCEL NREF NB ENB CANCELB VDD VSS
 rnref    NREF  VSS   1Meg
 rnb      NB    VSS   1Meg
 renb     ENB   VSS   1Meg
+rcancelb CANCELB VSS 1Meg
 .ends laor_bias

@@ -187,7 +187,7 @@ def test_network_split_refuses_a_negative_bias_feed():
 # Netlist edits
 # ----------------------------------------------------------------------------
 
-EXTRACTED = """.subckt laor_amp G OUT NREF PREF ENB TRIM2 TRIM1 TRIM0 VDD VSS
+EXTRACTED = """.subckt laor_amp G OUT NREF PREF ENB CANCELB TRIM2 TRIM1 TRIM0 VDD VSS
 X0 OUT vc xcore_x VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=250
 X1 VSS G xcore_x VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=500
 X2 xpbias_replica_drain xpbias_pr xpbias_ps xpbias_ps sg13_lv_pmos w=2u l=0.13u ng=1 m=44
@@ -197,12 +197,12 @@ SCHEMATIC = """.subckt laor_core G PG OUT VC VDD VSS
 XMN X G VSS VSS sg13_lv_nmos w=1000u l=0.13u ng=500 m=1
 XMC OUT VC X VSS sg13_lv_nmos w=500u l=0.13u ng=250 m=1
 .ends
-.subckt laor_pbias PREF OUT PG TRIM2 TRIM1 TRIM0 ENB VDD VSS
+.subckt laor_pbias PREF OUT PG TRIM2 TRIM1 TRIM0 ENB CANCELB VDD VSS
 XMR REPLICA_DRAIN PR PS PS sg13_lv_pmos w=88u l=0.13u ng=44 m=1
 .ends
-.subckt laor_amp G OUT NREF PREF ENB TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt laor_amp G OUT NREF PREF ENB CANCELB TRIM2 TRIM1 TRIM0 VDD VSS
 xcore G PG OUT VC VDD VSS laor_core
-xpbias PREF OUT PG TRIM2 TRIM1 TRIM0 ENB VDD VSS laor_pbias
+xpbias PREF OUT PG TRIM2 TRIM1 TRIM0 ENB CANCELB VDD VSS laor_pbias
 .ends laor_amp
 """
 

@@ -10,7 +10,7 @@ current holds within 3 % over the supply range. The PMOS replica is fed
 from the output node through the core's damping resistor, so that the
 choke's DC drop moves it and the core PMOS alike, and its drain is held near
 VSS, as the core PMOS drain is, by a small amplifier, so that DIBL and the
-supply move both alike; its bias legs mirror a current sent from laor_bias. The stage takes 3.6 mA from 1.2 V. laor_amp (core and replica biases), laor_bias (reference and enable)
+supply move both alike; its bias legs mirror a current sent from laor_bias. The stage takes 3.6 mA from 1.2 V. CANCEL high (the default) runs the canceller; low turns the core PMOS off through the pull-up that EN low uses, with the NMOS bias unchanged. laor_amp (core and replica biases), laor_bias (reference, enable and cancel inverters)
 and laor_match (the two matching capacitors) are drawn in Magic and simulated
 from their extracted netlists; the inductors stay lumped. The stage ships with
 a Verilog-A model fitted per corner from block runs (model/laor.va), a
@@ -31,9 +31,10 @@ plots and a Touchstone file of the extracted stage).
         L_choke                           │         (drain VSS)
                                           └────||──── RFOUT
                                               C_out
- IREF, EN ──► laor_bias ──NREF──► laor_nbias ──R_G──► G, and VC
-              (drawn)   ──PREF──► laor_pbias ──rppd─► PG     (TRIM2..0)
-                                  (PMOS replica, drain held at 70 mV)
+ IREF, EN, CANCEL ──► laor_bias ──NREF──► laor_nbias ──R_G──► G, and VC
+                      (drawn)   ──PREF──► laor_pbias ──rppd─► PG     (TRIM2..0)
+                                          (PMOS replica, drain held at 70 mV;
+                                           off with ENB or CANCELB high)
 
  C_blk and C_out form laor_match (drawn); L_in and L_choke are lumped.
 ```
@@ -42,13 +43,13 @@ The cells are listed below.
 
 | Cell | Kind | Ports | Contents |
 |---|---|---|---|
-| laor | SPICE, design/laor.spice | RFIN RFOUT IREF EN TRIM2 TRIM1 TRIM0 VDD VSS | series L of the input match and choke (lumped L with Q = 15), laor_match, laor_amp, laor_bias |
+| laor | SPICE, design/laor.spice | RFIN RFOUT IREF EN CANCEL TRIM2 TRIM1 TRIM0 VDD VSS | series L of the input match and choke (lumped L with Q = 15), laor_match, laor_amp, laor_bias |
 | laor_match | xschem; drawn, layout/laor_match.tcl | RFIN INPUT OUT RFOUT | C_blk (5 pF DC block, RFIN to INPUT, the node before L_in) and C_out (3.76 pF series C of the output match) |
-| laor_amp | SPICE, design/laor_amp.spice; drawn, layout/laor_amp.tcl | G OUT NREF PREF ENB TRIM2 TRIM1 TRIM0 VDD VSS | laor_core, laor_nbias, laor_pbias |
+| laor_amp | SPICE, design/laor_amp.spice; drawn, layout/laor_amp.tcl | G OUT NREF PREF ENB CANCELB TRIM2 TRIM1 TRIM0 VDD VSS | laor_core, laor_nbias, laor_pbias |
 | laor_core | xschem | G PG OUT VC VDD VSS | NMOS core, cascode, PMOS canceller, C_c, C_b, VC and supply decoupling |
 | laor_nbias | xschem | NREF G VC ENB VDD VSS | NMOS replica (32 of 500 fingers) with its cascode at VC, level-shift rppd and diode, VC diode and its mirror, R_G feed, pull-down |
-| laor_pbias | xschem | PREF OUT PG TRIM2 TRIM1 TRIM0 ENB VDD VSS | PMOS replica fed from OUT through the 1.5 kohm damping rppd (held to VDD at RF by 3 pF), its drain held near VSS by a cascoded common-gate amplifier on a nine-to-one resistor reference, eight units of the damping rppd that shift PG's feed by the replica's source drop, PREF diode and trimmed mirror legs, feed to PG, pull-ups |
-| laor_bias | xschem; drawn, layout/laor_bias.tcl | IREF EN NREF PREF ENB VDD VSS | IREF diode, cascoded 260 uA mirror to NREF and 10 uA to PREF, ENB inverter, off switches |
+| laor_pbias | xschem | PREF OUT PG TRIM2 TRIM1 TRIM0 ENB CANCELB VDD VSS | PMOS replica fed from OUT through the 1.5 kohm damping rppd (held to VDD at RF by 3 pF), its drain held near VSS by a cascoded common-gate amplifier on a nine-to-one resistor reference, eight units of the damping rppd that shift PG's feed by the replica's source drop, PREF diode and trimmed mirror legs, feed to PG, pull-ups switched by a NOR of ENB and CANCELB |
+| laor_bias | xschem; drawn, layout/laor_bias.tcl | IREF EN CANCEL NREF PREF ENB CANCELB VDD VSS | IREF diode, cascoded 260 uA mirror to NREF and 10 uA to PREF, ENB and CANCELB inverters, off switches |
 
 laor_core has a VDD port, which the plan's port list does not give it: its
 supply decoupling hangs from VDD. The core's damping rppd at OUT is drawn
