@@ -13,7 +13,9 @@ rload    rfout  0      50
 ac lin 1 915Meg 915Meg
 let gain  = mag(v(xdut.out) / v(xdut.g))
 let drive = mag((v(xdut.out) - v(xdut.xamp.pg)) / v(xdut.g))
+let drive_phase_deg = 180/pi*ph((v(xdut.out) - v(xdut.xamp.pg)) / v(xdut.g))
 echo "gain = $&gain"
 echo "drive = $&drive"
+echo "drive_phase_deg = $&drive_phase_deg"
 .endc
 .end

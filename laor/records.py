@@ -28,6 +28,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from laor.variants import Variant, write as write_variant
+
 __all__ = ["CardEdit", "Study", "STUDIES", "parse_output", "edit_cards", "shadow_kit",
            "replace_section", "main"]
 
@@ -60,6 +62,7 @@ class Run:
     netlist:   str = ""          # another folder of leaf netlists, -D netlist=
     kit:       tuple[CardEdit, ...] = ()   # edits of a shadow copy of the kit's cards
     label:     str = ""          # what the run changes, for the spread table
+    variant:   Variant | None = None   # laor_amp with a canceller part changed
 
 
 @dataclass(frozen=True)
@@ -71,6 +74,7 @@ class Study:
     sweep:   str = ""           # a model sweep whose points are tabled too
     spread:  str = ""           # a records row whose samples are summed up per run
     shares:  str = ""           # a bench whose shares.json is tabled per device
+    grid:    tuple[str, str] = ("", "")   # a bench's figure tabled run by place
 
 
 CROSSINGS = "ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs"
@@ -100,12 +104,40 @@ MOS_SIZE  = tuple(CardEdit("sg13g2_moslv_mismatch.lib", f"sg13g2_lv_{kind}_{term
 RESISTOR  = tuple(CardEdit("resistors_mod_mismatch.lib", term, 0.0, count=3)
                   for term in ("smm_rsh", "smm_w", "smm_l"))
 
+# The PMOS bias's always-on leg, in units, at trim code 000: the sweep
+# about the default's current.
+SWEEP_UNITS = (4, 8, 12, 16, 20, 24, 28, 32)
+PLACES      = f"{FIVE},{CROSSINGS}"
+
 STUDIES: dict[str, Study] = {
+    "pmos_sweep": Study(
+        "PMOS current sweep",
+        "Two-tone IIP3 of the drawn stage with the PMOS bias's always-on leg "
+        "redrawn from 4 to 32 units at trim code 000 (laor.variants edits the "
+        "leg alike in laor_amp's schematic and merged extraction), and with "
+        "the core PMOS removed, at the five corners and at the crossings "
+        "(ff_hot_low is ff at 1.08 V and 105 C); then the drive c = v_sg / "
+        "v_g at 915 MHz, in magnitude and phase, as drawn.",
+        tuple(Run(("twotone",), PLACES, at="trim_code=0", variant=Variant(legs=units),
+                  label=f"{units} units") for units in SWEEP_UNITS)
+        + (Run(("twotone",), PLACES, at="trim_code=0", variant=Variant(remove_pmos=True),
+               label="PMOS removed"),
+           Run(("drive",), PLACES, label="drive")),
+        ("iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm", "gain", "drive", "drive_phase_deg"),
+        grid=("twotone", "iip3_dbm")),
+    "canceller_off": Study(
+        "Canceller off",
+        "The canceller bench (two-tone with CANCEL high, then low) beside the "
+        "two-tone with the core PMOS removed from laor_amp's schematic and "
+        "merged extraction, at the five corners, at the default trim code.",
+        (Run(("cancel",), FIVE, label="CANCEL high and low"),
+         Run(("twotone",), FIVE, variant=Variant(remove_pmos=True), label="PMOS removed")),
+        ("iip3_on_dbm", "iip3_off_dbm", "iip3_cancel_gain_db", "iip3_dbm")),
     "level_sweep": Study(
         "IIP3 against input level",
         "Two-tone IIP3 from -40 to -25 dBm per tone. Aim: within 1 dB across "
         "levels at each corner.",
-        (Run(("twotone",), "ss_cold,tt,ss_hot", at="pin_dbm=-40,-35,-30,-25"),),
+        (Run(("twotone",), FIVE, at="pin_dbm=-40,-35,-30,-25"),),
         ("iip3_dbm", "gain_db", "im3_dbc", "floor_margin_db")),
     "crossings": Study(
         "Crossings",
@@ -397,6 +429,10 @@ def command_of(run: Run, out: Path, cores: int) -> list[str]:
         command.append("--schematic")
     if run.netlist:
         command += ["-D", f"netlist={run.netlist}", "-D", f"amp={run.netlist}/laor_amp.spice"]
+    if run.variant:
+        folder   = Path(f"{out}_amp")
+        command += ["-D", f"amp={folder}/laor_amp.spice",
+                    "-D", f"extracted={folder}/laor_amp.sim.spice"]
     return command
 
 
@@ -429,6 +465,34 @@ def table(results: Results, first: tuple[str, ...]) -> list[str]:
     rows += [[bench, where, *(figures.get(n, "") for n in names)]
              for bench, where, figures in results]
     return _simple_table(rows)
+
+
+def grid_table(collected: list[tuple[Run, Results]], grid: tuple[str, str],
+               planned: int) -> list[str]:
+    """One bench's figure by run and place, for the runs of that bench: the
+    best run at each place and each run's worst place. A failed run, or a
+    run or place without the figure, fails."""
+    bench, figure = grid
+    if len(collected) != planned:
+        raise ValueError(f"{planned - len(collected)} of {planned} runs failed")
+    collected = [(run, [r for r in results if r[0] == bench])
+                 for run, results in collected if bench in run.benches]
+    places = list(dict.fromkeys(where for _, results in collected for _, where, _ in results))
+    values: list[tuple[str, dict[str, float]]] = []
+    for run, results in collected:
+        found = {where: float(figures[figure]) for _, where, figures in results
+                 if figure in figures}
+        missing = [place for place in places if place not in found]
+        if missing:
+            raise ValueError(f"{run.label or run.at}: no {figure} at {', '.join(missing)}")
+        values.append((run.label or run.at or "as drawn", found))
+    rows = [["Run", *places, "Worst"]]
+    rows += [[label, *(f"{found[p]:.2f}" for p in places), f"{min(found.values()):.2f}"]
+             for label, found in values]
+    best = [max(values, key=lambda item: item[1][p]) for p in places]
+    rows.append(["Best run", *(label for label, _ in best), ""])
+    return ["", f"{bench}'s {figure} by run and place; the last row names the run of the highest "
+            "value at each place:", "", *_simple_table(rows)]
 
 
 def sweep_table(folder: Path, kind: str) -> list[str]:
@@ -561,12 +625,15 @@ def main(argv: list[str] | None = None) -> int:
               f"{' with uncommitted changes' if dirty else ''}."]
     failed = False
 
-    spreads: list[tuple[Run, Path]] = []
+    spreads:   list[tuple[Run, Path]] = []
+    collected: list[tuple[Run, Results]] = []
     for index, run in enumerate(study.runs):
         environment = dict(os.environ)
         out         = OUT / f"{args.name}_{index}"
         if run.netlist:
             rfmode_netlist(Path(run.netlist))
+        if run.variant:
+            write_variant(Path(f"{out}_amp"), run.variant)
         if run.kit:
             try:
                 kit = shadow_kit(OUT / f"{args.name}_{index}_kit", run.kit)
@@ -611,7 +678,15 @@ def main(argv: list[str] | None = None) -> int:
             lines += [f"- ``{line.strip()}``" for line in failures]
         else:
             spreads.append((run, out))
+            collected.append((run, results))
         failed |= bool(failures)
+
+    if study.grid[0]:
+        try:
+            lines += grid_table(collected, study.grid, len(study.runs))
+        except ValueError as error:
+            lines += ["", "Failed:", "", f"- ``grid table: {error}``"]
+            failed = True
 
     if study.spread:
         try:

@@ -156,3 +156,41 @@ def test_study_with_an_edit_that_finds_nothing_fails(tmp_path, monkeypatch):
     text = document.read_text()
     assert "Run 1 (length and width held) not run" in text
     assert "0 values of sg13g2_lv_nmos_dl_mm" in text
+
+
+# ----------------------------------------------------------------------------
+# Grid of one figure by run and place
+# ----------------------------------------------------------------------------
+def _run(label, benches=("twotone",)):
+    from laor.records import Run
+    return Run(benches, "tt,ff_hot", label=label)
+
+
+def test_grid_names_the_best_run_at_each_place():
+    from laor.records import grid_table
+    collected = [(_run("8 units"), [("twotone", "tt", {"iip3_dbm": "1.0"}),
+                                    ("twotone", "ff_hot", {"iip3_dbm": "-2.0"})]),
+                 (_run("16 units"), [("twotone", "tt", {"iip3_dbm": "-1.0"}),
+                                     ("twotone", "ff_hot", {"iip3_dbm": "0.5"})]),
+                 (_run("drive", ("drive",)), [("drive", "tt", {"drive": "2.0"})])]
+    lines = grid_table(collected, ("twotone", "iip3_dbm"), 3)
+    text  = "\n".join(lines)
+    assert re.search(r"8 units\s+1\.00\s+-2\.00\s+-2\.00", text)
+    assert re.search(r"Best run\s+8 units\s+16 units", text)
+    assert "drive" not in text.split("Run", 1)[1]
+
+
+def test_grid_with_a_failed_run_fails():
+    from laor.records import grid_table
+    collected = [(_run("8 units"), [("twotone", "tt", {"iip3_dbm": "1.0"})])]
+    with pytest.raises(ValueError, match="1 of 2 runs failed"):
+        grid_table(collected, ("twotone", "iip3_dbm"), 2)
+
+
+def test_grid_with_a_place_missing_fails():
+    from laor.records import grid_table
+    collected = [(_run("8 units"), [("twotone", "tt", {"iip3_dbm": "1.0"}),
+                                    ("twotone", "ff_hot", {"iip3_dbm": "0.1"})]),
+                 (_run("16 units"), [("twotone", "tt", {"iip3_dbm": "1.0"})])]
+    with pytest.raises(ValueError, match="no iip3_dbm at ff_hot"):
+        grid_table(collected, ("twotone", "iip3_dbm"), 2)
