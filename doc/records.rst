@@ -1266,3 +1266,233 @@ function  ff_hot   436.7      256.38         152.55               436.7         
 ========  =======  =========  =============  ===================  =============  =================  =======================  ==========  ======  =======  ===================  =============  =================  =============  ==============  =========  ============  ======
 
 .. end enable
+
+23. IM3 of the model by its terms
+---------------------------------
+
+``make im3_decomposition`` runs laor.decompose: the Verilog-A model, fitted
+at each corner from the extracted cells, in the two-tone bench with groups
+of its terms set to zero in copies of its card. The model's switches
+pmos_series and cascode_series (off by default; the model_alone bench's tt run
+gives -1.475 dBm with them in the source, waveform for waveform as
+before) replace the PMOS and cascode laws by their own Taylor series, so
+that orders of one device can be left out; the series reproduce the laws'
+IM3 within 0.6 to 7.5 % at four corners and 17 % at ss_cold. The reading of
+the run below:
+
+- The cubic balance alone (NMOS a3 with the cascode's cubic term against
+  the PMOS's b3 c^3, every second-order and fifth-order term out) lies at
+  160 to 164 degrees at every corner (cubic_angle_deg).
+- The fifth order of all devices together is 4.6 to 15 dB under the whole
+  IM3 (im3_all_fifth_dbc), farthest under at ff_hot; a5 alone is under 3 %.
+- Single second-order terms are no shares: the cascode law's inverse at X
+  takes its third order from d2 squared and d3 together, and the NMOS a2
+  current mixes in it with the tone, so a2 or d3 taken out alone raise the
+  IM3 by 11 to 22 dB. The cascode law taken out whole is the group that
+  reads. With the cascode linear, the NMOS alone and the PMOS share lie at
+  157 to 174 degrees at every corner (linear_cascode_angle_deg). What the
+  cascode law adds to the NMOS alone is larger than the rest of it at every
+  corner and lies at 119 and 122 degrees to the PMOS share at ff_cold and
+  ff_hot, against 146 to 162 degrees at tt, ss_cold and ss_hot; that turns
+  the NMOS IM3 to 138 degrees from the PMOS share at ff (im3_angle_deg).
+- The transistors (third run, leaf schematics) give the same angle at
+  ff_hot (137 degrees) and within 8 degrees at tt and ss_hot, but 177
+  degrees at ss_cold and ff_cold. There the extracted stage that the model
+  stands for reads 3.8 to 3.9 dB less IIP3 (datasheet, IIP3 row) than the
+  schematic does here, and the model's PMOS over-cancels (cubic_ratio 0.59
+  and 0.49).
+- The best ispec scale is 0.21 to 0.50 at ff, 0.35 to 1.31 at ss and 0.63
+  at tt. It follows neither a3 nor a3/a1, which fall from cold to hot while
+  the best current rises. It follows the cubic balance's current (the
+  scale a3 / (b3 c^3), which carries the PMOS's b3 per microampere, 2.7 to
+  3.2 times larger at -40 C than at 105 C) times 0.43 to 0.51 at ff,
+  0.60 to 0.89 at ss and 0.67 at tt (best_over_cubic), and the first-order
+  null of the IM3 phasor in the PMOS current (null_scale) predicts it
+  within 0.1.
+
+IM3 of the model by its terms
+-----------------------------
+
+The Verilog-A model, fitted at each corner from its block runs, in the two-tone bench at -30 dBm per tone, once as fitted and once with each group of its terms set to zero in a copy of its card: the PMOS removed, the NMOS a2, a3, a5 and a4 with a5, the gate capacitances' bias terms, the PMOS V_SD terms, and orders of the PMOS and cascode laws' own Taylor series (b and d). Levels are IM3 phasors at the side of worse IIP3, in dB against the whole model's tone; shares are projections on the whole model's IM3. The second run scales the PMOS law's ispec from 0.25 to 2; the third runs the transistors with and without the core PMOS (ds_benefit, on the leaf schematics) for the angle between the NMOS IM3 and the PMOS share that the model's first lines give.
+
+Run on 2026-12-23 at commit 45310b5 with uncommitted changes.
+
+Command::
+
+    signoff sim records/laor.records.toml decompose --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out build/records/im3_decomposition_0
+
+View: extracted. Wall time 783 s on 3 cores.
+
+==================================  ========  =========  ========  ========  ========
+Figure                              tt        ss_cold    ss_hot    ff_cold   ff_hot
+==================================  ========  =========  ========  ========  ========
+iip3_whole_dbm                      -1.475    -4.336     1.429     -6.084    -1.822
+iip3_nmos_dbm                       -3.799    -3.384     -3.118    -3.234    -2.428
+iip3_gain_db                        2.324     -0.9516    4.547     -2.85     0.6065
+im3_whole_dbc                       -57.05    -51.33     -62.86    -47.83    -56.36
+im3_nmos_dbc                        -51.78    -52.54     -53.3     -52.69    -54.57
+im3_pmos_dbc                        -50.03    -46.24     -55.37    -45.23    -52.98
+im3_angle_deg                       154       162.7      163.4     138.1     137.8
+im3_cubic_dbc                       -49.52    -47.44     -46.55    -49.45    -51.51
+im3_cubic_nmos_dbc                  -41.15    -38.35     -42.04    -40.38    -44.08
+im3_cubic_pmos_dbc                  -44.28    -39.67     -49.22    -39.48    -47.87
+cubic_angle_deg                     164       160        163.1     161.7     163.2
+cubic_share_pct                     -235.4    -80.63     16.86     3.645     -171.1
+im3_second_dbc                      -46.5     -43.99     -46.51    -45.55    -47.74
+second_share_pct                    335.5     187.7      88.47     99.19     267.8
+im3_all_fifth_dbc                   -65.51    -55.94     -68.36    -57.01    -71.72
+all_fifth_share_pct                 19.41     -21.64     31.41     -16.1     12.84
+crossed_share_pct                   -20.87    -0.002177  -35.04    7.703     -9.463
+im3_linear_cascode_dbc              -50.8     -45.96     -57.13    -44.75    -53.21
+im3_linear_cascode_nmos_dbc         -58.07    -59.87     -60.07    -60.23    -61.51
+im3_linear_cascode_pmos_dbc         -47.85    -44.38     -52.69    -43.42    -50.64
+linear_cascode_angle_deg            162.5     173.5      164.2     169.9     157.4
+a2_share_pct                        -653.6    -523.1     -42.13    -270      -426.5
+a2_network_share_pct                -17.54    9.77       -191.8    4.878     -4.089
+a3_share_pct                        3.897     -64.68     358       -33.78    -4.266
+fifth_share_pct                     2.321     8.861      -2.28     3.938     0.2145
+a5_share_pct                        -0.02225  2.55       -2.767    1.207     0.01796
+b2_share_pct                        -20.43    -74.51     107.5     -41.74    -9.569
+b3_share_pct                        191.5     351.5      -252.5    225.2     113.9
+pmos_fifth_share_pct                -17.74    -69.92     25.91     -34.57    -4.94
+d2_share_pct                        375.3     234.4      253.1     118.9     278.9
+d3_share_pct                        -649.1    -672.1     -70.82    -281      -399.8
+cascode_nonlinear_share_pct         -45.91    -92.99     165       -40.11    -1.511
+gate_caps_share_pct                 22.76     12.72      -10.95    7.743     19.14
+sd_share_pct                        25.59     31.78      -25.45    22.52     16.94
+series_error_pct                    5.047     17.37      2.013     7.548     0.6016
+pmos_current_ua                     58.64     48.69      54.42     63.93     66.52
+nmos_current_ma                     3.079     2.775      3.09      3.068     3.419
+a1                                  0.05487   0.05818    0.0508    0.05948   0.05295
+a2                                  0.3131    0.3868     0.263     0.3706    0.2604
+a3                                  0.7433    0.8874     0.5497    0.8491    0.5119
+a3_over_a1                          13.55     15.25      10.82     14.28     9.667
+b1                                  0.001415  0.001547   0.001139  0.001769  0.001267
+b2                                  0.01548   0.02196    0.01091   0.02199   0.01114
+b3                                  0.09448   0.1688     0.05947   0.1495    0.05685
+b3_over_b1                          66.75     109.1      52.21     84.49     44.87
+pmos_drive                          2.035     2.076      1.849     2.27      2.095
+cubic_ratio                         0.9341    0.5877     1.463     0.4854    0.9787
+cubic_pmos_share_pct                250.9     364.6      -245.4    238.1     154
+g_beat_mv                           0.01177   0.01611    0.01216   0.01295   0.01109
+g_second_mv                         0.2335    0.301      0.2458    0.2234    0.1815
+g_tone_mv                           19.86     19.8       20.58     18.97     19.62
+iip3_cascode_linear_dbm             -4.765    -7.164     -1.869    -7.679    -3.516
+iip3_cubic_nmos_dbm                 -9.149    -10.48     -8.785    -9.43     -7.744
+iip3_cubic_only_dbm                 -5.581    -6.507     -6.885    -5.436    -4.604
+iip3_linear_cascode_nmos_dbm        -0.669    0.2652     0.2539    0.5241    1.03
+iip3_linear_cascode_without_a2_dbm  -3.811    -6.629     -1.212    -7.304    -2.247
+iip3_pmos_linear_dbm                -4.087    -3.904     -3.41     -3.514    -2.574
+iip3_series_dbm                     -1.422    -3.676     1.355     -5.84     -1.826
+iip3_without_a2_dbm                 -10.67    -12.54     -9.691    -11.93    -9.409
+iip3_without_a3_dbm                 -5.678    -7.518     -3.867    -7.897    -4.648
+iip3_without_a5_dbm                 -1.478    -4.227     1.31      -6.032    -1.821
+iip3_without_all_fifth_dbm          -0.7151   -5.229     2.248     -6.642    -1.263
+iip3_without_b2_dbm                 -3.599    -6.772     2.094     -7.729    -2.897
+iip3_without_b3_dbm                 -7.077    -9.265     -5.386    -8.916    -4.966
+iip3_without_d2_dbm                 -6.093    -7.848     -6.891    -5.789    -4.608
+iip3_without_d3_dbm                 -10.49    -13.37     -9.559    -11.96    -8.995
+iip3_without_fifth_dbm              -1.375    -3.931     1.33      -5.908    -1.812
+iip3_without_gate_caps_dbm          -0.4259   -3.74      0.5112    -5.729    -0.9249
+iip3_without_pmos_fifth_dbm         -2.395    -6.357     2.416     -7.27     -2.084
+iip3_without_sd_dbm                 -0.6099   -2.688     0.2325    -4.974    -1.17
+iip3_without_second_dbm             -5.606    -6.712     -6.871    -5.274    -4.511
+im3_cascode_linear_dbc              -50.8     -45.96     -57.13    -44.75    -53.21
+im3_cubic_only_dbc                  -49.52    -47.44     -46.55    -49.45    -51.51
+im3_linear_cascode_without_a2_dbc   -52.41    -46.79     -57.59    -45.43    -55.52
+im3_pmos_linear_dbc                 -51.74    -52.05     -53.13    -52.82    -54.79
+im3_series_dbc                      -57.15    -52.64     -62.71    -48.32    -56.35
+im3_without_a2_dbc                  -38.93    -35.3      -40.89    -36.46    -41.45
+im3_without_a3_dbc                  -49.09    -45.39     -53.23    -44.34    -50.99
+im3_without_a5_dbc                  -57.04    -51.54     -62.62    -47.94    -56.36
+im3_without_all_fifth_dbc           -58.57    -50.02     -64.49    -46.73    -57.48
+im3_without_b2_dbc                  -52.92    -46.72     -65.2     -44.65    -54.23
+im3_without_b3_dbc                  -45.7     -41.21     -49.15    -41.9     -49.98
+im3_without_d2_dbc                  -48.21    -44.64     -46.29    -49.32    -51.26
+im3_without_d3_dbc                  -39.18    -33.55     -41.03    -36.25    -42.11
+im3_without_fifth_dbc               -57.25    -52.13     -62.66    -48.18    -56.38
+im3_without_gate_caps_dbc           -59.14    -52.51     -61.01    -48.53    -58.14
+im3_without_pmos_fifth_dbc          -55.22    -47.33     -64.84    -45.49    -55.84
+im3_without_sd_dbc                  -58.73    -54.56     -60.43    -49.98    -57.62
+im3_without_second_dbc              -49.45    -47.04     -46.58    -49.87    -51.72
+linear_cascode_pmos_share_pct       174.6     215.5      -162.4    155.1     114.9
+min_floor_margin_db                 55.18     44.4       57.74     51.8      62.27
+not_cubic_share_pct                 334.1     166.1      84.85     90.79     271.2
+out_beat_mv                         0.6431    0.8039     0.549     0.7501    0.52
+out_second_mv                       4.243     5.22       3.636     4.994     3.595
+out_tone_mv                         70.34     70.14      64.32     76.95     72.71
+pg_beat_mv                          0.06704   0.1046     0.03794   0.1041    0.04835
+pg_second_mv                        1.758     2.114      1.485     2.108     1.517
+pg_tone_mv                          29.83     29.12      26.08     34.12     31.52
+pmos_nonlinear_share_pct            148.4     167.7      -110.2    127.2     98.43
+pmos_share_pct                      133.7     173.5      -120.8    124.7     83.41
+series_share_pct                    1.303     14.56      -1.704    5.561     -0.107
+sg_beat_mv                          0.64      0.8116     0.5359    0.7562    0.5147
+sg_second_mv                        2.486     3.107      2.152     2.887     2.078
+sg_tone_mv                          40.52     41.02      38.24     42.85     41.19
+x_beat_mv                           1.294     1.599      1.248     1.46      1.246
+x_second_mv                         0.4674    0.6205     0.4767    0.4822    0.3892
+x_tone_mv                           26.64     27.54      27.07     26.48     26.3
+==================================  ========  =========  ========  ========  ========
+
+Command::
+
+    signoff sim records/laor.records.toml decompose_scaling --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out build/records/im3_decomposition_1
+
+View: extracted. Wall time 349 s on 3 cores.
+
+=====================  ========  ========  ========  ========  ========
+Figure                 tt        ss_cold   ss_hot    ff_cold   ff_hot
+=====================  ========  ========  ========  ========  ========
+iip3_nmos_dbm          -3.799    -3.384    -3.118    -3.234    -2.428
+iip3_ispec_25pct_dbm   -2.029    0.7753    -2.012    -1.636    -1.278
+iip3_ispec_50pct_dbm   -0.5955   0.05422   -0.8246   -3.542    -0.8386
+iip3_ispec_75pct_dbm   -0.5609   -2.784    0.3879    -5.093    -1.18
+iip3_ispec_100pct_dbm  -1.475    -4.336    1.429     -6.084    -1.822
+iip3_ispec_125pct_dbm  -2.391    -5.304    1.943     -6.743    -2.443
+iip3_ispec_150pct_dbm  -3.105    -5.96     1.8       -7.195    -2.961
+iip3_ispec_200pct_dbm  -4.033    -6.757    0.7605    -7.727    -3.694
+best_scale             0.625     0.35      1.309     0.208     0.497
+best_iip3_dbm          -0.3786   1.862     1.962     -1.55     -0.839
+best_pmos_current_ua   36.65     17.04     71.24     13.3      33.06
+null_scale             0.7118    0.4408    1.224     0.2861    0.5806
+cubic_scale            0.9341    0.5877    1.463     0.4854    0.9787
+best_over_cubic        0.6691    0.5955    0.8946    0.4285    0.5078
+cubic_pmos_current_ua  54.78     28.61     79.63     31.03     65.1
+pmos_current_ua        58.64     48.69     54.42     63.93     66.52
+nmos_current_ma        3.079     2.775     3.09      3.068     3.419
+a1                     0.05487   0.05818   0.0508    0.05948   0.05295
+a2                     0.3131    0.3868    0.263     0.3706    0.2604
+a3                     0.7433    0.8874    0.5497    0.8491    0.5119
+a3_over_a1             13.55     15.25     10.82     14.28     9.667
+b1                     0.001415  0.001547  0.001139  0.001769  0.001267
+b2                     0.01548   0.02196   0.01091   0.02199   0.01114
+b3                     0.09448   0.1688    0.05947   0.1495    0.05685
+b3_over_b1             66.75     109.1     52.21     84.49     44.87
+pmos_drive             2.035     2.076     1.849     2.27      2.095
+cubic_ratio            0.9341    0.5877    1.463     0.4854    0.9787
+best_fit_error_db      0.01784   0.06145   0.02561   0.03049   0.008951
+min_floor_margin_db    70.14     58.38     76.67     62.68     86.15
+=====================  ========  ========  ========  ========  ========
+
+Command::
+
+    signoff sim records/laor.records.toml ds_benefit --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out build/records/im3_decomposition_2
+
+View: schematic. Wall time 517 s on 3 cores.
+
+================  ======  =======  ======  =======  ======
+Figure            tt      ss_cold  ss_hot  ff_cold  ff_hot
+================  ======  =======  ======  =======  ======
+iip3_gain_db      4.58    3.89     3.5     2.21     -0
+im3_angle_deg     160.95  177.59   155.59  176.96   137.02
+iip3_with_dbm     0.7     -0.44    0.68    -1.47    -0.63
+iip3_without_dbm  -3.88   -4.34    -2.83   -3.68    -0.63
+vsg_tone_mv       36.59   38.68    35.68   37.28    35.75
+================  ======  =======  ======  =======  ======
+
+Rows missed:
+
+- row ds_benefit, missed on the schematic: -0 dB (at least 3) at ff_hot; 5 values from -0 to 4.58, 2 outside
+
+.. end im3_decomposition

@@ -13,6 +13,7 @@ replica_loop   loop gain of the NMOS replica
 extracted      finger merge of the extracted laor_amp
 model          Verilog-A model: block runs, fit, model bench
 model_sweep    IIP3 against level and tone spacing from the model
+decompose      the model's IM3 taken apart by its terms
 budget         receiver cascade allotment and cubic ratio table
 datasheet      generated parts of the datasheet and the README table
 records        recorded runs too long for CI

@@ -29,6 +29,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from laor.command import bench_body, ngspice, print_figures, run, signoff_inputs
+from laor.ds_benefit import add_probes
 from laor.netlist import NetlistError
 from laor.traces import transient_traces
 from laor.twotone import TwoToneResult, measure_iip3
@@ -548,12 +549,16 @@ def retune_twotone(body: str, pin_dbm: float, f_low: float, f_high: float,
 
 def twotone(folder: Path, header: str, cells: str, osdi: list[Path], pin_dbm: float,
             tones: tuple[float, float], settle: float, window: float,
-            step: float) -> TwoToneResult:
+            step: float, probes: tuple[str, ...] = ()) -> TwoToneResult:
+    """The two-tone bench at a level, tone pair, length and step; probes
+    are vectors written to its raw file beside v(rfout)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     body = bench_body(TWOTONE_BENCH, ROOT, cells)
     if (pin_dbm, tones, settle + window, step) != (PIN_DBM, TONES_HZ, SETTLE_S + WINDOW_S, STEP_S):
         body = retune_twotone(body, pin_dbm, *tones, settle + window, step)
+    if probes:
+        body = add_probes(body, list(probes))
     ngspice(folder, "\n".join([f"laor two-tone, {folder.name}", header,
                                ".include cells.spice", body]), MINUTES, osdi)
     time, output = transient_traces(folder / "twotone.raw", "time", "v(rfout)")

@@ -29,7 +29,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 __all__ = ["CardEdit", "Study", "STUDIES", "parse_output", "edit_cards", "shadow_kit",
-           "replace_section", "main"]
+           "replace_section", "transposed_table", "main"]
 
 CONFIG   = "records/laor.records.toml"
 DOCUMENT = Path("doc/records.rst")
@@ -71,6 +71,7 @@ class Study:
     sweep:   str = ""           # a model sweep whose points are tabled too
     spread:  str = ""           # a records row whose samples are summed up per run
     shares:  str = ""           # a bench whose shares.json is tabled per device
+    transposed: bool = False    # one line a figure, one column a corner
 
 
 CROSSINGS = "ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs"
@@ -245,6 +246,39 @@ STUDIES: dict[str, Study] = {
         ("enable_ns", "idd_settle_ns", "amplitude_settle_ns", "vsg_settle_ns",
          "idd_overshoot_pct", "amplitude_overshoot_pct", "idd_off_ua", "idd_ma",
          "gain_db")),
+    "im3_decomposition": Study(
+        "IM3 of the model by its terms",
+        "The Verilog-A model, fitted at each corner from its block runs, in "
+        "the two-tone bench at -30 dBm per tone, once as fitted and once with "
+        "each group of its terms set to zero in a copy of its card: the PMOS "
+        "removed, the NMOS a2, a3, a5 and a4 with a5, the gate capacitances' "
+        "bias terms, the PMOS V_SD terms, and orders of the PMOS and cascode "
+        "laws' own Taylor series (b and d). Levels are IM3 phasors at the "
+        "side of worse IIP3, in dB against the whole model's tone; shares are "
+        "projections on the whole model's IM3. The second run scales the "
+        "PMOS law's ispec from 0.25 to 2; the third runs the transistors with "
+        "and without the core PMOS (ds_benefit, on the leaf schematics) for "
+        "the angle between the NMOS IM3 and the PMOS share that the model's "
+        "first lines give.",
+        (Run(("decompose",), FIVE),
+         Run(("decompose_scaling",), FIVE),
+         Run(("ds_benefit",), FIVE)),
+        ("iip3_whole_dbm", "iip3_nmos_dbm", "iip3_gain_db", "im3_whole_dbc", "im3_nmos_dbc",
+         "im3_pmos_dbc", "im3_angle_deg", "im3_cubic_dbc", "im3_cubic_nmos_dbc",
+         "im3_cubic_pmos_dbc", "cubic_angle_deg", "cubic_share_pct", "im3_second_dbc",
+         "second_share_pct", "im3_all_fifth_dbc", "all_fifth_share_pct", "crossed_share_pct",
+         "im3_linear_cascode_dbc", "im3_linear_cascode_nmos_dbc", "im3_linear_cascode_pmos_dbc",
+         "linear_cascode_angle_deg", "a2_share_pct", "a2_network_share_pct", "a3_share_pct",
+         "fifth_share_pct", "a5_share_pct", "b2_share_pct", "b3_share_pct",
+         "pmos_fifth_share_pct", "d2_share_pct", "d3_share_pct", "cascode_nonlinear_share_pct",
+         "gate_caps_share_pct", "sd_share_pct", "series_error_pct",
+         "iip3_ispec_25pct_dbm", "iip3_ispec_50pct_dbm", "iip3_ispec_75pct_dbm",
+         "iip3_ispec_100pct_dbm", "iip3_ispec_125pct_dbm", "iip3_ispec_150pct_dbm",
+         "iip3_ispec_200pct_dbm", "best_scale", "best_iip3_dbm", "best_pmos_current_ua",
+         "null_scale", "cubic_scale", "best_over_cubic", "cubic_pmos_current_ua", "pmos_current_ua",
+         "nmos_current_ma", "a1", "a2", "a3", "a3_over_a1", "b1", "b2", "b3", "b3_over_b1",
+         "pmos_drive", "cubic_ratio", "iip3_with_dbm", "iip3_without_dbm", "vsg_tone_mv"),
+        transposed=True),
     "ripple": Study(
         "Supply ripple",
         "AC from VDD to the PMOS V_SG and to the core current, 1 MHz to 1 GHz.",
@@ -293,6 +327,31 @@ def parse_output(text: str) -> tuple[Results, list[str], list[str]]:
 def _split_pairs(tail: str) -> list[str]:
     # "a=1..2(sigma 0.1), b=3" splits on the commas between pairs only
     return [part for part in re.split(r",\s+(?=\w+=)", tail) if part]
+
+
+_MORE        = re.compile(r" and \d+ more$")
+_LOG_FIGURE  = re.compile(r"^(\w+) = (\S+)$")
+
+
+def complete(out: Path, results: Results) -> Results:
+    """Results whose line signoff cut short ('... and N more'), with all
+    their figures from the command bench's own log in the run folder; the
+    figures shown must agree with it."""
+    completed: Results = []
+    for bench, where, figures in results:
+        if not any(_MORE.search(value) for value in figures.values()):
+            completed.append((bench, where, figures))
+            continue
+        log = out / "spec" / bench / where / "command.log"
+        if not log.is_file():
+            raise ValueError(f"{bench} {where}: figures cut short and no {log}")
+        full = dict(match.groups() for match in map(_LOG_FIGURE.match,
+                                                    log.read_text().splitlines()) if match)
+        for name, value in figures.items():
+            if full.get(name) != _MORE.sub("", value):
+                raise ValueError(f"{log}: {name} is {full.get(name)}, signoff printed {value}")
+        completed.append((bench, where, full))
+    return completed
 
 
 def rfmode_netlist(target: Path) -> None:
@@ -428,6 +487,17 @@ def table(results: Results, first: tuple[str, ...]) -> list[str]:
     rows  = [["Bench", "Where", *names]]
     rows += [[bench, where, *(figures.get(n, "") for n in names)]
              for bench, where, figures in results]
+    return _simple_table(rows)
+
+
+def transposed_table(results: Results, first: tuple[str, ...]) -> list[str]:
+    """As table, one line a figure and one column a bench and corner."""
+    names = [n for n in first if any(n in r[2] for r in results)]
+    names += sorted({n for r in results for n in r[2]} - set(names))
+    benches = {bench for bench, _, _ in results}
+    heads = [where if len(benches) == 1 else f"{bench} {where}" for bench, where, _ in results]
+    rows  = [["Figure", *heads]]
+    rows += [[name, *(figures.get(name, "") for _, _, figures in results)] for name in names]
     return _simple_table(rows)
 
 
@@ -583,6 +653,7 @@ def main(argv: list[str] | None = None) -> int:
         text    = done.stdout + done.stderr
         try:
             results, missed, failures = parse_output(text)
+            results = complete(out, results)
         except ValueError as error:
             results, missed, failures = [], [], [str(error)]
         if done.returncode != 0 and not missed and not failures:
@@ -592,7 +663,7 @@ def main(argv: list[str] | None = None) -> int:
         lines += ["", "Command::", "", "    " + prefix + " ".join(command), "",
                   f"View: {view_of(text)}.{edits} Wall time {seconds:.0f} s on {args.cores} cores.", ""]
         if results:
-            lines += table(results, study.figures)
+            lines += (transposed_table if study.transposed else table)(results, study.figures)
         if study.sweep and not failures:
             try:
                 lines += sweep_table(out, study.sweep)

@@ -4,7 +4,9 @@
 //
 //   NMOS      i_n = in0 + a1 v + a2 v^2 + a3 v^3 + a4 v^4 + a5 v^5,   v = V(G) - vg0
 //   cascode   i_c = law(vc0 - V(X)) - law(vc0 - vx0) + in0
+//             or  = in0 + d1 s + ... + d5 s^5,      s = vx0 - V(X),       cascode_series = 1
 //   PMOS      i_p = law(v_sg + sigma dv_sd) (1 + lambda dv_sd),      dv_sd = V(OUT) - vout0
+//             law(u) or law(u0) + b1 s + ... + b5 s^5,  s = u - u0,   pmos_series = 1
 //   law(u)    = ispec F^2 / (1 + theta F),    F = ln(1 + exp((u - vt) / (2 slope U_T)))
 //
 // The NMOS sinks i_n from the cascode node X, the cascode carries i_c from
@@ -17,7 +19,10 @@
 // and a source in series with the NMOS input that carries the stage's
 // short-circuit output noise. Beyond its fit window (+-v_span) the NMOS
 // polynomial goes on along its tangent, and the NMOS current never goes
-// below zero, so that large tones stay in a physical range.
+// below zero, so that large tones stay in a physical range. The series
+// of the PMOS and cascode laws (pmos_series = 1, cascode_series = 1, both
+// off by default) let a study leave out orders of one device; they go on
+// along their tangents beyond +-v_span.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -63,6 +68,22 @@ module laor_amp_model(g, out, pg, vss);
     parameter real sigma    = 0;
     parameter real lambda   = 0;
 
+    // PMOS law as its series b1..b5 about u0 = vout0 - vpg0 (1), or as the law (0)
+    parameter integer pmos_series    = 0  from [0:1];
+    parameter real b1       = 0;
+    parameter real b2       = 0;
+    parameter real b3       = 0;
+    parameter real b4       = 0;
+    parameter real b5       = 0;
+
+    // cascode law as its series d1..d5 about vx0 (1), or as the law (0)
+    parameter integer cascode_series = 0  from [0:1];
+    parameter real d1       = 0;
+    parameter real d2       = 0;
+    parameter real d3       = 0;
+    parameter real d4       = 0;
+    parameter real d5       = 0;
+
     // ------------------------------------------------------------------------
     // Passive network: to VSS, and between ports
     // ------------------------------------------------------------------------
@@ -101,7 +122,7 @@ module laor_amp_model(g, out, pg, vss);
     // ------------------------------------------------------------------------
     parameter real en       = 0        from [0:inf);    // V/sqrt(Hz) at the NMOS input
 
-    real ut, v, w, i_n, i_c, i_p, u_g, u_p, u_po, dv_sd;
+    real ut, v, w, i_n, i_c, i_p, u_g, u_p, u_po, dv_sd, u_sg, s, ws, l_p, l_0;
 
     analog function real polynomial;
         input v, a1, a2, a3, a4, a5;
@@ -140,14 +161,26 @@ module laor_amp_model(g, out, pg, vss);
         I(x, vss) <+ i_n;
 
         // cascode from OUT to X
-        i_c = law(vc0 - V(x, vss), ispec_c, vt_c, slope_c, theta_c, ut)
-            - law(vc0 - vx0, ispec_c, vt_c, slope_c, theta_c, ut) + in0;
+        if (cascode_series == 1) begin
+            s   = vx0 - V(x, vss);
+            ws  = min(max(s, -v_span), v_span);
+            i_c = in0 + polynomial(ws, d1, d2, d3, d4, d5) + slope_of(ws, d1, d2, d3, d4, d5) * (s - ws);
+        end else
+            i_c = law(vc0 - V(x, vss), ispec_c, vt_c, slope_c, theta_c, ut)
+                - law(vc0 - vx0, ispec_c, vt_c, slope_c, theta_c, ut) + in0;
         I(out, x) <+ i_c;
 
         // PMOS from OUT to VSS, less its share at the operating point
         dv_sd = V(out, vss) - vout0;
-        i_p   = law(V(out, pg) + sigma * dv_sd, ispec, vt, slope, theta, ut) * (1 + lambda * dv_sd)
-              - law(vout0 - vpg0, ispec, vt, slope, theta, ut);
+        u_sg  = V(out, pg) + sigma * dv_sd;
+        l_0   = law(vout0 - vpg0, ispec, vt, slope, theta, ut);
+        if (pmos_series == 1) begin
+            s   = u_sg - (vout0 - vpg0);
+            ws  = min(max(s, -v_span), v_span);
+            l_p = l_0 + polynomial(ws, b1, b2, b3, b4, b5) + slope_of(ws, b1, b2, b3, b4, b5) * (s - ws);
+        end else
+            l_p = law(u_sg, ispec, vt, slope, theta, ut);
+        i_p   = l_p * (1 + lambda * dv_sd) - l_0;
         I(out, vss) <+ iout0 - in0 + i_p;
 
         // network to VSS

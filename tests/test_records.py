@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from laor.records import (MOS_SIZE, CardEdit, edit_cards, parse_output, replace_section,
-                          shadow_kit, view_of)
+from laor.records import (MOS_SIZE, CardEdit, complete, edit_cards, parse_output,
+                          replace_section, shadow_kit, transposed_table, view_of)
 
 CASE = Path(__file__).parent / "cases" / "signoff_sim_output.txt"
 
@@ -51,6 +51,39 @@ def test_section_is_replaced_and_the_rest_kept():
 def test_missing_section_fails():
     with pytest.raises(ValueError, match="no section"):
         replace_section("head\n", "a", ["new"])
+
+
+def test_transposed_table_has_a_line_a_figure_and_a_column_a_corner():
+    results = [("decompose", "tt", {"b": "2", "a": "1"}),
+               ("decompose", "ff_hot", {"a": "3", "c": "4"})]
+    lines = transposed_table(results, ("c",))
+    assert lines[1].split() == ["Figure", "tt", "ff_hot"]
+    rows = [line.split() for line in lines[3:-1]]
+    assert rows == [["c", "4"], ["a", "1", "3"], ["b", "2"]]
+    assert lines[3].index("4") == lines[1].index("ff_hot")
+    assert lines[0] == lines[2] == lines[-1]
+
+
+def write_log(out, text):
+    folder = out / "spec" / "decompose" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_figures_cut_short_are_read_from_the_bench_log(tmp_path):
+    write_log(tmp_path, "a = 1\nb = -2.5\nc = 3\n")
+    results = [("decompose", "tt", {"a": "1", "b": "-2.5 and 1 more"}),
+               ("decompose", "ff_hot", {"a": "4"})]
+    assert complete(tmp_path, results) == [("decompose", "tt", {"a": "1", "b": "-2.5", "c": "3"}),
+                                           results[1]]
+
+
+@pytest.mark.parametrize("log", [None, "a = 2\nb = -2.5\nc = 3\n"])
+def test_figures_cut_short_without_an_agreeing_log_fail(tmp_path, log):
+    if log is not None:
+        write_log(tmp_path, log)
+    with pytest.raises(ValueError):
+        complete(tmp_path, [("decompose", "tt", {"a": "1", "b": "-2.5 and 1 more"})])
 
 
 # ----------------------------------------------------------------------------

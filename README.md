@@ -141,7 +141,7 @@ in signoff/pending, which `make check` prints; no row of the specification
 is open. Longer runs (level sweep, crossings, mismatch, the core current's
 mismatch by draw and by device, trim codes, RF model branch, supply ripple,
 DIBL spread, RF at the bias nodes, the model's IIP3 against level and tone
-spacing, the choke's DC resistance, an offset between the cells' VSS and
+spacing, the model's IM3 taken apart by its terms, the choke's DC resistance, an offset between the cells' VSS and
 the enable waveforms) are recorded in doc/records.rst;
 doc/datasheet.rst is the datasheet, doc/design_review.rst holds the review
 findings and their cover, and doc/failures.rst the failures met on the way.
@@ -189,7 +189,7 @@ that everything failing is on the pending list.
 | layout/ | Magic scripts of laor_amp, laor_bias and laor_match, their shared placement and routing procedures (layout/draw.tcl), the GDS fix for rppd, the layout picture script |
 | bench/ | ngspice decks, one a bench |
 | model/ | Verilog-A model of laor_amp with its bias, and the netlist that puts it in place of the two cells |
-| laor/ | Python: raw-file reader, two-tone IIP3, worst-case picker, netlist edits, ds_benefit, replica loop, finger merge, model fit and bench, model sweeps, mismatch shares by device, receiver budget, datasheet, recorded runs |
+| laor/ | Python: raw-file reader, two-tone IIP3, worst-case picker, netlist edits, ds_benefit, replica loop, finger merge, model fit and bench, model sweeps, the model's IM3 by its terms, mismatch shares by device, receiver budget, datasheet, recorded runs |
 | records/ | configuration of the recorded runs (crossing corners, ripple, RF leakage, model sweep and device mismatch benches) |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the copied limits, the pending list |
