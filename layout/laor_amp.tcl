@@ -31,7 +31,7 @@ set prep_w          2.0
 set prep_nf         44
 
 # Capacitors (side, um)
-set cc_side         3.6    ;# C_c, PG-G
+set cc_side         3.0    ;# C_c, PG-G
 set cb_side         2.0    ;# C_b, OUT-PG
 set cvc_side        57.5   ;# VC decoupling, cvc_count squares
 set cvc_count       1
@@ -39,7 +39,8 @@ set cd_side         36.5   ;# supply decoupling
 set cdecn_side      57.7   ;# replica gate decoupling, cdecn_count squares
 set cdecn_count     2
 set cdecp_side      31.6   ;# PR decoupling
-set csource_side    44.7   ;# PS decoupling
+set csource_side    63.2   ;# PS decoupling, csource_count squares
+set csource_count   2
 
 # Resistors (w, l)
 set rshift_size     {1.0 15.0}   ;# NREF-REPLICA_GATE
@@ -63,15 +64,15 @@ set mvc_size        {0.4  1.0  1}
 set menable_size    {4.0  0.13 1}
 set mtrim_size      {1.0  0.13 1}
 # Trim-leg mirror in one diffusion, by drain strip as the VC pair: A
-# MDIODE (the PREF diode), B MLEG, C MLEG2, D MLEG1, symmetric about the
-# centre, with dummy fingers at both ends. MLEG0's one finger stands
-# beside the array.
-set mdiode_size     {0.3  4.0  8}
-set mleg_size       {0.3  4.0  8}
-set mleg2_size      {0.3  4.0  4}
-set mleg1_size      {0.3  4.0  2}
-set mleg0_size      {0.3  4.0  1}
-set leg_units       {C A B A B D B A B A C}
+# MDIODE (the PREF diode), B MLEG, C MLEG2, D MLEG1, E MLEG0; A, C and D
+# symmetric about the centre, B and E at it, with dummy fingers at both
+# ends.
+set mdiode_size     {0.3  4.0  4}
+set mleg_size       {0.3  4.0  2}
+set mleg2_size      {0.3  4.0  8}
+set mleg1_size      {0.3  4.0  4}
+set mleg0_size      {0.3  4.0  2}
+set leg_units       {C A D C B E C D A C}
 set leg_dummy       1
 set norp_size       {1.0  0.13 2}   ;# CANCELB and ENB PMOS in series
 set norn_size       {0.5  0.13 1}   ;# ENB and CANCELB NMOS, each
@@ -429,7 +430,7 @@ quad_wire xpbias_mr_a $pr_a PR REPLICA_DRAIN PS  $qx2 e 1
 set x [expr {$qx2 + $corridor + $gap}]
 
 # laor_pbias
-mim xpbias_csource $csource_side VDD PS
+mims xpbias_csource $csource_count $csource_side VDD PS
 res_row xpbias_rsource_shift $shift_resistor_size $shift_resistor_units \
     {OUT PS} {PB SHIFT PR}
 res xpbias_rfeed   $rfeedp_size  PB  PG
@@ -457,12 +458,12 @@ mos xpbias_menable sg13_lv_nmos $menable_size ENABLE PBIAS_MIRROR LEG ""
 mos xpbias_mtrim2  sg13_lv_nmos $mtrim_size   TRIM2  LEG T2  ""
 mos xpbias_mtrim1  sg13_lv_nmos $mtrim_size   TRIM1  LEG T1  ""
 mos xpbias_mtrim0  sg13_lv_nmos $mtrim_size   TRIM0  LEG T0  ""
-mos xpbias_mleg0   sg13_lv_nmos $mleg0_size   PREF   T0  VSS VSS
 mos_array xpbias_mleg_mirror PREF $leg_units [list \
     A [list PREF $mdiode_size] \
     B [list LEG  $mleg_size] \
     C [list T2   $mleg2_size] \
-    D [list T1   $mleg1_size]] $leg_dummy sg13_lv_nmos VSS
+    D [list T1   $mleg1_size] \
+    E [list T0   $mleg0_size]] $leg_dummy sg13_lv_nmos VSS
 mos_series xpbias_mnorp sg13_lv_pmos $norp_size {CANCELB ENB} {VDD NOR_SERIES ENABLE}
 mos xpbias_mnorn_enb    sg13_lv_nmos $norn_size   ENB     ENABLE VSS VSS
 mos xpbias_mnorn_cancel sg13_lv_nmos $norn_size   CANCELB ENABLE VSS VSS
