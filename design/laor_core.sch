@@ -59,13 +59,12 @@ N 900 -700 1200 -700 {lab=OUT}
 C {lab_pin.sym} 1200 -700 0 1 {name=l7 sig_type=std_logic lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 200 -450 0 0 {name=CC
 model=cap_cmim
-w=3.0u
-l=3.0u
+w=3.6u
+l=3.6u
 m=1
 spiceprefix=X
 }
-T {C_c 14 fF: drive c about 1.9 on the drawn stage, whose
-PG wiring adds 30 fF to VSS; 20 fF over-drove ss_cold; through
+T {C_c 20 fF; sets most of the PMOS drive, and through
 the PMOS C_gs couples G to OUT around the cascode (K)} -120 -470 0 0 0.25 0.25 {layer=8}
 N 200 -480 200 -620 {lab=PG}
 N 200 -620 780 -620 {lab=PG}

@@ -37,10 +37,10 @@ C {lab_pin.sym} 100 -1050 0 1 {name=l2 sig_type=std_logic lab=PS}
 T {about 1.5 kohm from OUT, held at RF by CSOURCE: damps
 OUT (K > 1.1 without the RF model's gate offset) and feeds
 the replica from OUT, so the choke's drop moves both alike} 290 -1130 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 100 -1400 0 0 {name=CSOURCE[1:0]
+C {sg13g2_pr/cap_cmim.sym} 100 -1400 0 0 {name=CSOURCE
 model=cap_cmim
-w=63.2u
-l=63.2u
+w=44.7u
+l=44.7u
 m=1
 spiceprefix=X
 }
@@ -48,10 +48,8 @@ N 100 -1430 100 -1450 {lab=VDD}
 C {lab_pin.sym} 100 -1450 0 1 {name=l200 sig_type=std_logic lab=VDD}
 N 100 -1370 100 -1350 {lab=PS}
 C {lab_pin.sym} 100 -1350 0 1 {name=l201 sig_type=std_logic lab=PS}
-T {two of 6 pF (the kit's largest MIM is 75 um square):
-12 pF keeps OUT's carrier off the replica's source
-and cuts the 10 MHz beat there to about two thirds; with
-3 pF the drawn stage's IIP3 was 0.1 to 0.5 dB lower} 290 -1430 0 0 0.25 0.25 {layer=8}
+T {3.0 pF: 58 ohm at 915 MHz leaves 4 % of OUT's
+carrier on the replica's source} 290 -1430 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=MR
 l=0.13u
 w=88u
@@ -207,7 +205,7 @@ C {lab_pin.sym} 1120 170 0 1 {name=l31 sig_type=std_logic lab=MIRROR}
 N 1120 100 1200 100 {lab=VDD}
 C {lab_pin.sym} 1200 100 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {8 units of 4u/2u take the leg current,
-25 uA at code 100} 1290 70 0 0 0.25 0.25 {layer=8}
+15 uA at code 100} 1290 70 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
 reference: nine units of RSENSE
 ----------------------------------------} 2000 -1400 0 0 0.3 0.3 {layer=4}
@@ -403,8 +401,8 @@ C {lab_pin.sym} 3700 -1100 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {common leg switch; wide for a small drop} 3790 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -800 0 0 {name=MLEG
 l=4u
-w=0.6u
-ng=2
+w=1.2u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -417,8 +415,8 @@ N 3620 -770 3620 -730 {lab=VSS}
 C {lab_pin.sym} 3620 -730 0 1 {name=l69 sig_type=std_logic lab=VSS}
 N 3620 -800 3700 -800 {lab=VSS}
 C {lab_pin.sym} 3700 -800 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {2 units: 0.5 x IREF, always on;
-code 100 gives 2.5 x IREF = 25 uA} 3790 -830 0 0 0.25 0.25 {layer=8}
+T {4 units: 0.5 x IREF, always on; code 100 gives
+1.5 x IREF = 15 uA, code 000 0.5 x and code 111 2.25 x} 3790 -830 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
 trim legs
 ----------------------------------------} 4500 -1400 0 0 0.3 0.3 {layer=4}
@@ -455,7 +453,7 @@ N 4620 -770 4620 -730 {lab=VSS}
 C {lab_pin.sym} 4620 -730 0 1 {name=l77 sig_type=std_logic lab=VSS}
 N 4620 -800 4700 -800 {lab=VSS}
 C {lab_pin.sym} 4700 -800 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {2 units: 0.5 x IREF} 4790 -830 0 0 0.25 0.25 {layer=8}
+T {2 units: 0.25 x IREF} 4790 -830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -1100 0 0 {name=MTRIM1
 l=0.13u
 w=1u
@@ -489,7 +487,7 @@ N 5620 -770 5620 -730 {lab=VSS}
 C {lab_pin.sym} 5620 -730 0 1 {name=l85 sig_type=std_logic lab=VSS}
 N 5620 -800 5700 -800 {lab=VSS}
 C {lab_pin.sym} 5700 -800 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {4 units: 1.0 x IREF} 5790 -830 0 0 0.25 0.25 {layer=8}
+T {4 units: 0.5 x IREF} 5790 -830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -1100 0 0 {name=MTRIM2
 l=0.13u
 w=1u
@@ -523,7 +521,7 @@ N 6620 -770 6620 -730 {lab=VSS}
 C {lab_pin.sym} 6620 -730 0 1 {name=l93 sig_type=std_logic lab=VSS}
 N 6620 -800 6700 -800 {lab=VSS}
 C {lab_pin.sym} 6700 -800 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {8 units: 2.0 x IREF} 6790 -830 0 0 0.25 0.25 {layer=8}
+T {8 units: 1.0 x IREF} 6790 -830 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
 disable: ENB or CANCELB high
 ----------------------------------------} 4500 -500 0 0 0.3 0.3 {layer=4}
@@ -745,8 +743,8 @@ T {RSHIFT1..8: 3.75 uA through 8 x RSOURCE lifts PB, and so PG,
 over PR by the replica's 30 uA times RSOURCE, whatever the sheet} 100 1550 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -500 0 0 {name=MDIODE
 l=4u
-w=1.2u
-ng=4
+w=2.4u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -759,5 +757,5 @@ N 3620 -470 3620 -430 {lab=VSS}
 C {lab_pin.sym} 3620 -430 0 1 {name=l332 sig_type=std_logic lab=VSS}
 N 3620 -500 3700 -500 {lab=VSS}
 C {lab_pin.sym} 3700 -500 0 1 {name=l333 sig_type=std_logic lab=VSS}
-T {4 units take PREF's 10 uA from laor_bias: the legs
+T {8 units take PREF's 10 uA from laor_bias: the legs
 mirror a current drawn beside them, not a gate voltage} 3790 -530 0 0 0.25 0.25 {layer=8}

@@ -398,3 +398,99 @@ The table lists each failure with its cause and fix.
        figures within 2 nA of the inverter's (bias_ss and bias_ff still
        print five and seven singular-matrix warnings that gmin stepping
        clears, against none before).
+   * - F38
+     - Centring the canceller on the drawn stage by its current alone (first
+       of three attempts at IIP3 of at least -2 dBm and a canceller benefit
+       of at least 3 dB at every corner). With the PMOS bias's always-on
+       leg redrawn from 4 to 32 units of the first trim at code 000 (C_c
+       3.6 um), the worst of the five corners read -4.41, -5.83, -4.55,
+       -3.40, -4.00, -4.85 and -4.81 dBm at 4, 8, 16, 20, 24, 28 and 32
+       units, against -5.39 dBm at the first default of 12 units. ss_cold
+       never rose over -3.18 dBm (20 units) and fell to -4.85 dBm at 28,
+       while ff_cold rose from -5.83 (8) to -0.19 dBm (32) and ff_hot from
+       -1.73 (16) to 1.23 dBm (32). The PMOS removed reads -4.40, -5.19,
+       -3.45, -4.59 and -0.78 dBm.
+     - ss_cold and the ff corners ask opposite currents: ss_cold 20 units
+       (about 82 uA of core PMOS), ff_cold and ff_hot 32 or more (about
+       170 uA). The IM3 decomposition of the fitted model (laor recorded
+       runs, section 23) finds the cascode node's own IM3 turning the NMOS
+       IM3 to about 138 degrees from the PMOS share at ff, against 146 to
+       162 degrees at tt and ss; the fixed ratio of the PMOS current to the
+       reference follows neither.
+     - Not enough alone; the drive and the replica's source filter were
+       sized with it (F39, F40). Runs: ``signoff sim signoff/laor.toml
+       twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --at
+       trim_code=0 -D amp=DIR/laor_amp.spice -D
+       extracted=DIR/laor_amp.sim.spice`` on netlists written by
+       ``python3 -m laor.variants DIR --legs N`` (and ``--remove-pmos``);
+       the sweep of the final stage is the laor recorded runs' section 24.
+   * - F39
+     - Second attempt: the drive c lowered. On the drawn stage c = v_sg /
+       v_g is 2.04 at tt (176.7 degrees) against 1.62 (186 degrees) on
+       the schematic, since PG's wiring adds 30.7 fF to VSS, which raises
+       c, beside 14.8 fF to OUT. With C_c 3.0 um for 3.6 um at 20 units the
+       five corners read 1.82, -2.45, 1.10, -2.70 and -0.37 dBm (worst
+       -2.70, against -3.40); at 24 and 28 units ss_cold fell to -3.27 and
+       -4.15 dBm. At tt and ss_cold, C_c 4.2 um gave 0.31 and -3.98 dBm, C_b
+       1.5 um 1.16 and -3.42 dBm and C_b 3.0 um 1.85 and -2.54 dBm.
+     - A lower drive asks more PMOS current for the same cubic term, and
+       ss_cold, whose PMOS share over-cancels at higher current, gains
+       from it; ff_cold still asks more current than ss_cold can take.
+     - C_c 3.0 um (about 14 fF) kept, C_b as drawn. Runs as F38, with
+       ``--cc`` and ``--cb`` of laor.variants; the drive is the drive bench
+       of the laor recorded runs (section 24).
+   * - F40
+     - Third attempt: the replica's source kept off OUT's beat. The two-tone
+       IM3 of the drawn stage is lopsided (at tt, 20 units, C_c 3.0 um: 9.14
+       dBm on the lower side, 1.82 dBm on the upper), the mark of a
+       product through the 10 MHz tone spacing. CSOURCE of 3 pF with the
+       1.5 kohm RSOURCE passes most of OUT's 10 MHz beat to the replica's
+       source, PS. With 12 pF, 20 units and C_c 3.0 um the corners
+       read 2.21, -2.19, 1.19, -2.36 and -0.24 dBm (worst -2.36); at 22
+       units -2.50 dBm at ss_cold and -1.56 dBm at ff_cold. CDEC doubled
+       twice (6 pF) gave ss_cold -2.92 against -3.18 dBm but slows the
+       hold loop that sets the enable time (F33's CDEC was halved for it).
+     - The beat's path is one part of the second-order interaction;
+       the rest (the cascode node, F38) is not reached by it.
+     - CSOURCE 12 pF, as two 6 pF MIMs (F41), with the legs at 25 uA for
+       code 100 (20 units of the first trim) and C_c 3.0 um was drawn and
+       signed off: 2.18, -2.29, 1.49, -2.76 and -0.55 dBm at the five
+       corners, the canceller gaining 6.56, 2.87, 4.93, 1.81 and -0.12 dB
+       (cancel bench). It broke two rows of the specification and was
+       taken back (F42).
+   * - F41
+     - signoff's DRC of laor_amp failed MIM.g (largest MIM 5625 um2) on the
+       first 12 pF CSOURCE, one MIM of 89.4 um side; Magic's own DRC of the
+       cell read 0.
+     - The kit's largest MIM device is 75 um square; Magic's DRC did not
+       flag the larger one.
+     - CSOURCE drawn as two MIMs of 63.2 um side, in the schematic as
+       CSOURCE[1:0]; signoff run signoff/laor_amp.toml passes.
+   * - F42
+     - The stage of F40, signed off with ``make signoff``, missed the
+       specification's model_iip3 at tt (3.12 dB), ss_hot (1.54 dB) and
+       ff_cold (1.81 dB), at most 1.5, and its ds_benefit at tt on the
+       schematic (2.39 dB, at least 3). With C_c back at 3.6 um (12 pF, 20
+       units) ds_benefit read 3.01 dB but the model still missed by 2.58 dB
+       at tt and 1.59 dB at ff_cold; at 16 units it missed by 1.51 dB at tt
+       while the drawn stage's worst corner read -4.64 dBm.
+     - The model holds PG's feed at a fixed voltage, while on the
+       transistors OUT's 10 MHz beat reaches PG through the replica's
+       source and hold. Near the deeper cancellation that beat term sets
+       the IM3's lopsidedness, and the model's has the other sign: at tt
+       (C_c 3.6 um, 20 units) the model's IIP3 is -1.07 dBm on the lower
+       side and 2.77 dBm on the upper, the transistors' 3.12 and 1.51 dBm.
+       On the schematic, whose PG lacks the drawn 30.7 fF to VSS, the drive
+       is 1.62 against 2.04, and a lower C_c leaves too little of it.
+     - C_c, CSOURCE and the default current returned to the signed-off
+       3.6 um, 3 pF and 12 units; the trim alone was re-centred (4 to 18
+       units about code 100's 12, laor recorded runs, section 24). The
+       drawn-stage rows stay open with these attempts as their record, and
+       the model's beat path is in signoff/pending (model_beat). Runs:
+       ``signoff sim signoff/laor.toml twotone model --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -D
+       amp=DIR/laor_amp.spice -D extracted=DIR/laor_amp.sim.spice`` and
+       ``signoff sim signoff/laor.toml ds_benefit --corner tt --samples 0
+       -D netlist=DIR`` on copies of the netlists with C_c and MLEG2
+       redrawn.
+

@@ -1496,3 +1496,25 @@ Rows missed:
 - row ds_benefit, missed on the schematic: -0 dB (at least 3) at ff_hot; 5 values from -0 to 4.58, 2 outside
 
 .. end im3_decomposition
+
+24. PMOS current sweep
+----------------------
+
+``make pmos_sweep``. The sweep that centres the canceller on the drawn
+stage: each corner's best trim code, the current that reaches it, and the
+trim's reach past its ends.
+
+.. record pmos_sweep
+
+.. end pmos_sweep
+
+25. Canceller off
+-----------------
+
+``make canceller_off``. CANCEL low leaves the core PMOS's gate at VDD, one
+choke drop over its source, so it still carries a little current; the
+PMOS removed from the netlists beside it gives the stage without it.
+
+.. record canceller_off
+
+.. end canceller_off

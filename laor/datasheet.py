@@ -64,6 +64,7 @@ VIEW_OF_BENCH = {
     "replica_loop": "schematic",
     "pmos_replica_loop": "schematic",
     "choke_dc":     "extracted",
+    "cancel":       "extracted",
     "model":        "model",
     "model_alone":  "model",
 }
@@ -102,6 +103,8 @@ LABELS = {
     "enable_time":        ("Enable time, band settle", 0),
     "ds_benefit_corners": ("IIP3 over PMOS removed, every corner", 2),
     "twotone_floor":      ("Two-tone floor margin", 1),
+    "iip3_drawn":         ("IIP3 of the drawn stage, default code", 2),
+    "cancel_benefit":     ("IIP3, CANCEL high over low", 2),
 }
 
 # The specification asks K above 1 and |delta| below 1.

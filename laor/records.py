@@ -105,26 +105,34 @@ MOS_SIZE  = tuple(CardEdit("sg13g2_moslv_mismatch.lib", f"sg13g2_lv_{kind}_{term
 RESISTOR  = tuple(CardEdit("resistors_mod_mismatch.lib", term, 0.0, count=3)
                   for term in ("smm_rsh", "smm_w", "smm_l"))
 
-# The PMOS bias's always-on leg, in units, at trim code 000: the sweep
-# about the default's current.
-SWEEP_UNITS = (4, 8, 12, 16, 20, 24, 28, 32)
-PLACES      = f"{FIVE},{CROSSINGS}"
+# The PMOS bias legs: the trim's eight codes (code k is 4 + 2k units of
+# 1.25 uA, code 100 12 units), then past its ends with the always-on leg
+# redrawn: 2 units at code 000, and 24 and 32 units at code 111.
+CODES    = "trim_code=0,1,2,3,4,5,6,7"
+PLACES   = f"{FIVE},{CROSSINGS}"
 
 STUDIES: dict[str, Study] = {
     "pmos_sweep": Study(
         "PMOS current sweep",
-        "Two-tone IIP3 of the drawn stage with the PMOS bias's always-on leg "
-        "redrawn from 4 to 32 units at trim code 000 (laor.variants edits the "
-        "leg alike in laor_amp's schematic and merged extraction), and with "
-        "the core PMOS removed, at the five corners and at the crossings "
-        "(ff_hot_low is ff at 1.08 V and 105 C); then the drive c = v_sg / "
-        "v_g at 915 MHz, in magnitude and phase, as drawn.",
-        tuple(Run(("twotone",), PLACES, at="trim_code=0", variant=Variant(legs=units),
-                  label=f"{units} units") for units in SWEEP_UNITS)
-        + (Run(("twotone",), PLACES, at="trim_code=0", variant=Variant(remove_pmos=True),
-               label="PMOS removed"),
-           Run(("drive",), PLACES, label="drive")),
-        ("iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm", "gain", "drive", "drive_phase_deg"),
+        "Two-tone IIP3 of the drawn stage and the core PMOS current (core_dc's "
+        "copy of the core at the stage's bias) at the eight trim codes (code k "
+        "gives 4 + 2k units of the PMOS bias legs, code 100 the default 12), at "
+        "the five corners and the crossings (ff_hot_low is ff at 1.08 V and "
+        "105 C); past the trim's ends at the five corners, with the always-on "
+        "leg redrawn alike in laor_amp's schematic and merged extraction "
+        "(laor.variants): 2 units at code 000, and 24 and 32 units at code 111; "
+        "and the drive c = v_sg / v_g at 915 MHz in magnitude and phase.",
+        (Run(("twotone", "core_dc"), FIVE, at=CODES, label="code"),
+         Run(("twotone", "core_dc"), CROSSINGS, at=CODES, label="code"),
+         Run(("twotone", "core_dc"), FIVE, at="trim_code=0", variant=Variant(legs=2),
+             label="2 units"),
+         Run(("twotone", "core_dc"), FIVE, at="trim_code=7", variant=Variant(legs=10),
+             label="24 units"),
+         Run(("twotone", "core_dc"), FIVE, at="trim_code=7", variant=Variant(legs=18),
+             label="32 units"),
+         Run(("drive",), PLACES, label="drive")),
+        ("iip3_dbm", "id_pmos_ua", "iip3_lower_dbm", "iip3_upper_dbm", "gain", "drive",
+         "drive_phase_deg"),
         grid=("twotone", "iip3_dbm")),
     "canceller_off": Study(
         "Canceller off",
@@ -166,9 +174,9 @@ STUDIES: dict[str, Study] = {
     "mismatch": Study(
         "Mismatch",
         "Twenty fixed-seed mismatch samples: two-tone IIP3 at the corner of "
-        "least IIP3, and the core current of core_dc's copy of the core at "
+        "least IIP3 (ff_cold) and at ff_hot, and the core current of core_dc's copy of the core at "
         "the stage's bias, with the bias's draws and the copy's own.",
-        (Run(("twotone",), "ff_cold", samples=20),
+        (Run(("twotone",), "ff_cold,ff_hot", samples=20),
          Run(("core_dc",), FIVE, samples=20)),
         ("iip3_dbm", "id_core_ma")),
     "dibl_spread": Study(
@@ -528,30 +536,37 @@ def table(results: Results, first: tuple[str, ...]) -> list[str]:
 
 def grid_table(collected: list[tuple[Run, Results]], grid: tuple[str, str],
                planned: int) -> list[str]:
-    """One bench's figure by run and place, for the runs of that bench: the
-    best run at each place and each run's worst place. A failed run, or a
-    run or place without the figure, fails."""
+    """One bench's figure with a line for each run and setting and a column
+    for each corner, for the runs of that bench, blank where a run did not
+    go; the last line names the best line at each corner, and each line's
+    worst corner is given. A failed run, or a result without the figure,
+    fails."""
     bench, figure = grid
     if len(collected) != planned:
         raise ValueError(f"{planned - len(collected)} of {planned} runs failed")
-    collected = [(run, [r for r in results if r[0] == bench])
-                 for run, results in collected if bench in run.benches]
-    places = list(dict.fromkeys(where for _, results in collected for _, where, _ in results))
-    values: list[tuple[str, dict[str, float]]] = []
+    lines: dict[str, dict[str, float]] = {}
+    corners: list[str] = []
     for run, results in collected:
-        found = {where: float(figures[figure]) for _, where, figures in results
-                 if figure in figures}
-        missing = [place for place in places if place not in found]
-        if missing:
-            raise ValueError(f"{run.label or run.at}: no {figure} at {', '.join(missing)}")
-        values.append((run.label or run.at or "as drawn", found))
-    rows = [["Run", *places, "Worst"]]
-    rows += [[label, *(f"{found[p]:.2f}" for p in places), f"{min(found.values()):.2f}"]
-             for label, found in values]
-    best = [max(values, key=lambda item: item[1][p]) for p in places]
-    rows.append(["Best run", *(label for label, _ in best), ""])
-    return ["", f"{bench}'s {figure} by run and place; the last row names the run of the highest "
-            "value at each place:", "", *_simple_table(rows)]
+        if bench not in run.benches:
+            continue
+        for name, where, figures in results:
+            if name != bench:
+                continue
+            corner, _, setting = where.partition(" ")
+            label = ", ".join(part for part in (run.label, setting) if part) or "as drawn"
+            if figure not in figures:
+                raise ValueError(f"{label}: no {figure} at {corner}")
+            lines.setdefault(label, {})[corner] = float(figures[figure])
+            if corner not in corners:
+                corners.append(corner)
+    rows = [["Run", *corners, "Worst"]]
+    rows += [[label, *(f"{found[c]:.2f}" if c in found else "" for c in corners),
+              f"{min(found.values()):.2f}"] for label, found in lines.items()]
+    best = [max((label for label in lines if c in lines[label]),
+                key=lambda label: lines[label][c]) for c in corners]
+    rows.append(["Best", *best, ""])
+    return ["", f"{bench}'s {figure} by run and corner; the last line names the line of "
+            "the highest value at each corner:", "", *_simple_table(rows)]
 
 
 def transposed_table(results: Results, first: tuple[str, ...]) -> list[str]:

@@ -31,7 +31,7 @@ set prep_w          2.0
 set prep_nf         44
 
 # Capacitors (side, um)
-set cc_side         3.0    ;# C_c, PG-G
+set cc_side         3.6    ;# C_c, PG-G
 set cb_side         2.0    ;# C_b, OUT-PG
 set cvc_side        57.5   ;# VC decoupling, cvc_count squares
 set cvc_count       1
@@ -39,8 +39,7 @@ set cd_side         36.5   ;# supply decoupling
 set cdecn_side      57.7   ;# replica gate decoupling, cdecn_count squares
 set cdecn_count     2
 set cdecp_side      31.6   ;# PR decoupling
-set csource_side    63.2   ;# PS decoupling, csource_count squares
-set csource_count   2
+set csource_side    44.7   ;# PS decoupling
 
 # Resistors (w, l)
 set rshift_size     {1.0 15.0}   ;# NREF-REPLICA_GATE
@@ -64,15 +63,14 @@ set mvc_size        {0.4  1.0  1}
 set menable_size    {4.0  0.13 1}
 set mtrim_size      {1.0  0.13 1}
 # Trim-leg mirror in one diffusion, by drain strip as the VC pair: A
-# MDIODE (the PREF diode), B MLEG, C MLEG2, D MLEG1, E MLEG0; A, C and D
-# symmetric about the centre, B and E at it, with dummy fingers at both
-# ends.
-set mdiode_size     {0.3  4.0  4}
-set mleg_size       {0.3  4.0  2}
+# MDIODE (the PREF diode), B MLEG, C MLEG2, D MLEG1, E MLEG0, each
+# symmetric about the centre, with dummy fingers at both ends.
+set mdiode_size     {0.3  4.0  8}
+set mleg_size       {0.3  4.0  4}
 set mleg2_size      {0.3  4.0  8}
 set mleg1_size      {0.3  4.0  4}
 set mleg0_size      {0.3  4.0  2}
-set leg_units       {C A D C B E C D A C}
+set leg_units       {C A D B C A E A C B D A C}
 set leg_dummy       1
 set norp_size       {1.0  0.13 2}   ;# CANCELB and ENB PMOS in series
 set norn_size       {0.5  0.13 1}   ;# ENB and CANCELB NMOS, each
@@ -430,7 +428,7 @@ quad_wire xpbias_mr_a $pr_a PR REPLICA_DRAIN PS  $qx2 e 1
 set x [expr {$qx2 + $corridor + $gap}]
 
 # laor_pbias
-mims xpbias_csource $csource_count $csource_side VDD PS
+mim xpbias_csource $csource_side VDD PS
 res_row xpbias_rsource_shift $shift_resistor_size $shift_resistor_units \
     {OUT PS} {PB SHIFT PR}
 res xpbias_rfeed   $rfeedp_size  PB  PG

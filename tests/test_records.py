@@ -199,18 +199,18 @@ def _run(label, benches=("twotone",)):
     return Run(benches, "tt,ff_hot", label=label)
 
 
-def test_grid_names_the_best_run_at_each_place():
+def test_grid_names_the_best_line_at_each_corner():
     from laor.records import grid_table
-    collected = [(_run("8 units"), [("twotone", "tt", {"iip3_dbm": "1.0"}),
-                                    ("twotone", "ff_hot", {"iip3_dbm": "-2.0"})]),
-                 (_run("16 units"), [("twotone", "tt", {"iip3_dbm": "-1.0"}),
-                                     ("twotone", "ff_hot", {"iip3_dbm": "0.5"})]),
+    collected = [(_run("sweep"), [("twotone", "tt trim_code=0.0", {"iip3_dbm": "1.0"}),
+                                  ("twotone", "ff_hot trim_code=0.0", {"iip3_dbm": "-2.0"}),
+                                  ("twotone", "tt trim_code=1.0", {"iip3_dbm": "-1.0"}),
+                                  ("twotone", "ff_hot trim_code=1.0", {"iip3_dbm": "0.5"})]),
                  (_run("drive", ("drive",)), [("drive", "tt", {"drive": "2.0"})])]
-    lines = grid_table(collected, ("twotone", "iip3_dbm"), 3)
+    lines = grid_table(collected, ("twotone", "iip3_dbm"), 2)
     text  = "\n".join(lines)
-    assert re.search(r"8 units\s+1\.00\s+-2\.00\s+-2\.00", text)
-    assert re.search(r"Best run\s+8 units\s+16 units", text)
-    assert "drive" not in text.split("Run", 1)[1]
+    assert re.search(r"sweep, trim_code=0\.0\s+1\.00\s+-2\.00\s+-2\.00", text)
+    assert re.search(r"Best\s+sweep, trim_code=0\.0\s+sweep, trim_code=1\.0", text)
+    assert "drive" not in text
 
 
 def test_grid_with_a_failed_run_fails():
@@ -220,10 +220,18 @@ def test_grid_with_a_failed_run_fails():
         grid_table(collected, ("twotone", "iip3_dbm"), 2)
 
 
-def test_grid_with_a_place_missing_fails():
+def test_grid_leaves_a_corner_blank_where_a_run_did_not_go():
     from laor.records import grid_table
     collected = [(_run("8 units"), [("twotone", "tt", {"iip3_dbm": "1.0"}),
                                     ("twotone", "ff_hot", {"iip3_dbm": "0.1"})]),
-                 (_run("16 units"), [("twotone", "tt", {"iip3_dbm": "1.0"})])]
-    with pytest.raises(ValueError, match="no iip3_dbm at ff_hot"):
-        grid_table(collected, ("twotone", "iip3_dbm"), 2)
+                 (_run("16 units"), [("twotone", "tt", {"iip3_dbm": "2.0"})])]
+    text = "\n".join(grid_table(collected, ("twotone", "iip3_dbm"), 2))
+    assert re.search(r"16 units\s+2\.00\s+2\.00", text)
+    assert re.search(r"Best\s+16 units\s+8 units", text)
+
+
+def test_grid_with_a_result_missing_its_figure_fails():
+    from laor.records import grid_table
+    collected = [(_run("8 units"), [("twotone", "tt", {"gain_db": "14.0"})])]
+    with pytest.raises(ValueError, match="no iip3_dbm at tt"):
+        grid_table(collected, ("twotone", "iip3_dbm"), 1)
