@@ -86,7 +86,7 @@ check: netlist test signoff pex
 # ----------------------------------------------------------------------------
 RECORDS := pmos_sweep canceller_off stability level_sweep crossings mismatch mismatch_split mismatch_devices rfmode \
            choke ground_offset \
-           ripple dibl_spread trim model_level model_spacing model_step model_window rf_leakage \
+           ripple dibl_spread model_level model_spacing model_step model_window rf_leakage \
            im3_decomposition
 .PHONY: $(RECORDS)
 CORES   ?= 4

@@ -74,6 +74,7 @@ RFIN       RF input   50 ohm input, DC-blocked on chip
 RFOUT      RF output  50 ohm output through the series capacitor C_out
 IREF       input      reference current, 10 uA into the pin
 EN         input      enable, CMOS level, high for on
+CANCEL     input      canceller enable, CMOS level, high for on (default)
 TRIM2..0   input      static trim of the PMOS bias, CMOS level, default 100
 VDD        supply     1.2 V, also feeds the choke
 VSS        ground
@@ -81,11 +82,16 @@ VSS        ground
 
 With EN low the bias mirrors stop, G is pulled to VSS and PG to VDD, while
 the reference still flows into its diode, so the IREF pin holds about one
-V_GS in both states. TRIM2..0 set binary-weighted mirror legs of the PMOS
-replica bias (TRIM2 the largest), which move the PMOS current of the
-canceller.
-Every figure outside the table below is taken at the default code 100,
-untrimmed.
+V_GS in both states. CANCEL low turns the core PMOS off through the same
+pull-up of PG and leaves the NMOS bias as it is; it is the canceller's
+production test. With PG at VDD the core PMOS's gate sits one choke drop
+over its source, so a leak of under 2 uA stays (row cancel_off_pmos), and
+the benefit read with CANCEL is a little under the PMOS removed. TRIM2..0
+set binary-weighted mirror legs of the PMOS replica bias (TRIM2 the
+largest) beside an always-on leg: code k gives 4 + 2k units of 1.25 uA,
+from a third of the default code 100 (12 units) at code 000 to one and a
+half times it at code 111. Every figure outside the tables below is taken
+at the default code 100, untrimmed.
 
 .. generated trim
 

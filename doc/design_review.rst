@@ -228,8 +228,7 @@ datasheet was reviewed on its landed sources, with single-corner runs on
 the sign-off decks (extracted laor_amp, laor_bias on its schematic); a
 second reviewer read the revised plan and ran further cases (E7 to E11).
 The table lists the cases taken up so far, each with its fix and its
-cover; E1, E2, E5, E6, E7, E9 and E10 concern the canceller's centring and
-the modes and are not yet entered. Figures are from ``signoff sim`` on
+cover; E10 concerns the modes and is not yet entered. Figures are from ``signoff sim`` on
 signoff/laor.toml with every drawn cell from its layout unless the row
 names a record of the laor recorded runs or the schematic.
 
@@ -310,6 +309,69 @@ names a record of the laor recorded runs or the schematic.
        the core PMOS current within -9.3 to +11.8 % at the kit's DIBL ends
        (-6.1 to +7.5 % before the replica was fed from OUT),
        against -42 to +101 % before.
+   * - E1
+     - The canceller was centred on the schematic: on the drawn stage it
+       gained 4.49, 1.59, 5.55, 0.11 and -0.56 dB at tt, ss_cold, ss_hot,
+       ff_cold and ff_hot. PG's wiring adds 30.7 fF to VSS and 14.8 fF to
+       OUT, so the drive c is 2.04 drawn against 1.62 on the schematic.
+     - serious
+     - Sized on the extracted stage in three attempts (laor design
+       failures, F38 to F40): the current alone, then C_c 3.0 um, then the
+       replica source's filter at 12 pF. The third lifted the worst corner
+       from -5.39 to -2.76 dBm, but broke the specification's model_iip3
+       and ds_benefit rows (F42), so the signed-off centring stands and
+       the two rows of the drawn stage stay open (signoff/pending).
+     - Rows iip3_drawn (at least -2 dBm) and cancel_benefit (at least
+       3 dB, CANCEL high against low) at five corners on the extracted
+       stage, both open with out_of_reach naming F38 to F42; the cancel
+       bench; the planted fault cancel_from_enable, caught by the row
+       cancel_off_pmos.
+   * - E2
+     - No fixed PMOS current served every corner, and the trim (8 to 15
+       units about code 100's 12) could not reach the best current.
+     - serious
+     - The trim is re-centred on code 100: an always-on leg of 4 units and
+       legs of 2, 4 and 8 give 4 to 18 units (0.33 to 1.5 times the
+       default) in one interdigitated array with the PREF diode. The
+       current law that would follow the corners is not built
+       (signoff/pending, pmos_current_law).
+     - laor recorded runs, section 24: IIP3 and the core PMOS current at
+       the eight codes at five corners and the crossings, and past the
+       trim's ends at 2, 24 and 32 units, with the best code per corner.
+   * - E5
+     - IIP3 at -40 dBm tones lay 1.5 to 1.8 dB under the -30 dBm figure.
+     - moderate
+     - Not removed; it follows the centring, which stands (E1).
+     - laor recorded runs, section 2, now at five corners from -40 to
+       -25 dBm; the datasheet gives IIP3 at -40 dBm beside -30 dBm;
+       signoff/pending, level_sweep.
+   * - E6
+     - The core current spread 6.7 % (one sigma) with mismatch.
+     - moderate
+     - Judged on the bias's own share (E8).
+     - laor recorded runs, section 4: 20 seeds of the two-tone at ff_cold,
+       the corner of least IIP3, and at ff_hot, and of the core current
+       at five corners.
+   * - E7
+     - The hot corners split by process, not supply, and the ff IM3 lay
+       136 degrees from opposition.
+     - serious
+     - Decomposed on the fitted model (laor recorded runs, section 23):
+       the cascode node's own IM3 turns the NMOS IM3 to about 138 degrees
+       from the PMOS share at ff, against 146 to 162 degrees at tt and ss;
+       the drive c turns by under 3 degrees over the corners. No fixed
+       ratio to the reference follows it (F38); the law is pending.
+     - Sections 23 and 24 of the laor recorded runs (the drive c in
+       magnitude and phase per corner in section 24).
+   * - E9
+     - With PG at VDD the off PMOS still carries current (0.82 uA at
+       ff_hot), so a benefit read with CANCEL reads low.
+     - moderate
+     - CANCEL low pulls PG to VDD through the pull-up that EN uses; the
+       row cancel_benefit is stated as conservative, and cancel_off_pmos
+       bounds the off current at 2 uA.
+     - laor recorded runs, section 25: the canceller off beside the PMOS
+       removed at five corners; the cancel bench prints the off current.
 
 4. Review of the stage with the drain-held PMOS replica
 -------------------------------------------------------

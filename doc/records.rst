@@ -452,43 +452,10 @@ and G to OUT directly 1.6 fF.
 12. Trim code
 -------------
 
-.. record trim
-
-Trim code
----------
-
-Two-tone IIP3 and supply current at tt for the eight codes of TRIM2..0 (trim_code 0 to 7, TRIM2 the high bit); the default is 100.
-
-Run on 2026-12-23 at commit 2634933 with uncommitted changes.
-
-Command::
-
-    signoff sim records/laor.records.toml twotone function --corner tt --samples 0 -j 8 --out build/records/trim_0 --at trim_code=0,1,2,3,4,5,6,7
-
-View: extracted. Wall time 106 s on 8 cores.
-
-========  ================  ========  ======  =======  =======  ===============  =========  ==========  ==========  ==========  ==============  ==============  ============  ==============  ==========  =========  ==========  ========
-Bench     Where             iip3_dbm  idd_ma  gain_db  im3_dbc  floor_margin_db  floor_dbc  idd_off     idd_off_ua  idd_on      iip3_lower_dbm  iip3_upper_dbm  iref_pin_off  iref_pin_off_v  output_dbm  settle_ns  settled     vout_rms
-========  ================  ========  ======  =======  =======  ===============  =========  ==========  ==========  ==========  ==============  ==============  ============  ==============  ==========  =========  ==========  ========
-twotone   tt trim_code=0.0  -0.01             14.41    -59.98   60.04            -120.02                                        -0.01           0.03                                          -15.59
-twotone   tt trim_code=1.0  -0.18             14.36    -59.63   61.8             -121.43                                        -0.18           -0.15                                         -15.64
-twotone   tt trim_code=2.0  -0.22             14.3     -59.56   63.8             -123.35                                        -0.22           -0.2                                          -15.7
-twotone   tt trim_code=3.0  -0.13             14.25    -59.74   63.23            -122.96                                        -0.13           -0.12                                         -15.75
-twotone   tt trim_code=4.0  0.06              14.2     -60.12   62.69            -122.81                                        0.08            0.06                                          -15.8
-twotone   tt trim_code=5.0  0.36              14.15    -60.71   60.9             -121.62                                        0.41            0.36                                          -15.85
-twotone   tt trim_code=6.0  0.77              14.1     -61.53   58.58            -120.11                                        0.88            0.77                                          -15.9
-twotone   tt trim_code=7.0  1.29              14.04    -62.59   56.6             -119.19                                        1.51            1.29                                          -15.96
-function  tt trim_code=0.0            3.5278  14.426                                        6.5983e-09  -0.0065983  -0.0035278                                  0.67854       0.67854                     410.98     5.1198e-07  0.037222
-function  tt trim_code=1.0            3.539   14.376                                        6.5982e-09  -0.0065982  -0.003539                                   0.67854       0.67854                     344.32     4.4532e-07  0.037005
-function  tt trim_code=2.0            3.5503  14.325                                        6.5983e-09  -0.0065983  -0.0035503                                  0.67854       0.67854                     188.24     2.8924e-07  0.036789
-function  tt trim_code=3.0            3.5619  14.273                                        6.5984e-09  -0.0065984  -0.0035619                                  0.67854       0.67854                     188.2      2.892e-07   0.036571
-function  tt trim_code=4.0            3.5736  14.221                                        6.5987e-09  -0.0065987  -0.0035736                                  0.67854       0.67854                     188.15     2.8915e-07  0.036354
-function  tt trim_code=5.0            3.5857  14.168                                        6.5986e-09  -0.0065986  -0.0035857                                  0.67854       0.67854                     188.07     2.8907e-07  0.036132
-function  tt trim_code=6.0            3.5981  14.115                                        6.5987e-09  -0.0065987  -0.003598                                   0.67854       0.67854                     187.43     2.8843e-07  0.03591
-function  tt trim_code=7.0            3.6107  14.06                                         6.5986e-09  -0.0065986  -0.0036107                                  0.67854       0.67854                     187.29     2.8829e-07  0.035687
-========  ================  ========  ======  =======  =======  ===============  =========  ==========  ==========  ==========  ==============  ==============  ============  ==============  ==========  =========  ==========  ========
-
-.. end trim
+The trim codes of the first trim (8 to 15 units, code 100 at 12) were
+recorded here at tt. The trim now runs from 4 to 18 units about the same
+default, and its codes are recorded at five corners and the crossings in
+section 24.
 
 13. IIP3 against input level, from the model
 --------------------------------------------

@@ -751,27 +751,78 @@ def _record_name(section: Section) -> str:
             f"run on {section.run_on}: {runs})")
 
 
+DEFAULT_CODE = 4
+
+
+def _code_line(label: str) -> int | None:
+    """The trim code of a grid line of the trim's own codes, else None."""
+    match = re.fullmatch(r"code, trim_code=(\d+)(?:\.0)?", label)
+    return int(match.group(1)) if match else None
+
+
+def sweep_grid(section: Section) -> Table:
+    """The PMOS sweep's grid: a Run column, one column a corner, Worst."""
+    grids = [t for t in section_tables(section) if t.header[:1] == ("Run",)]
+    if len(grids) != 1:
+        raise ValueError(f"pmos_sweep record: {len(grids)} grid tables, expected 1")
+    return grids[0]
+
+
 def trim_part(inputs: Inputs) -> list[str]:
-    section = _need(inputs.sections, "trim")
-    iip3, idd, gain = {}, {}, {}
+    section = _need(inputs.sections, "pmos_sweep")
+    iip3, pmos, gain = {}, {}, {}
     for bench, where, figures in figures_of(section):
         corner, code = _at(where, "trim_code")
+        # the first run holds the codes at tt; later runs redraw the legs
         if corner != "tt" or code != int(code) or not 0 <= code <= 7:
-            raise ValueError(f"trim record: unexpected '{where}'")
-        if bench == "twotone":
+            continue
+        if bench == "twotone" and int(code) not in iip3:
             iip3[int(code)] = _value(figures, "iip3_dbm", where)
-        elif bench == "function":
-            idd[int(code)]  = _value(figures, "idd_ma", where)
             gain[int(code)] = _value(figures, "gain_db", where)
-    missing = [c for c in range(8) if c not in iip3 or c not in idd]
+        elif bench == "core_dc" and int(code) not in pmos:
+            pmos[int(code)] = _value(figures, "id_pmos_ua", where)
+    missing = [c for c in range(8) if c not in iip3 or c not in pmos]
     if missing:
-        raise ValueError(f"trim record: no figures for codes {missing}")
-    rows = [[f"{code:03b}" + (" (default)" if code == 4 else ""),
-             f"{iip3[code]:.2f}", f"{idd[code]:.3f}", f"{gain[code]:.2f}"] for code in range(8)]
+        raise ValueError(f"pmos_sweep record: no figures at tt for codes {missing}")
+    rows = [[f"{code:03b}" + (" (default)" if code == DEFAULT_CODE else ""),
+             f"{4 + 2 * code}", f"{pmos[code]:.1f}", f"{iip3[code]:.2f}", f"{gain[code]:.2f}"]
+            for code in range(8)]
     return [_generated_by(_record_name(section)), "",
-            "The figures for each trim code at tt are below (TRIM2 is the high bit).", "",
-            *rst_table(["TRIM2..0", "IIP3 (dBm)", "Supply current (mA)",
-                        "Transient gain (dB)"], rows)]
+            "The figures for each trim code at tt are below (TRIM2 is the high bit; a unit "
+            "is 1.25 uA of PMOS bias leg; the core PMOS current is that of core_dc's copy of "
+            "the core at the extracted stage's bias).", "",
+            *rst_table(["TRIM2..0", "Leg units", "Core PMOS (uA)", "IIP3 (dBm)",
+                        "Gain (dB)"], rows), "",
+            *best_code_lines(section)]
+
+
+def best_code_lines(section: Section) -> list[str]:
+    """Each corner's best code, and whether a leg redrawn past the trim's
+    ends beats it."""
+    grid    = sweep_grid(section)
+    corners = [name for name in grid.header[1:] if name != "Worst"]
+    lines   = {row[0]: row[1:1 + len(corners)] for row in grid.rows if row[0] != "Best"}
+    codes   = {code: cells for label, cells in lines.items()
+               if (code := _code_line(label)) is not None}
+    if DEFAULT_CODE not in codes:
+        raise ValueError("pmos_sweep record: no line for the default code")
+    rows = []
+    for index, corner in enumerate(corners):
+        found = {code: float(cells[index]) for code, cells in codes.items() if cells[index]}
+        if not found:
+            raise ValueError(f"pmos_sweep record: no trim code at {corner}")
+        best  = max(found, key=found.get)
+        past  = [(label, float(cells[index])) for label, cells in lines.items()
+                 if _code_line(label) is None and cells[index]]
+        beyond = [label.split(",")[0] for label, value in past if value > found[best]]
+        rows.append([corner, f"{best:03b}", f"{found[best]:.2f}",
+                     f"{found[DEFAULT_CODE]:.2f}" if DEFAULT_CODE in found else "",
+                     ", ".join(beyond) if beyond else ("none" if past else "not run")])
+    return ["The best trim code at each corner and crossing is below, with IIP3 (dBm) at "
+            "it and at the default code; the last column names the legs redrawn past the "
+            "trim's ends that give more IIP3 than its best code.", "",
+            *rst_table(["Corner", "Best code", "IIP3 at best", "IIP3 at 100",
+                        "Better past the ends"], rows)]
 
 
 def _need(sections: dict[str, Section], name: str) -> Section:

@@ -116,14 +116,15 @@ STUDIES: dict[str, Study] = {
         "PMOS current sweep",
         "Two-tone IIP3 of the drawn stage and the core PMOS current (core_dc's "
         "copy of the core at the stage's bias) at the eight trim codes (code k "
-        "gives 4 + 2k units of the PMOS bias legs, code 100 the default 12), at "
-        "the five corners and the crossings (ff_hot_low is ff at 1.08 V and "
-        "105 C); past the trim's ends at the five corners, with the always-on "
+        "gives 4 + 2k units of the PMOS bias legs, code 100 the default 12) at "
+        "the five corners, and at codes 000, 100 and 111 at the crossings "
+        "(ff_hot_low is ff at 1.08 V and 105 C); past the trim's ends at the "
+        "five corners, with the always-on "
         "leg redrawn alike in laor_amp's schematic and merged extraction "
         "(laor.variants): 2 units at code 000, and 24 and 32 units at code 111; "
         "and the drive c = v_sg / v_g at 915 MHz in magnitude and phase.",
         (Run(("twotone", "core_dc"), FIVE, at=CODES, label="code"),
-         Run(("twotone", "core_dc"), CROSSINGS, at=CODES, label="code"),
+         Run(("twotone", "core_dc"), CROSSINGS, at="trim_code=0,4,7", label="code"),
          Run(("twotone", "core_dc"), FIVE, at="trim_code=0", variant=Variant(legs=2),
              label="2 units"),
          Run(("twotone", "core_dc"), FIVE, at="trim_code=7", variant=Variant(legs=10),
@@ -230,12 +231,6 @@ STUDIES: dict[str, Study] = {
         "20 MHz beside it.",
         (Run(("model_spacing",), FIVE),),
         ("model_iip3_dbm",), sweep="spacing"),
-    "trim": Study(
-        "Trim code",
-        "Two-tone IIP3 and supply current at tt for the eight codes of "
-        "TRIM2..0 (trim_code 0 to 7, TRIM2 the high bit); the default is 100.",
-        (Run(("twotone", "function"), "tt", at="trim_code=0,1,2,3,4,5,6,7"),),
-        ("iip3_dbm", "idd_ma", "gain_db", "im3_dbc", "floor_margin_db")),
     "model_step": Study(
         "Model time step",
         "The Verilog-A model's two-tone at tt, -30 dBm, against its maximum "

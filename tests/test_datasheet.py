@@ -195,25 +195,46 @@ def test_linearity_part_with_and_without_the_model_records(tmp_path, monkeypatch
     assert "transistor points alone" in lines
 
 
+def _sweep_section(codes=range(8)) -> str:
+    from laor.records import _simple_table
+    rows  = [["Bench", "Where", "iip3_dbm", "gain_db", "id_pmos_ua"]]
+    rows += [["twotone", f"tt trim_code={code}.0", f"{code / 10 - 0.3:.2f}", f"14.{code}", ""]
+             for code in codes]
+    rows += [["core_dc", f"tt trim_code={code}.0", "", "", f"{40 + 5 * code:.1f}"]
+             for code in codes]
+    grid  = [["Run", "tt", "ff_hot", "Worst"]]
+    grid += [[f"code, trim_code={code}.0", f"{code / 10 - 0.3:.2f}", f"{1 - code / 10:.2f}",
+              f"{min(code / 10 - 0.3, 1 - code / 10):.2f}"] for code in codes]
+    grid += [["24 units, trim_code=7.0", "0.20", "2.00", "0.20"],
+             ["Best", "code", "24 units", ""]]
+    return "\n".join([".. record pmos_sweep", "", "Run on 2026-12-23 at commit 0000000.", "",
+                      *_simple_table(rows), "", *_simple_table(grid), "",
+                      ".. end pmos_sweep", ""])
+
+
 def test_trim_table_needs_all_eight_codes():
+    sections = read_sections(_sweep_section(codes=(4,)))
     with pytest.raises(ValueError, match=r"codes \[0, 1, 2, 3, 5, 6, 7\]"):
-        datasheet.trim_part(SimpleNamespace(sections=SECTIONS))
+        datasheet.trim_part(SimpleNamespace(sections=sections))
 
 
-def test_trim_table_orders_the_codes_and_marks_the_default():
-    rows = [f"twotone   tt trim_code={code}.0  {code / 10 - 0.3:<8.2f}"
-            for code in (7, 0, 4, 3, 1, 6, 2, 5)]
-    rows += [f"function  tt trim_code={code}.0            {3.37 + code / 100:.4f}  14.{code}"
-             for code in range(8)]
-    rule = "========  ================  ========  ======  =======\n"
-    text = (".. record trim\n\nRun on 2026-12-23 at commit 0000000.\n\n" + rule +
-            "Bench     Where             iip3_dbm  idd_ma  gain_db\n" + rule +
-            "\n".join(rows) + "\n" + rule + "\n.. end trim\n")
-    lines = datasheet.trim_part(SimpleNamespace(sections=read_sections(text)))
+def test_trim_table_orders_the_codes_and_names_the_best():
+    lines = datasheet.trim_part(SimpleNamespace(sections=read_sections(_sweep_section())))
     body  = [line for line in lines if line[:3] in {f"{c:03b}" for c in range(8)}]
     assert [line.split()[0] for line in body] == [f"{c:03b}" for c in range(8)]
-    assert body[4].split()[:5] == ["100", "(default)", "0.10", "3.410", "14.40"]
-    assert body[0].split()[:4] == ["000", "-0.30", "3.370", "14.00"]
+    assert body[4].split()[:6] == ["100", "(default)", "12", "60.0", "0.10", "14.40"]
+    best = {line.split()[0]: line.split()[1:] for line in lines
+            if line.split()[:1] in (["tt"], ["ff_hot"])}
+    assert best["tt"] == ["111", "0.40", "0.10", "none"]
+    assert best["ff_hot"] == ["000", "1.00", "0.60", "24", "units"]
+
+
+def test_sweep_without_its_grid_fails():
+    text = _sweep_section()
+    grid = text.rfind("\n", 0, text.index("\nRun  "))
+    cut  = text[:grid] + "\n\n.. end pmos_sweep\n"
+    with pytest.raises(ValueError, match="0 grid tables"):
+        datasheet.trim_part(SimpleNamespace(sections=read_sections(cut)))
 
 
 def test_header_without_its_rule_fails():
