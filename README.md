@@ -124,11 +124,19 @@ PMOS current with the choke's DC resistance at 4.08 and 0.1 ohm, the loss at
 current, the output amplitude and the core PMOS V_SG after EN rises. The
 model rows compare the Verilog-A model, fitted at each corner from block
 runs of the extracted laor_amp and laor_bias, with the transistors' two-tone
-at the same corner. The four planted circuit faults are caught: a slipped
+at the same corner. The drawn stage's own rows (IIP3 at the default code,
+at least -2 dBm, and the canceller's benefit read with CANCEL high against
+low, at least 3 dB) are open: after three recorded attempts to centre the
+canceller on the drawn stage (doc/failures.rst, F38 to F42), each attempt
+that met them at more corners broke the specification's model row, so the
+signed-off centring stands and both rows are in signoff/pending with their
+figures. The five planted circuit faults are caught: a slipped
 output capacitor fails S21, C_c entered 36 um square for 3.6 um (schematic
 and layout alike) fails the model's own IIP3, the drain-hold amplifier's
-inputs swapped fails the PMOS replica's loop gain, and the replica's source
-resistor fed from VDD (schematic and layout alike) fails the choke row.
+inputs swapped fails the PMOS replica's loop gain, the replica's source
+resistor fed from VDD (schematic and layout alike) fails the choke row, and
+the cancel inverter fed from EN (schematic and layout alike) fails the row
+that bounds the core PMOS current with CANCEL low.
 `signoff run signoff/laor_amp.toml` (run by `make check` through `make pex`)
 gives laor_amp zero DRC errors in the kit's KLayout deck, an LVS match, a
 core current of 3.11 to 3.58 mA with its fixed references at the five
@@ -142,13 +150,16 @@ laor_pbias at the five corners (row on NREF: 234 to 286 uA), in 26396 um2;
 C_blk reads 4.50 to 5.50 pF and C_out 3.39 to 4.14 pF at 915 MHz, at most
 10.1 % from 5 pF and 3.76 pF (row: 12 %), in 8271 um2.
 
-Every open aim of the plan, with its figure and the attempts made, is listed
-in signoff/pending, which `make check` prints; no row of the specification
-is open. Longer runs (level sweep, crossings, mismatch, the core current's
-mismatch by draw and by device, trim codes, RF model branch, supply ripple,
-DIBL spread, RF at the bias nodes, the model's IIP3 against level and tone
-spacing, the model's IM3 taken apart by its terms, the choke's DC resistance, an offset between the cells' VSS and
-the enable waveforms) are recorded in doc/records.rst;
+Every open aim of the plan and every open row of the project's own, with its
+figure and the attempts made, is listed in signoff/pending, which `make
+check` prints; no row of the specification is open. Longer runs (level
+sweep, crossings, mismatch, the core current's mismatch by draw and by
+device, RF model branch, supply ripple, DIBL spread, RF at the bias nodes,
+the model's IIP3 against level and tone spacing, the model's IM3 taken apart
+by its terms, the choke's DC resistance, an offset between the cells' VSS,
+the enable waveforms, the PMOS current sweep over the trim codes with the
+best code per corner, and the canceller off beside the PMOS removed) are
+recorded in doc/records.rst;
 doc/datasheet.rst is the datasheet, doc/design_review.rst holds the review
 findings and their cover, and doc/failures.rst the failures met on the way.
 
