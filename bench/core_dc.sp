@@ -5,6 +5,9 @@ laor core NMOS transfer and core current against the supply
 
 .include bench/dut.inc
 
+* TRIM2 for the supply steps below
+.csparam trim_bit2 = {trim_bit2}
+
 vport1   rfin   0      0
 rload    rfout  0      50
 
@@ -26,15 +29,17 @@ let bias = v(vdd)
 set supply = "$&bias"
 
 * ----------------------------------------------------------------------------
-* Core current at 1.08, 1.2 and 1.32 V; EN and TRIM2 follow the supply, the
-* reference keeps its own. Each bias is copied onto xalone, PMOS off.
+* Core current at 1.08, 1.2 and 1.32 V; EN, and TRIM2 if the code sets it,
+* follow the supply, the reference keeps its own. Each bias is copied onto
+* xalone, PMOS off.
 * ----------------------------------------------------------------------------
 setplot const
 let id_levels = vector(3)
 foreach level 1.08 1.2 1.32
   alter vdd    dc = $level
   alter ven    dc = $level
-  alter vtrim2 dc = $level
+  let trim2_level = $level * trim_bit2
+  alter vtrim2 dc = $&trim2_level
   op
   let bias = v(xdut.g)
   set vg_level = "$&bias"
@@ -68,7 +73,8 @@ set spread_pct = "$&spread"
 * ----------------------------------------------------------------------------
 alter vdd    dc = $supply
 alter ven    dc = $supply
-alter vtrim2 dc = $supply
+let trim2_level = $supply * trim_bit2
+alter vtrim2 dc = $&trim2_level
 op
 let bias = v(xdut.g)
 set vg_bias = "$&bias"

@@ -320,7 +320,10 @@ names a record of the laor recorded runs or the schematic.
        replica source's filter at 12 pF. The third lifted the worst corner
        from -5.39 to -2.76 dBm, but broke the specification's model_iip3
        and ds_benefit rows (F42), so the signed-off centring stands and
-       the two rows of the drawn stage stay open (signoff/pending).
+       the two rows of the drawn stage stay open (signoff/pending). At the
+       default the sign-off reads IIP3 -0.68, -4.25, 2.03, -5.40 and -1.88
+       dBm and a benefit of 3.65, 0.85, 5.42, -0.87 and -1.53 dB with
+       CANCEL at tt, ss_cold, ss_hot, ff_cold and ff_hot.
      - Rows iip3_drawn (at least -2 dBm) and cancel_benefit (at least
        3 dB, CANCEL high against low) at five corners on the extracted
        stage, both open with out_of_reach naming F38 to F42; the cancel
@@ -335,23 +338,28 @@ names a record of the laor recorded runs or the schematic.
        default) in one interdigitated array with the PREF diode. The
        current law that would follow the corners is not built
        (signoff/pending, pmos_current_law).
-     - laor recorded runs, section 24: IIP3 and the core PMOS current at
-       the eight codes at five corners and the crossings, and past the
-       trim's ends at 2, 24 and 32 units, with the best code per corner.
+     - laor recorded runs, sections 24 and 26: IIP3 and the core PMOS
+       current at the eight codes at five corners (codes 000, 100 and 111
+       at the crossings), and past the trim's ends at 2, 24 and 32 units.
+       The best code lies inside the trim at tt and ss_hot only; ss_cold
+       and ff_hot do best at 2 units (-2.73 and 4.53 dBm), ff_cold at 32
+       (-0.19 dBm) (signoff/pending, trim_reach).
    * - E5
      - IIP3 at -40 dBm tones lay 1.5 to 1.8 dB under the -30 dBm figure.
      - moderate
      - Not removed; it follows the centring, which stands (E1).
      - laor recorded runs, section 2, now at five corners from -40 to
-       -25 dBm; the datasheet gives IIP3 at -40 dBm beside -30 dBm;
-       signoff/pending, level_sweep.
+       -25 dBm: at -40 dBm IIP3 lies 1.47, 2.05, 0.60, 1.57 and 0.78 dB
+       under the -30 dBm figure at tt, ss_cold, ss_hot, ff_cold and
+       ff_hot; the datasheet gives both; signoff/pending, level_sweep.
    * - E6
      - The core current spread 6.7 % (one sigma) with mismatch.
      - moderate
      - Judged on the bias's own share (E8).
-     - laor recorded runs, section 4: 20 seeds of the two-tone at ff_cold,
-       the corner of least IIP3, and at ff_hot, and of the core current
-       at five corners.
+     - The sign-off's 20 seeds at tt (-2.75 to 1.49 dBm). The record of
+       20 seeds at ff_cold, the corner of least IIP3, and at ff_hot (laor
+       recorded runs, section 4, make mismatch) was not rerun on this
+       stage; its section holds the run of an earlier bias.
    * - E7
      - The hot corners split by process, not supply, and the ff IM3 lay
        136 degrees from opposition.
@@ -369,9 +377,13 @@ names a record of the laor recorded runs or the schematic.
      - moderate
      - CANCEL low pulls PG to VDD through the pull-up that EN uses; the
        row cancel_benefit is stated as conservative, and cancel_off_pmos
-       bounds the off current at 2 uA.
-     - laor recorded runs, section 25: the canceller off beside the PMOS
-       removed at five corners; the cancel bench prints the off current.
+       bounds the off current at 2 uA (sign-off: 0.81 uA at ff_hot, under
+       0.02 uA elsewhere).
+     - laor recorded runs, section 25: with CANCEL low IIP3 reads -4.33,
+       -5.10, -3.39, -4.53 and -0.35 dBm at tt, ss_cold, ss_hot, ff_cold
+       and ff_hot, with the PMOS removed -4.40, -5.19, -3.45, -4.59 and
+       -0.78 dBm: the CANCEL row reads 0.06 to 0.09 dB low, and 0.43 dB
+       at ff_hot; the cancel bench prints the off current.
 
 4. Review of the stage with the drain-held PMOS replica
 -------------------------------------------------------

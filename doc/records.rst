@@ -52,34 +52,43 @@ IIP3 against input level
 
 Two-tone IIP3 from -40 to -25 dBm per tone. Aim: within 1 dB across levels at each corner.
 
-Run on 2026-12-23 at commit 05043dc.
+Run on 2026-12-24 at commit f74bad5 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml twotone --corner ss_cold,tt,ss_hot --samples 0 -j 8 --out build/records/level_sweep_0 --at pin_dbm=-40,-35,-30,-25
+    signoff sim records/laor.records.toml twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/records/level_sweep_0 --at pin_dbm=-40,-35,-30,-25
 
-View: extracted. Wall time 344 s on 8 cores.
+View: extracted. Wall time 2688 s on 2 cores.
 
 =======  =====================  ========  =======  =======  ===============  =========  ==============  ==============  ==========
 Bench    Where                  iip3_dbm  gain_db  im3_dbc  floor_margin_db  floor_dbc  iip3_lower_dbm  iip3_upper_dbm  output_dbm
 =======  =====================  ========  =======  =======  ===============  =========  ==============  ==============  ==========
-twotone  ss_cold pin_dbm=-40.0  -6.28     14.66    -67.44   69.86            -137.31    -6.26           -6.28           -25.34
-twotone  ss_cold pin_dbm=-35.0  -5.67     14.64    -58.65   69.04            -127.69    -5.63           -5.67           -20.36
-twotone  ss_cold pin_dbm=-30.0  -4.24     14.58    -51.52   50.37            -101.89    -4.07           -4.24           -15.42
-twotone  ss_cold pin_dbm=-25.0  -2.2      14.48    -45.6    36.12            -81.72     -1.69           -2.2            -10.52
-twotone  tt pin_dbm=-40.0       -2.14     14.22    -75.71   62.6             -138.32    -2.01           -2.14           -25.78
-twotone  tt pin_dbm=-35.0       -1.75     14.21    -66.49   61.99            -128.48    -1.59           -1.75           -20.79
-twotone  tt pin_dbm=-30.0       -0.67     14.19    -58.66   59.99            -118.65    -0.4            -0.67           -15.81
-twotone  tt pin_dbm=-25.0       1.68      14.14    -53.36   44               -97.36     2.48            1.68            -10.86
-twotone  ss_hot pin_dbm=-40.0   1.43      13.82    -82.87   46.75            -129.62    2.15            1.43            -26.18
-twotone  ss_hot pin_dbm=-35.0   1.6       13.81    -73.2    46.55            -119.75    2.36            1.6             -21.19
-twotone  ss_hot pin_dbm=-30.0   2.03      13.81    -64.06   45.72            -109.78    2.88            2.03            -16.19
-twotone  ss_hot pin_dbm=-25.0   2.61      13.81    -55.21   44.5             -99.71     3.52            2.61            -11.19
+twotone  tt pin_dbm=-40.0       -2.15     14.23    -75.7    62.4             -138.1     -2.02           -2.15           -25.77
+twotone  tt pin_dbm=-35.0       -1.76     14.22    -66.48   61.79            -128.27    -1.6            -1.76           -20.78
+twotone  tt pin_dbm=-30.0       -0.68     14.19    -58.64   59.78            -118.42    -0.42           -0.68           -15.81
+twotone  tt pin_dbm=-25.0       1.67      14.14    -53.35   44.06            -97.41     2.46            1.67            -10.86
+twotone  ss_cold pin_dbm=-40.0  -6.3      14.66    -67.41   69.66            -137.07    -6.28           -6.3            -25.34
+twotone  ss_cold pin_dbm=-35.0  -5.69     14.64    -58.62   68.83            -127.45    -5.65           -5.69           -20.36
+twotone  ss_cold pin_dbm=-30.0  -4.25     14.58    -51.49   50.48            -101.97    -4.09           -4.25           -15.42
+twotone  ss_cold pin_dbm=-25.0  -2.21     14.48    -45.59   36.21            -81.79     -1.71           -2.21           -10.52
+twotone  ss_hot pin_dbm=-40.0   1.43      13.82    -82.86   46.59            -129.45    2.13            1.43            -26.18
+twotone  ss_hot pin_dbm=-35.0   1.6       13.82    -73.19   46.4             -119.59    2.34            1.6             -21.18
+twotone  ss_hot pin_dbm=-30.0   2.03      13.81    -64.05   45.55            -109.6     2.86            2.03            -16.19
+twotone  ss_hot pin_dbm=-25.0   2.6       13.81    -55.21   44.32            -99.53     3.5             2.6             -11.19
+twotone  ff_cold pin_dbm=-40.0  -6.97     14.57    -66.06   77.13            -143.19    -6.97           -6.94           -25.43
+twotone  ff_cold pin_dbm=-35.0  -6.52     14.55    -56.96   75.27            -132.23    -6.52           -6.5            -20.45
+twotone  ff_cold pin_dbm=-30.0  -5.4      14.47    -49.2    57.49            -106.69    -5.4            -5.4            -15.53
+twotone  ff_cold pin_dbm=-25.0  -3.51     14.32    -42.99   42.28            -85.27     -3.43           -3.51           -10.68
+twotone  ff_hot pin_dbm=-40.0   -2.66     14.06    -74.69   64.17            -138.86    -2.66           -2.57           -25.94
+twotone  ff_hot pin_dbm=-35.0   -2.46     14.05    -65.09   63.95            -129.04    -2.46           -2.36           -20.95
+twotone  ff_hot pin_dbm=-30.0   -1.88     14.02    -56.25   62.74            -118.99    -1.88           -1.78           -15.98
+twotone  ff_hot pin_dbm=-25.0   -0.28     13.95    -49.44   54.97            -104.41    -0.28           -0.16           -11.05
 =======  =====================  ========  =======  =======  ===============  =========  ==============  ==============  ==========
 
 Rows missed:
 
-- row iip3_typical, missed: -6.28 dBm (at least -4) at ss_cold pin_dbm=-40.0; 12 values from -6.28 to 2.61, 3 outside
+- row iip3_typical, missed: -6.97 dBm (at least -4) at ff_cold pin_dbm=-40.0; 20 values from -6.97 to 2.6, 6 outside
+- row iip3_drawn, missed: -6.97 dBm (at least -2) at ff_cold pin_dbm=-40.0; 20 values from -6.97 to 2.6, 11 outside
 
 .. end level_sweep
 
@@ -1473,6 +1482,264 @@ trim's reach past its ends.
 
 .. record pmos_sweep
 
+PMOS current sweep
+------------------
+
+Two-tone IIP3 of the drawn stage and the core PMOS current (core_dc's copy of the core at the stage's bias) at the eight trim codes (code k gives 4 + 2k units of the PMOS bias legs, code 100 the default 12) at the five corners, and at codes 000, 100 and 111 at the crossings (ff_hot_low is ff at 1.08 V and 105 C); past the trim's ends at the five corners, with the always-on leg redrawn alike in laor_amp's schematic and merged extraction (laor.variants): 2 units at code 000, and 24 and 32 units at code 111; and the drive c = v_sg / v_g at 915 MHz in magnitude and phase.
+
+Run on 2026-12-24 at commit f13237a with uncommitted changes.
+
+Command::
+
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/records/pmos_sweep_0 --at trim_code=0,1,2,3,4,5,6,7
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 2265 s on 5 cores.
+
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+twotone  tt trim_code=0.0       0.88                  0.88            0.92                                             -97.05     35.3             14.57                                                                                          -61.75   -15.43
+twotone  tt trim_code=1.0       -0.27                 -0.26           -0.27                                            -100.64    41.19            14.46                                                                                          -59.45   -15.54
+twotone  tt trim_code=2.0       -0.79                 -0.71           -0.79                                            -106.21    47.79            14.36                                                                                          -58.42   -15.64
+twotone  tt trim_code=3.0       -0.87                 -0.72           -0.87                                            -112.38    54.12            14.27                                                                                          -58.26   -15.73
+twotone  tt trim_code=4.0       -0.68                 -0.42           -0.68                                            -118.42    59.78            14.19                                                                                          -58.64   -15.81
+twotone  tt trim_code=5.0       -0.29                 0.15            -0.29                                            -119.42    60               14.11                                                                                          -59.41   -15.89
+twotone  tt trim_code=6.0       0.22                  0.98            0.22                                             -117.88    57.43            14.04                                                                                          -60.45   -15.96
+twotone  tt trim_code=7.0       0.82                  2.14            0.82                                             -117.34    55.69            13.97                                                                                          -61.65   -16.03
+twotone  ss_cold trim_code=0.0  -4.41                 -4.41           -4.33                                            -92.55     41.37            14.97                                                                                          -51.19   -15.03
+twotone  ss_cold trim_code=1.0  -4.81                 -4.81           -4.78                                            -98.36     47.99            14.85                                                                                          -50.37   -15.15
+twotone  ss_cold trim_code=2.0  -4.78                 -4.76           -4.78                                            -104.85    54.41            14.75                                                                                          -50.45   -15.25
+twotone  ss_cold trim_code=3.0  -4.57                 -4.49           -4.57                                            -105.09    54.22            14.66                                                                                          -50.87   -15.34
+twotone  ss_cold trim_code=4.0  -4.25                 -4.09           -4.25                                            -101.97    50.48            14.58                                                                                          -51.49   -15.42
+twotone  ss_cold trim_code=5.0  -3.88                 -3.6            -3.88                                            -100.41    48.16            14.51                                                                                          -52.25   -15.49
+twotone  ss_cold trim_code=6.0  -3.5                  -3.09           -3.5                                             -99.76     46.77            14.46                                                                                          -52.99   -15.54
+twotone  ss_cold trim_code=7.0  -3.22                 -2.68           -3.22                                            -99.61     46.05            14.42                                                                                          -53.56   -15.58
+twotone  ss_hot trim_code=0.0   0.58                  0.59            0.58                                             -99.5      38.34            14.1                                                                                           -61.16   -15.9
+twotone  ss_hot trim_code=1.0   1.49                  1.61            1.49                                             -99.72     36.74            14.02                                                                                          -62.97   -15.98
+twotone  ss_hot trim_code=2.0   1.83                  2.15            1.83                                             -102.33    38.66            13.95                                                                                          -63.67   -16.05
+twotone  ss_hot trim_code=3.0   1.96                  2.51            1.96                                             -105.87    41.96            13.88                                                                                          -63.91   -16.12
+twotone  ss_hot trim_code=4.0   2.03                  2.86            2.03                                             -109.6     45.55            13.81                                                                                          -64.05   -16.19
+twotone  ss_hot trim_code=5.0   2.08                  3.26            2.08                                             -113.49    49.33            13.75                                                                                          -64.16   -16.25
+twotone  ss_hot trim_code=6.0   2.09                  3.64            2.09                                             -117.23    53.05            13.69                                                                                          -64.18   -16.31
+twotone  ss_hot trim_code=7.0   2.03                  3.91            2.03                                             -120.76    56.7             13.64                                                                                          -64.06   -16.36
+twotone  ff_cold trim_code=0.0  -5.19                 -5.19           -5.12                                            -97.74     48.13            14.95                                                                                          -49.61   -15.05
+twotone  ff_cold trim_code=1.0  -5.74                 -5.74           -5.69                                            -105.71    57.2             14.81                                                                                          -48.51   -15.19
+twotone  ff_cold trim_code=2.0  -5.83                 -5.83           -5.79                                            -109.35    61.01            14.69                                                                                          -48.34   -15.31
+twotone  ff_cold trim_code=3.0  -5.68                 -5.68           -5.66                                            -108.57    59.94            14.58                                                                                          -48.63   -15.42
+twotone  ff_cold trim_code=4.0  -5.4                  -5.4            -5.4                                             -106.69    57.49            14.47                                                                                          -49.2    -15.53
+twotone  ff_cold trim_code=5.0  -5.03                 -4.99           -5.03                                            -104.65    54.71            14.38                                                                                          -49.94   -15.62
+twotone  ff_cold trim_code=6.0  -4.57                 -4.49           -4.57                                            -103.91    53.05            14.28                                                                                          -50.85   -15.72
+twotone  ff_cold trim_code=7.0  -4.04                 -3.9            -4.04                                            -104.03    52.1             14.19                                                                                          -51.93   -15.81
+twotone  ff_hot trim_code=0.0   0.93                  0.93            1.07                                             -102.22    40.36            14.37                                                                                          -61.86   -15.63
+twotone  ff_hot trim_code=1.0   -0.65                 -0.65           -0.55                                            -103.94    45.23            14.28                                                                                          -58.71   -15.72
+twotone  ff_hot trim_code=2.0   -1.39                 -1.39           -1.3                                             -108.04    50.83            14.19                                                                                          -57.22   -15.81
+twotone  ff_hot trim_code=3.0   -1.75                 -1.75           -1.66                                            -113.28    56.77            14.1                                                                                           -56.51   -15.9
+twotone  ff_hot trim_code=4.0   -1.88                 -1.88           -1.78                                            -118.99    62.74            14.02                                                                                          -56.25   -15.98
+twotone  ff_hot trim_code=5.0   -1.86                 -1.86           -1.75                                            -125.11    68.83            13.94                                                                                          -56.28   -16.06
+twotone  ff_hot trim_code=6.0   -1.74                 -1.74           -1.6                                             -130.85    74.32            13.87                                                                                          -56.53   -16.13
+twotone  ff_hot trim_code=7.0   -1.53                 -1.53           -1.37                                            -132.82    75.89            13.79                                                                                          -56.93   -16.21
+core_dc  tt trim_code=0.0                 58.349                                      15.039      2.0426                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=1.0                 68.601                                      15.039      2.0427                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=2.0                 78.893                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=3.0                 89.315                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=4.0                 58.349                                      15.039      2.0426                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=5.0                 68.601                                      15.039      2.0427                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=6.0                 78.893                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=7.0                 89.315                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
+core_dc  ss_cold trim_code=0.0            48.741                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=1.0            56.398                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=2.0            63.134                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_cold trim_code=3.0            68.04                                       16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_cold trim_code=4.0            48.741                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=5.0            56.398                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=6.0            63.134                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_cold trim_code=7.0            68.04                                       16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_hot trim_code=0.0             54.004                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=1.0             63.118                                      11.811      2.326                                                     15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=2.0             72.05                                       11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=3.0             80.686                                      11.811      2.3273                                                    15.027      0.003106   3.1062           3.1803           3.234            3.106                            0.47905
+core_dc  ss_hot trim_code=4.0             54.004                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=5.0             63.118                                      11.811      2.326                                                     15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=6.0             72.05                                       11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=7.0             80.686                                      11.811      2.326                                                     15.027      0.003106   3.1063           3.1803           3.234            3.106                            0.47905
+core_dc  ff_cold trim_code=0.0            63.843                                      15.932      1.9174                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=1.0            75.334                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=2.0            87.003                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=3.0            98.913                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=4.0            63.843                                      15.932      1.9174                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=5.0            75.334                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=6.0            87.003                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=7.0            98.913                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_hot trim_code=0.0             65.135                                      10.212      1.7806                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=1.0             76.68                                       10.212      1.7805                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=2.0             88.455                                      10.212      1.7807                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
+core_dc  ff_hot trim_code=3.0             100.51                                      10.212      1.7807                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
+core_dc  ff_hot trim_code=4.0             65.135                                      10.212      1.7806                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=5.0             76.68                                       10.212      1.7805                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=6.0             88.455                                      10.212      1.7807                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
+core_dc  ff_hot trim_code=7.0             100.51                                      10.212      1.7807                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+
+Rows missed:
+
+- row iip3_typical, missed: -5.83 dBm (at least -4) at ff_cold trim_code=2.0; 40 values from -5.83 to 2.09, 13 outside
+- row iip3_drawn, missed: -5.83 dBm (at least -2) at ff_cold trim_code=2.0; 40 values from -5.83 to 2.09, 16 outside
+
+Command::
+
+    signoff sim records/laor.records.toml twotone core_dc --corner ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 5 --out build/records/pmos_sweep_1 --at trim_code=0,4,7
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 536 s on 5 cores.
+
+=======  ==========================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+Bench    Where                       iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
+=======  ==========================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+twotone  ss_cold_high trim_code=0.0  -4.71                 -4.71           -4.64                                            -92.44     41.87            15.26                                                                                          -50.57   -14.74
+twotone  ss_cold_high trim_code=4.0  -3.91                 -3.58           -3.91                                            -98.73     46.54            14.82                                                                                          -52.19   -15.18
+twotone  ss_cold_high trim_code=7.0  -2.06                 0.14            -2.06                                            -98.86     42.99            14.58                                                                                          -55.87   -15.42
+twotone  ff_hot_low trim_code=0.0    2.98                  2.98            3.07                                             -102.83    36.87            14.03                                                                                          -65.95   -15.97
+twotone  ff_hot_low trim_code=4.0    -0.17                 -0.17           -0.16                                            -117.71    58.04            13.7                                                                                           -59.67   -16.3
+twotone  ff_hot_low trim_code=7.0    0.14                  0.18            0.14                                             -133.53    73.25            13.49                                                                                          -60.28   -16.51
+twotone  ff_hot_wcs trim_code=0.0    4.57                  4.57            5.68                                             -100.72    31.58            14.5                                                                                           -69.15   -15.5
+twotone  ff_hot_wcs trim_code=4.0    1.52                  1.52            1.62                                             -113.43    50.39            14.18                                                                                          -63.03   -15.82
+twotone  ff_hot_wcs trim_code=7.0    2.64                  2.64            2.7                                              -126.17    60.89            13.97                                                                                          -65.27   -16.03
+twotone  ss_cold_bcs trim_code=0.0   -6.72                 -6.72           -6.65                                            -94.79     48.23            14.88                                                                                          -46.56   -15.12
+twotone  ss_cold_bcs trim_code=4.0   -6.67                 -6.67           -6.64                                            -100.25    53.58            14.46                                                                                          -46.66   -15.54
+twotone  ss_cold_bcs trim_code=7.0   -5.77                 -5.75           -5.77                                            -97        48.54            14.26                                                                                          -48.46   -15.74
+core_dc  ss_cold_high trim_code=0.0            57.758                                      16.642      2.6441                                                    19.176      0.0029119  2.7825           2.8581           2.9123           2.9119                           0.57196
+core_dc  ss_cold_high trim_code=4.0            57.758                                      16.642      2.6441                                                    19.176      0.0029119  2.7825           2.8581           2.9123           2.9119                           0.57196
+core_dc  ss_cold_high trim_code=7.0            89.031                                      16.642      2.644                                                     19.177      0.0029119  2.7825           2.8581           2.9122           2.9119                           0.57196
+core_dc  ff_hot_low trim_code=0.0              60.285                                      10.927      1.7812                                                    14.199      0.0033287  3.3289           3.3893           3.4412           3.3287                           0.36217
+core_dc  ff_hot_low trim_code=4.0              60.285                                      10.927      1.7812                                                    14.199      0.0033287  3.3289           3.3893           3.4412           3.3287                           0.36217
+core_dc  ff_hot_low trim_code=7.0              92.192                                      10.928      1.7813                                                    14.199      0.0033287  3.3289           3.3893           3.4411           3.3287                           0.36217
+core_dc  ff_hot_wcs trim_code=0.0              66.576                                      10.089      1.7475                                                    14.129      0.0034707  3.3601           3.4199           3.4709           3.4707                           0.36172
+core_dc  ff_hot_wcs trim_code=4.0              66.576                                      10.089      1.7475                                                    14.129      0.0034707  3.3601           3.4199           3.4709           3.4707                           0.36172
+core_dc  ff_hot_wcs trim_code=7.0              103.84                                      10.089      1.7477                                                    14.129      0.0034707  3.3601           3.4199           3.4709           3.4707                           0.36172
+core_dc  ss_cold_bcs trim_code=0.0             47.85                                       16.275      2.3277                                                    19.443      0.0027738  2.7741           2.8402           2.8908           2.7738                           0.57177
+core_dc  ss_cold_bcs trim_code=4.0             47.85                                       16.275      2.3277                                                    19.443      0.0027738  2.7741           2.8402           2.8908           2.7738                           0.57177
+core_dc  ss_cold_bcs trim_code=7.0             69.26                                       16.274      2.3276                                                    19.443      0.0027737  2.774            2.8401           2.8908           2.7737                           0.57177
+=======  ==========================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+
+Rows missed:
+
+- row iip3_typical, missed: -6.72 dBm (at least -4) at ss_cold_bcs trim_code=0.0; 12 values from -6.72 to 4.57, 4 outside
+- row iip3_drawn, missed: -6.72 dBm (at least -2) at ss_cold_bcs trim_code=0.0; 12 values from -6.72 to 4.57, 6 outside
+
+Command::
+
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/records/pmos_sweep_2 --at trim_code=0 -D amp=build/records/pmos_sweep_2_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_2_amp/laor_amp.sim.spice
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 177 s on 5 cores.
+
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+twotone  tt trim_code=0.0       0.34                  0.34            0.39                                             -100.13    39.44            14.69                                                                                          -60.69   -15.31
+twotone  ss_cold trim_code=0.0  -2.73                 -2.73           -2.63                                            -92.68     38.14            15.12                                                                                          -54.53   -14.88
+twotone  ss_hot trim_code=0.0   -1.08                 -1.08           -1.07                                            -105.98    48.14            14.19                                                                                          -57.84   -15.81
+twotone  ff_cold trim_code=0.0  -3.26                 -3.26           -3.17                                            -95.85     42.36            15.12                                                                                          -53.49   -14.88
+twotone  ff_hot trim_code=0.0   4.53                  4.53            5.16                                             -106.05    36.99            14.47                                                                                          -69.06   -15.53
+core_dc  tt trim_code=0.0                 48.207                                      15.039      2.0427                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
+core_dc  ss_cold trim_code=0.0            40.634                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_hot trim_code=0.0             44.82                                       11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ff_cold trim_code=0.0            52.562                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_hot trim_code=0.0             53.782                                      10.211      1.7805                                                    14.127      0.0034495  3.3371           3.3977           3.4497           3.4495                           0.36239
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+
+Rows missed:
+
+- row iip3_drawn, missed: -3.26 dBm (at least -2) at ff_cold trim_code=0.0; 5 values from -3.26 to 4.53, 2 outside
+
+Command::
+
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/records/pmos_sweep_3 --at trim_code=7 -D amp=build/records/pmos_sweep_3_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_3_amp/laor_amp.sim.spice
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 189 s on 5 cores.
+
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+twotone  tt trim_code=7.0       1.89                  12.86           1.89                                             -119.83    56.04            13.77                                                                                          -63.78   -16.23
+twotone  ss_cold trim_code=7.0  -3.97                 -3.62           -3.97                                            -100.29    48.23            14.51                                                                                          -52.07   -15.49
+twotone  ss_hot trim_code=7.0   1.68                  3.88            1.68                                             -126.42    63.05            13.54                                                                                          -63.37   -16.46
+twotone  ff_cold trim_code=7.0  -2.01                 -1.39           -2.01                                            -108.17    52.19            13.95                                                                                          -55.98   -16.05
+twotone  ff_hot trim_code=7.0   -0.56                 -0.56           -0.21                                            -133.37    74.5             13.58                                                                                          -58.87   -16.42
+core_dc  tt trim_code=7.0                 120.43                                      15.04       2.0427                                                    16.301      0.0030874  3.0245           3.0876           3.1395           3.0874                           0.47556
+core_dc  ss_cold trim_code=7.0            57.267                                      16.69       2.6377                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_hot trim_code=7.0             97.168                                      11.811      2.3256                                                    15.027      0.003106   3.1063           3.1802           3.234            3.106                            0.47905
+core_dc  ff_cold trim_code=7.0            135.66                                      15.932      1.9174                                                    17.837      0.0030706  2.9646           3.0225           3.0709           3.0707                           0.46425
+core_dc  ff_hot trim_code=7.0             138.08                                      10.213      1.7807                                                    14.127      0.0034494  3.337            3.3975           3.4496           3.4494                           0.36239
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+
+Rows missed:
+
+- row iip3_drawn, missed: -3.97 dBm (at least -2) at ss_cold trim_code=7.0; 5 values from -3.97 to 1.89, 2 outside
+
+Command::
+
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/records/pmos_sweep_4 --at trim_code=7 -D amp=build/records/pmos_sweep_4_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_4_amp/laor_amp.sim.spice
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 164 s on 5 cores.
+
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+twotone  tt trim_code=7.0       0.26                  1.95            0.26                                             -128.86    68.33            13.58                                                                                          -60.53   -16.42
+twotone  ss_cold trim_code=7.0  -4.82                 -4.7            -4.82                                            -104.58    54.23            14.89                                                                                          -50.36   -15.11
+twotone  ss_hot trim_code=7.0   1.81                  3.93            1.81                                             -129.09    65.46            13.71                                                                                          -63.62   -16.29
+twotone  ff_cold trim_code=7.0  -0.19                 2.45            -0.19                                            -115.41    55.78            13.66                                                                                          -59.63   -16.34
+twotone  ff_hot trim_code=7.0   1.22                  1.22            2.63                                             -140.86    78.41            13.32                                                                                          -62.45   -16.68
+core_dc  tt trim_code=7.0                 155.31                                      15.041      2.0415                                                    16.301      0.0030873  3.0245           3.0875           3.1395           3.0873                           0.47556
+core_dc  ss_cold trim_code=7.0            21.295                                      16.69       2.637                                                     19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_hot trim_code=7.0             68.385                                      11.811      2.3241                                                    15.027      0.003106   3.1063           3.1802           3.234            3.106                            0.47905
+core_dc  ff_cold trim_code=7.0            185.56                                      15.932      1.9171                                                    17.837      0.0030706  2.9646           3.0225           3.0709           3.0706                           0.46425
+core_dc  ff_hot trim_code=7.0             190.65                                      10.213      1.7807                                                    14.127      0.0034493  3.337            3.3975           3.4495           3.4493                           0.36239
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+
+Rows missed:
+
+- row iip3_typical, missed: -4.82 dBm (at least -4) at ss_cold trim_code=7.0; 5 values from -4.82 to 1.81, 1 outside
+- row iip3_drawn, missed: -4.82 dBm (at least -2) at ss_cold trim_code=7.0; 5 values from -4.82 to 1.81, 1 outside
+
+Command::
+
+    signoff sim records/laor.records.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 5 --out build/records/pmos_sweep_5
+
+View: extracted. Wall time 10 s on 5 cores.
+
+=====  ============  ======  ======  ===============
+Bench  Where         gain    drive   drive_phase_deg
+=====  ============  ======  ======  ===============
+drive  tt            3.5453  2.0425  176.65
+drive  ss_cold       3.5711  2.0865  176.43
+drive  ss_hot        3.125   1.8586  175.52
+drive  ff_cold       4.0853  2.2739  177.84
+drive  ff_hot        3.7107  2.1035  177.45
+drive  ss_cold_high  3.66    2.1153  177
+drive  ff_hot_low    3.5997  2.0597  176.52
+drive  ff_hot_wcs    3.2732  1.9021  177.03
+drive  ss_cold_bcs   4.0689  2.3235  176.83
+=====  ============  ======  ======  ===============
+
+twotone's iip3_dbm by run and corner; the last line names the line of the highest value at each corner:
+
+=======================  =======================  ======================  ===================  =======================  ======================  ===================  ===================  ===================  ===================  =====
+Run                      tt                       ss_cold                 ss_hot               ff_cold                  ff_hot                  ss_cold_high         ff_hot_low           ff_hot_wcs           ss_cold_bcs          Worst
+=======================  =======================  ======================  ===================  =======================  ======================  ===================  ===================  ===================  ===================  =====
+code, trim_code=0.0      0.88                     -4.41                   0.58                 -5.19                    0.93                    -4.71                2.98                 4.57                 -6.72                -6.72
+code, trim_code=1.0      -0.27                    -4.81                   1.49                 -5.74                    -0.65                                                                                                       -5.74
+code, trim_code=2.0      -0.79                    -4.78                   1.83                 -5.83                    -1.39                                                                                                       -5.83
+code, trim_code=3.0      -0.87                    -4.57                   1.96                 -5.68                    -1.75                                                                                                       -5.68
+code, trim_code=4.0      -0.68                    -4.25                   2.03                 -5.40                    -1.88                   -3.91                -0.17                1.52                 -6.67                -6.67
+code, trim_code=5.0      -0.29                    -3.88                   2.08                 -5.03                    -1.86                                                                                                       -5.03
+code, trim_code=6.0      0.22                     -3.50                   2.09                 -4.57                    -1.74                                                                                                       -4.57
+code, trim_code=7.0      0.82                     -3.22                   2.03                 -4.04                    -1.53                   -2.06                0.14                 2.64                 -5.77                -5.77
+2 units, trim_code=0.0   0.34                     -2.73                   -1.08                -3.26                    4.53                                                                                                        -3.26
+24 units, trim_code=7.0  1.89                     -3.97                   1.68                 -2.01                    -0.56                                                                                                       -3.97
+32 units, trim_code=7.0  0.26                     -4.82                   1.81                 -0.19                    1.22                                                                                                        -4.82
+Best                     24 units, trim_code=7.0  2 units, trim_code=0.0  code, trim_code=6.0  32 units, trim_code=7.0  2 units, trim_code=0.0  code, trim_code=7.0  code, trim_code=0.0  code, trim_code=0.0  code, trim_code=7.0
+=======================  =======================  ======================  ===================  =======================  ======================  ===================  ===================  ===================  ===================  =====
+
 .. end pmos_sweep
 
 25. Canceller off
@@ -1484,4 +1751,155 @@ PMOS removed from the netlists beside it gives the stage without it.
 
 .. record canceller_off
 
+Canceller off
+-------------
+
+The canceller bench (two-tone with CANCEL high, then low) beside the two-tone with the core PMOS removed from laor_amp's schematic and merged extraction, at the five corners, at the default trim code.
+
+Run on 2026-12-24 at commit f74bad5 with uncommitted changes.
+
+Command::
+
+    signoff sim records/laor.records.toml cancel --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/records/canceller_off_0
+
+View: extracted. Wall time 1421 s on 2 cores.
+
+======  =======  ===========  ============  ===================  ===========  ==========
+Bench   Where    iip3_on_dbm  iip3_off_dbm  iip3_cancel_gain_db  pmos_off_ua  pmos_on_ua
+======  =======  ===========  ============  ===================  ===========  ==========
+cancel  tt       -0.68        -4.33         3.65                 0.004267     58.36
+cancel  ss_cold  -4.25        -5.1          0.85                 1.723e-06    48.74
+cancel  ss_hot   2.03         -3.39         5.42                 0.01352      54.02
+cancel  ff_cold  -5.4         -4.53         -0.87                0.001594     63.85
+cancel  ff_hot   -1.88        -0.35         -1.53                0.8124       66.2
+======  =======  ===========  ============  ===================  ===========  ==========
+
+Rows missed:
+
+- row cancel_benefit, missed: -1.53 dB (at least 3) at ff_hot; 5 values from -1.53 to 5.42, 3 outside
+
+Command::
+
+    signoff sim records/laor.records.toml twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/records/canceller_off_1 -D amp=build/records/canceller_off_1_amp/laor_amp.spice -D extracted=build/records/canceller_off_1_amp/laor_amp.sim.spice
+
+View: extracted. Wall time 964 s on 2 cores.
+
+=======  =======  ========  =========  ===============  =======  ==============  ==============  =======  ==========
+Bench    Where    iip3_dbm  floor_dbc  floor_margin_db  gain_db  iip3_lower_dbm  iip3_upper_dbm  im3_dbc  output_dbm
+=======  =======  ========  =========  ===============  =======  ==============  ==============  =======  ==========
+twotone  tt       -4.4      -135.74    84.54            14.87    -4.4            -4.37           -51.2    -15.13
+twotone  ss_cold  -5.19     -127.04    77.42            15.37    -5.18           -5.19           -49.62   -14.63
+twotone  ss_hot   -3.45     -140.5     87.41            14.32    -3.45           -3.44           -53.09   -15.68
+twotone  ff_cold  -4.59     -135.38    84.55            15.39    -4.59           -4.57           -50.83   -14.61
+twotone  ff_hot   -0.78     -136.59    78.16            14.63    -0.78           -0.67           -58.43   -15.37
+=======  =======  ========  =========  ===============  =======  ==============  ==============  =======  ==========
+
+Rows missed:
+
+- row iip3_typical, missed: -5.19 dBm (at least -4) at ss_cold; 5 values from -5.19 to -0.78, 3 outside
+- row iip3_drawn, missed: -5.19 dBm (at least -2) at ss_cold; 5 values from -5.19 to -0.78, 4 outside
+
 .. end canceller_off
+
+26. Core PMOS current by trim code
+----------------------------------
+
+``make trim_current``. The core_dc bench of section 24's run held TRIM2 at
+the supply whatever the code, so its core PMOS currents at codes 000 to 011
+are those of codes 100 to 111; the bench now follows the code, and this
+run gives the currents. Section 24's two-tone figures are not touched: its
+twotone bench drives every trim pin from the code.
+
+.. record trim_current
+
+Core PMOS current by trim code
+------------------------------
+
+The core PMOS current (core_dc's copy of the core at the stage's bias) at the eight trim codes, at the five corners and the crossings.
+
+Run on 2026-12-24 at commit af4350f with uncommitted changes.
+
+Command::
+
+    signoff sim records/laor.records.toml core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 8 --out build/records/trim_current_0 --at trim_code=0,1,2,3,4,5,6,7
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 46 s on 8 cores.
+
+=======  ==========================  ==========  ==========  ==========  ===================  ==========  =========  ===============  ===============  ===============  =======
+Bench    Where                       id_pmos_ua  id_core_ma  a3_over_a1  core_vdd_spread_pct  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  vg_bias
+=======  ==========================  ==========  ==========  ==========  ===================  ==========  =========  ===============  ===============  ===============  =======
+core_dc  tt trim_code=0.0            19.401      3.0875      15.039      2.0426               16.301      0.0030875  3.0246           3.0877           3.1396           0.47556
+core_dc  tt trim_code=1.0            28.903      3.0875      15.039      2.0426               16.301      0.0030875  3.0246           3.0877           3.1396           0.47556
+core_dc  tt trim_code=2.0            38.565      3.0875      15.039      2.0426               16.301      0.0030875  3.0246           3.0877           3.1396           0.47556
+core_dc  tt trim_code=3.0            48.487      3.0874      15.039      2.0427               16.301      0.0030874  3.0246           3.0877           3.1396           0.47556
+core_dc  tt trim_code=4.0            58.349      3.0874      15.039      2.0426               16.301      0.0030874  3.0246           3.0877           3.1396           0.47556
+core_dc  tt trim_code=5.0            68.601      3.0874      15.039      2.0427               16.301      0.0030874  3.0246           3.0877           3.1396           0.47556
+core_dc  tt trim_code=6.0            78.893      3.0874      15.04       2.0427               16.301      0.0030874  3.0246           3.0876           3.1396           0.47556
+core_dc  tt trim_code=7.0            89.315      3.0874      15.04       2.0427               16.301      0.0030874  3.0246           3.0876           3.1396           0.47556
+core_dc  ss_cold trim_code=0.0       16.402      2.7752      16.69       2.6386               19.444      0.0027752  2.7755           2.8508           2.9048           0.57114
+core_dc  ss_cold trim_code=1.0       24.589      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
+core_dc  ss_cold trim_code=2.0       32.747      2.7752      16.69       2.6386               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
+core_dc  ss_cold trim_code=3.0       40.954      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
+core_dc  ss_cold trim_code=4.0       48.741      2.7752      16.69       2.6386               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
+core_dc  ss_cold trim_code=5.0       56.398      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
+core_dc  ss_cold trim_code=6.0       63.134      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9047           0.57114
+core_dc  ss_cold trim_code=7.0       68.04       2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9047           0.57114
+core_dc  ss_hot trim_code=0.0        18.322      3.1061      11.81       2.3258               15.027      0.0031061  3.1064           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=1.0        27.166      3.1061      11.81       2.3259               15.027      0.0031061  3.1064           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=2.0        36.068      3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=3.0        45.142      3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=4.0        54.004      3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=5.0        63.118      3.1061      11.811      2.326                15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=6.0        72.05       3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=7.0        80.686      3.106       11.811      2.326                15.027      0.003106   3.1063           3.1803           3.234            0.47905
+core_dc  ff_cold trim_code=0.0       20.913      3.0707      15.932      1.9173               17.837      0.0030707  2.9647           3.0227           3.071            0.46425
+core_dc  ff_cold trim_code=1.0       31.273      3.0707      15.932      1.9173               17.837      0.0030707  2.9647           3.0227           3.071            0.46425
+core_dc  ff_cold trim_code=2.0       41.873      3.0707      15.932      1.9173               17.837      0.0030707  2.9647           3.0226           3.071            0.46425
+core_dc  ff_cold trim_code=3.0       52.852      3.0707      15.932      1.9173               17.837      0.0030707  2.9647           3.0226           3.071            0.46425
+core_dc  ff_cold trim_code=4.0       63.843      3.0707      15.932      1.9174               17.837      0.0030707  2.9647           3.0226           3.071            0.46425
+core_dc  ff_cold trim_code=5.0       75.334      3.0707      15.932      1.9174               17.837      0.0030707  2.9646           3.0226           3.071            0.46425
+core_dc  ff_cold trim_code=6.0       87.003      3.0707      15.932      1.9174               17.837      0.0030707  2.9646           3.0226           3.071            0.46425
+core_dc  ff_cold trim_code=7.0       98.913      3.0707      15.932      1.9174               17.837      0.0030707  2.9646           3.0226           3.071            0.46425
+core_dc  ff_hot trim_code=0.0        22.02       3.4495      10.211      1.7804               14.127      0.0034495  3.3372           3.3977           3.4497           0.36239
+core_dc  ff_hot trim_code=1.0        32.334      3.4495      10.211      1.7805               14.127      0.0034495  3.3372           3.3977           3.4497           0.36239
+core_dc  ff_hot trim_code=2.0        43.007      3.4495      10.211      1.7805               14.127      0.0034495  3.3372           3.3977           3.4497           0.36239
+core_dc  ff_hot trim_code=3.0        54.012      3.4495      10.211      1.7805               14.127      0.0034495  3.3371           3.3977           3.4497           0.36239
+core_dc  ff_hot trim_code=4.0        65.135      3.4495      10.212      1.7806               14.127      0.0034495  3.3371           3.3976           3.4497           0.36239
+core_dc  ff_hot trim_code=5.0        76.68       3.4495      10.212      1.7805               14.127      0.0034495  3.3371           3.3976           3.4497           0.36239
+core_dc  ff_hot trim_code=6.0        88.455      3.4494      10.212      1.7807               14.127      0.0034494  3.3371           3.3976           3.4496           0.36239
+core_dc  ff_hot trim_code=7.0        100.51      3.4494      10.212      1.7807               14.127      0.0034494  3.3371           3.3976           3.4496           0.36239
+core_dc  ss_cold_high trim_code=0.0  18.587      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=1.0  28.065      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=2.0  37.763      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=3.0  47.78       2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=4.0  57.758      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=5.0  68.125      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=6.0  78.533      2.9119      16.642      2.644                19.177      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=7.0  89.031      2.9119      16.642      2.644                19.177      0.0029119  2.7825           2.8581           2.9122           0.57196
+core_dc  ff_hot_low trim_code=0.0    20.581      3.3288      10.927      1.7811               14.199      0.0033288  3.329            3.3894           3.4413           0.36217
+core_dc  ff_hot_low trim_code=1.0    30.186      3.3288      10.927      1.7811               14.199      0.0033288  3.329            3.3893           3.4412           0.36217
+core_dc  ff_hot_low trim_code=2.0    40.042      3.3287      10.927      1.7811               14.199      0.0033287  3.329            3.3893           3.4412           0.36217
+core_dc  ff_hot_low trim_code=3.0    50.177      3.3287      10.927      1.7812               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
+core_dc  ff_hot_low trim_code=4.0    60.285      3.3287      10.927      1.7812               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
+core_dc  ff_hot_low trim_code=5.0    70.791      3.3287      10.928      1.7813               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
+core_dc  ff_hot_low trim_code=6.0    81.407      3.3287      10.928      1.7812               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
+core_dc  ff_hot_low trim_code=7.0    92.192      3.3287      10.928      1.7813               14.199      0.0033287  3.3289           3.3893           3.4411           0.36217
+core_dc  ff_hot_wcs trim_code=0.0    21.838      3.4708      10.088      1.7474               14.129      0.0034708  3.3602           3.42             3.471            0.36172
+core_dc  ff_hot_wcs trim_code=1.0    32.481      3.4708      10.088      1.7474               14.129      0.0034708  3.3602           3.42             3.471            0.36172
+core_dc  ff_hot_wcs trim_code=2.0    43.506      3.4707      10.088      1.7474               14.129      0.0034707  3.3602           3.42             3.4709           0.36172
+core_dc  ff_hot_wcs trim_code=3.0    54.961      3.4707      10.088      1.7475               14.129      0.0034707  3.3602           3.4199           3.4709           0.36172
+core_dc  ff_hot_wcs trim_code=4.0    66.576      3.4707      10.089      1.7475               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
+core_dc  ff_hot_wcs trim_code=5.0    78.701      3.4707      10.089      1.7476               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
+core_dc  ff_hot_wcs trim_code=6.0    91.116      3.4707      10.089      1.7476               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
+core_dc  ff_hot_wcs trim_code=7.0    103.84      3.4707      10.089      1.7477               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
+core_dc  ss_cold_bcs trim_code=0.0   16.161      2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=1.0   24.148      2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=2.0   32.125      2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=3.0   40.163      2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=4.0   47.85       2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=5.0   55.587      2.7737      16.274      2.3277               19.443      0.0027737  2.774            2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=6.0   62.863      2.7737      16.274      2.3277               19.443      0.0027737  2.774            2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=7.0   69.26       2.7737      16.274      2.3276               19.443      0.0027737  2.774            2.8401           2.8908           0.57177
+=======  ==========================  ==========  ==========  ==========  ===================  ==========  =========  ===============  ===============  ===============  =======
+
+.. end trim_current

@@ -770,16 +770,20 @@ def sweep_grid(section: Section) -> Table:
 
 def trim_part(inputs: Inputs) -> list[str]:
     section = _need(inputs.sections, "pmos_sweep")
+    current = _need(inputs.sections, "trim_current")
     iip3, pmos, gain = {}, {}, {}
     for bench, where, figures in figures_of(section):
-        corner, code = _at(where, "trim_code")
-        # the first run holds the codes at tt; later runs redraw the legs
-        if corner != "tt" or code != int(code) or not 0 <= code <= 7:
+        # the first run holds the codes at tt; later runs redraw the legs,
+        # and the drive run names no code
+        if bench != "twotone":
             continue
-        if bench == "twotone" and int(code) not in iip3:
+        corner, code = _at(where, "trim_code")
+        if corner == "tt" and code == int(code) and 0 <= code <= 7 and int(code) not in iip3:
             iip3[int(code)] = _value(figures, "iip3_dbm", where)
             gain[int(code)] = _value(figures, "gain_db", where)
-        elif bench == "core_dc" and int(code) not in pmos:
+    for bench, where, figures in figures_of(current):
+        corner, code = _at(where, "trim_code")
+        if bench == "core_dc" and corner == "tt" and code == int(code) and 0 <= code <= 7:
             pmos[int(code)] = _value(figures, "id_pmos_ua", where)
     missing = [c for c in range(8) if c not in iip3 or c not in pmos]
     if missing:
@@ -787,7 +791,7 @@ def trim_part(inputs: Inputs) -> list[str]:
     rows = [[f"{code:03b}" + (" (default)" if code == DEFAULT_CODE else ""),
              f"{4 + 2 * code}", f"{pmos[code]:.1f}", f"{iip3[code]:.2f}", f"{gain[code]:.2f}"]
             for code in range(8)]
-    return [_generated_by(_record_name(section)), "",
+    return [_generated_by(f"{_record_name(section)} and {_record_name(current)}"), "",
             "The figures for each trim code at tt are below (TRIM2 is the high bit; a unit "
             "is 1.25 uA of PMOS bias leg; the core PMOS current is that of core_dc's copy of "
             "the core at the extracted stage's bias).", "",

@@ -135,6 +135,12 @@ STUDIES: dict[str, Study] = {
         ("iip3_dbm", "id_pmos_ua", "iip3_lower_dbm", "iip3_upper_dbm", "gain", "drive",
          "drive_phase_deg"),
         grid=("twotone", "iip3_dbm")),
+    "trim_current": Study(
+        "Core PMOS current by trim code",
+        "The core PMOS current (core_dc's copy of the core at the stage's bias) "
+        "at the eight trim codes, at the five corners and the crossings.",
+        (Run(("core_dc",), PLACES, at=CODES),),
+        ("id_pmos_ua", "id_core_ma")),
     "canceller_off": Study(
         "Canceller off",
         "The canceller bench (two-tone with CANCEL high, then low) beside the "

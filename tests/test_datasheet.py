@@ -207,9 +207,13 @@ def _sweep_section(codes=range(8)) -> str:
               f"{min(code / 10 - 0.3, 1 - code / 10):.2f}"] for code in codes]
     grid += [["24 units, trim_code=7.0", "0.20", "2.00", "0.20"],
              ["Best", "code", "24 units", ""]]
+    current = [["Bench", "Where", "id_pmos_ua"]]
+    current += [["core_dc", f"tt trim_code={code}.0", f"{40 + 5 * code:.1f}"] for code in codes]
     return "\n".join([".. record pmos_sweep", "", "Run on 2026-12-23 at commit 0000000.", "",
                       *_simple_table(rows), "", *_simple_table(grid), "",
-                      ".. end pmos_sweep", ""])
+                      ".. end pmos_sweep", "", ".. record trim_current", "",
+                      "Run on 2026-12-23 at commit 0000000.", "", *_simple_table(current), "",
+                      ".. end trim_current", ""])
 
 
 def test_trim_table_needs_all_eight_codes():
@@ -232,7 +236,7 @@ def test_trim_table_orders_the_codes_and_names_the_best():
 def test_sweep_without_its_grid_fails():
     text = _sweep_section()
     grid = text.rfind("\n", 0, text.index("\nRun  "))
-    cut  = text[:grid] + "\n\n.. end pmos_sweep\n"
+    cut  = text[:grid] + "\n\n" + text[text.index(".. end pmos_sweep"):]
     with pytest.raises(ValueError, match="0 grid tables"):
         datasheet.trim_part(SimpleNamespace(sections=read_sections(cut)))
 
