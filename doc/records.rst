@@ -1903,3 +1903,14 @@ core_dc  ss_cold_bcs trim_code=7.0   69.26       2.7737      16.274      2.3276 
 =======  ==========================  ==========  ==========  ==========  ===================  ==========  =========  ===============  ===============  ===============  =======
 
 .. end trim_current
+
+27. PMOS current sweep at low current
+-------------------------------------
+
+``make pmos_low_current``. Section 24 found IIP3 peaking at the low end of
+the PMOS current, below the trim's range, at ss_cold and ff_hot; this run
+fills in that end at 1, 3, 5 and 7 units.
+
+.. record pmos_low_current
+
+.. end pmos_low_current

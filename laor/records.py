@@ -135,6 +135,16 @@ STUDIES: dict[str, Study] = {
         ("iip3_dbm", "id_pmos_ua", "iip3_lower_dbm", "iip3_upper_dbm", "gain", "drive",
          "drive_phase_deg"),
         grid=("twotone", "iip3_dbm")),
+    "pmos_low_current": Study(
+        "PMOS current sweep at low current",
+        "Two-tone IIP3 of the drawn stage and the core PMOS current with the "
+        "always-on leg redrawn to 1 unit (laor.variants), at codes 000 to 011: "
+        "1, 3, 5 and 7 units, at the five corners. With section 24's 2, 4 and 6 "
+        "units and section 25's PMOS removed it maps the weak-inversion end.",
+        (Run(("twotone", "core_dc"), FIVE, at="trim_code=0,1,2,3", variant=Variant(legs=1),
+             label="1 + 2k units"),),
+        ("iip3_dbm", "id_pmos_ua", "iip3_lower_dbm", "iip3_upper_dbm"),
+        grid=("twotone", "iip3_dbm")),
     "trim_current": Study(
         "Core PMOS current by trim code",
         "The core PMOS current (core_dc's copy of the core at the stage's bias) "
