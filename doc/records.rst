@@ -149,46 +149,49 @@ Rows missed:
 Mismatch
 --------
 
-Twenty fixed-seed mismatch samples: two-tone IIP3 at the corner of least IIP3, and the core current of core_dc's copy of the core at the stage's bias, with the bias's draws and the copy's own.
+Twenty fixed-seed mismatch samples: two-tone IIP3 at the corner of least IIP3 (ff_cold) and at ff_hot, and the core current of core_dc's copy of the core at the stage's bias, with the bias's draws and the copy's own.
 
-Run on 2026-12-23 at commit 2634933 with uncommitted changes.
+Run on 2026-12-24 at commit bedce3c.
 
 Command::
 
-    signoff sim records/laor.records.toml twotone --corner ff_cold --samples 20 -j 8 --out build/records/mismatch_0
+    signoff sim records/laor.records.toml twotone --corner ff_cold,ff_hot --samples 20 -j 4 --out build/records/mismatch_0
 
-View: extracted. Wall time 196 s on 8 cores.
+View: extracted. Wall time 1730 s on 4 cores.
 
 =======  ================  =========================  ============================  ========================  =========================  =========================  =========================  ==========================  ===========================
 Bench    Where             iip3_dbm                   floor_dbc                     floor_margin_db           gain_db                    iip3_lower_dbm             iip3_upper_dbm             im3_dbc                     output_dbm
 =======  ================  =========================  ============================  ========================  =========================  =========================  =========================  ==========================  ===========================
-twotone  ff_cold           -5.14                      -109.21                       59.49                     14.52                      -5.14                      -5.06                      -49.72                      -15.48
-twotone  ff_cold mismatch  -5.93..-3.09(sigma 0.707)  -112.78..-105.63(sigma 1.78)  56.49..61.48(sigma 1.26)  14.14..14.95(sigma 0.227)  -5.93..-3.09(sigma 0.707)  -5.83..-3.08(sigma 0.689)  -53.82..-48.14(sigma 1.41)  -15.86..-15.05(sigma 0.227)
+twotone  ff_cold           -5.4                       -106.69                       57.49                     14.47                      -5.4                       -5.4                       -49.2                       -15.53
+twotone  ff_hot            -1.88                      -118.99                       62.74                     14.02                      -1.88                      -1.78                      -56.25                      -15.98
+twotone  ff_cold mismatch  -6.82..-4.47(sigma 0.668)  -111.82..-102.89(sigma 2.05)  54.12..60.76(sigma 1.49)  14.02..15.14(sigma 0.333)  -6.82..-4.38(sigma 0.68)   -6.77..-4.47(sigma 0.657)  -51.06..-46.37(sigma 1.34)  -15.98..-14.86(sigma 0.333)
+twotone  ff_hot mismatch   -2.96..-0.46(sigma 0.544)  -121.57..-117.63(sigma 1.08)  61.96..65.83(sigma 1.06)  13.67..14.6(sigma 0.282)   -2.96..-0.46(sigma 0.544)  -2.87..-0.36(sigma 0.546)  -59.08..-54.08(sigma 1.09)  -16.33..-15.4(sigma 0.282)
 =======  ================  =========================  ============================  ========================  =========================  =========================  =========================  ==========================  ===========================
 
 Rows missed:
 
-- row iip3_typical, missed: -5.14 dBm (at least -4) at ff_cold
+- row iip3_typical, missed: -5.4 dBm (at least -4) at ff_cold; 2 values from -5.4 to -1.88, 1 outside
+- row iip3_drawn, missed: -5.4 dBm (at least -2) at ff_cold; 2 values from -5.4 to -1.88, 1 outside
 
 Command::
 
-    signoff sim records/laor.records.toml core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 -j 8 --out build/records/mismatch_1
+    signoff sim records/laor.records.toml core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 -j 4 --out build/records/mismatch_1
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 22 s on 8 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 77 s on 4 cores.
 
 =======  ================  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ==========================  ===============================
 Bench    Where             id_core_ma                   a3_over_a1                   core_vdd_spread_pct           gm_over_id                   id_core                               id_core_1v08_ma              id_core_1v20_ma              id_core_1v32_ma              id_pmos_ua                  vg_bias
 =======  ================  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ==========================  ===============================
-core_dc  tt                3.0875                       15.039                       2.0427                        16.301                       0.0030875                             3.0246                       3.0877                       3.1396                       59.158                      0.47556
-core_dc  ss_cold           2.7752                       16.69                        2.6385                        19.444                       0.0027752                             2.7755                       2.8507                       2.9047                       57.697                      0.57114
-core_dc  ss_hot            3.1061                       11.811                       2.3273                        15.027                       0.0031061                             3.1063                       3.1803                       3.2341                       57.074                      0.47905
-core_dc  ff_cold           3.0707                       15.932                       1.9173                        17.837                       0.0030707                             2.9647                       3.0226                       3.0709                       61.575                      0.46425
-core_dc  ff_hot            3.4494                       10.211                       1.7804                        14.127                       0.0034494                             3.337                        3.3975                       3.4496                       59.574                      0.36238
-core_dc  tt mismatch       2.8259..3.4254(sigma 0.129)  14.253..15.804(sigma 0.347)  1.9614..2.1493(sigma 0.055)   15.906..16.629(sigma 0.16)   0.0028259..0.0034254(sigma 0.000129)  2.7654..3.3556(sigma 0.126)  2.8261..3.4257(sigma 0.129)  2.8757..3.4826(sigma 0.131)  50.977..68.418(sigma 4.36)  0.4721..0.47859(sigma 0.00177)
-core_dc  ss_cold mismatch  2.5241..3.0828(sigma 0.12)   15.432..18.558(sigma 0.751)  2.3334..3.1524(sigma 0.199)   18.907..19.918(sigma 0.219)  0.0025241..0.0030828(sigma 0.00012)   2.5244..3.0831(sigma 0.12)   2.6017..3.1674(sigma 0.123)  2.6548..3.2269(sigma 0.125)  52.61..65.79(sigma 3.62)    0.56804..0.57424(sigma 0.0017)
-core_dc  ss_hot mismatch   2.8277..3.4261(sigma 0.132)  11.022..12.77(sigma 0.368)   2.1221..2.7977(sigma 0.158)   14.646..15.405(sigma 0.18)   0.0028277..0.0034261(sigma 0.000132)  2.8279..3.4263(sigma 0.132)  2.8955..3.5249(sigma 0.138)  2.9461..3.5859(sigma 0.141)  52.761..61.692(sigma 2.6)   0.47539..0.48248(sigma 0.00192)
-core_dc  ff_cold mismatch  2.8244..3.4238(sigma 0.128)  14.838..17.506(sigma 0.609)  1.8341..2.0237(sigma 0.0507)  17.384..18.139(sigma 0.168)  0.0028244..0.0034238(sigma 0.000128)  2.7219..3.3072(sigma 0.124)  2.7781..3.371(sigma 0.127)   2.8247..3.4241(sigma 0.128)  49.96..76.886(sigma 6.79)   0.46122..0.46714(sigma 0.00165)
-core_dc  ff_hot mismatch   3.1812..3.8038(sigma 0.135)  9.4301..11.01(sigma 0.324)   1.738..1.8244(sigma 0.0247)   13.834..14.377(sigma 0.132)  0.0031812..0.0038038(sigma 0.000135)  3.0755..3.6791(sigma 0.131)  3.1324..3.7466(sigma 0.133)  3.1814..3.804(sigma 0.135)   49.139..72.798(sigma 6.01)  0.35851..0.36535(sigma 0.00182)
+core_dc  tt                3.0874                       15.039                       2.0426                        16.301                       0.0030874                             3.0246                       3.0877                       3.1396                       58.349                      0.47556
+core_dc  ss_cold           2.7752                       16.69                        2.6386                        19.444                       0.0027752                             2.7755                       2.8507                       2.9048                       48.741                      0.57114
+core_dc  ss_hot            3.1061                       11.811                       2.3259                        15.027                       0.0031061                             3.1063                       3.1803                       3.2341                       54.004                      0.47905
+core_dc  ff_cold           3.0707                       15.932                       1.9174                        17.837                       0.0030707                             2.9647                       3.0226                       3.071                        63.843                      0.46425
+core_dc  ff_hot            3.4495                       10.212                       1.7806                        14.127                       0.0034495                             3.3371                       3.3976                       3.4497                       65.135                      0.36239
+core_dc  tt mismatch       2.7616..3.4415(sigma 0.157)  14.251..16.248(sigma 0.492)  1.9596..2.1246(sigma 0.0419)  15.869..16.721(sigma 0.199)  0.0027616..0.0034415(sigma 0.000157)  2.704..3.3711(sigma 0.154)   2.7618..3.4418(sigma 0.157)  2.8091..3.4993(sigma 0.16)   52.306..68.769(sigma 4.35)  0.47318..0.48159(sigma 0.00218)
+core_dc  ss_cold mismatch  2.4723..3.1381(sigma 0.148)  13.418..18.615(sigma 1.25)   2.3742..2.9932(sigma 0.171)   18.795..20.009(sigma 0.272)  0.0024723..0.0031381(sigma 0.000148)  2.4726..3.1385(sigma 0.148)  2.5433..3.2262(sigma 0.153)  2.5932..3.2872(sigma 0.156)  43.106..57.922(sigma 4.06)  0.56888..0.5768(sigma 0.00205)
+core_dc  ss_hot mismatch   2.7651..3.4432(sigma 0.159)  11.135..13.1(sigma 0.438)    2.1782..2.7199(sigma 0.14)    14.647..15.611(sigma 0.233)  0.002765..0.0034432(sigma 0.000159)   2.7652..3.4434(sigma 0.159)  2.8298..3.5361(sigma 0.165)  2.8783..3.5967(sigma 0.168)  50.001..61.865(sigma 2.97)  0.47636..0.48562(sigma 0.00231)
+core_dc  ff_cold mismatch  2.7485..3.4329(sigma 0.16)   13..17.302(sigma 1.06)       1.8351..1.9806(sigma 0.0391)  17.328..18.169(sigma 0.208)  0.0027485..0.0034329(sigma 0.00016)   2.6514..3.3154(sigma 0.154)  2.7046..3.3798(sigma 0.157)  2.7488..3.4332(sigma 0.16)   53.449..79.966(sigma 6.89)  0.46202..0.46995(sigma 0.00205)
+core_dc  ff_hot mismatch   3.1048..3.7954(sigma 0.164)  9.5748..11.27(sigma 0.371)   1.7589..1.8176(sigma 0.017)   13.824..14.516(sigma 0.174)  0.0031048..0.0037954(sigma 0.000164)  3.003..3.6712(sigma 0.159)   3.0579..3.7383(sigma 0.161)  3.105..3.7957(sigma 0.164)   56.263..79.725(sigma 6.07)  0.35992..0.36853(sigma 0.00225)
 =======  ================  ===========================  ===========================  ============================  ===========================  ====================================  ===========================  ===========================  ===========================  ==========================  ===============================
 
 .. end mismatch
@@ -1912,5 +1915,80 @@ the PMOS current, below the trim's range, at ss_cold and ff_hot; this run
 fills in that end at 1, 3, 5 and 7 units.
 
 .. record pmos_low_current
+
+PMOS current sweep at low current
+---------------------------------
+
+Two-tone IIP3 of the drawn stage and the core PMOS current with the always-on leg redrawn to 1 unit (laor.variants), at codes 000 to 011: 1, 3, 5 and 7 units, at the five corners. With section 24's 2, 4 and 6 units and section 25's PMOS removed it maps the weak-inversion end.
+
+Run on 2026-12-24 at commit bedce3c.
+
+Command::
+
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/pmos_low_current_0 --at trim_code=0,1,2,3 -D amp=build/records/pmos_low_current_0_amp/laor_amp.spice -D extracted=build/records/pmos_low_current_0_amp/laor_amp.sim.spice
+
+View: extracted laor_amp, laor_core on the schematic. Wall time 958 s on 4 cores.
+
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+twotone  tt trim_code=0.0       -1.78                 -1.78           -1.75                                            -109.22    52.78            14.76                                                                                          -56.44   -15.24
+twotone  tt trim_code=1.0       1.28                  1.28            1.35                                             -97.21     34.65            14.63                                                                                          -62.56   -15.37
+twotone  tt trim_code=2.0       0.25                  0.25            0.26                                             -98.37     37.88            14.51                                                                                          -60.5    -15.49
+twotone  tt trim_code=3.0       -0.6                  -0.55           -0.6                                             -103.23    44.42            14.41                                                                                          -58.81   -15.59
+twotone  ss_cold trim_code=0.0  -1.61                 -1.61           -1.58                                            -101.13    44.35            15.21                                                                                          -56.78   -14.79
+twotone  ss_cold trim_code=1.0  -3.81                 -3.81           -3.72                                            -91.2      38.83            15.04                                                                                          -52.37   -14.96
+twotone  ss_cold trim_code=2.0  -4.69                 -4.69           -4.63                                            -95.03     44.4             14.91                                                                                          -50.63   -15.09
+twotone  ss_cold trim_code=3.0  -4.83                 -4.83           -4.81                                            -101.66    51.31            14.8                                                                                           -50.35   -15.2
+twotone  ss_hot trim_code=0.0   -2.1                  -2.1            -2.08                                            -116.51    60.71            14.24                                                                                          -55.8    -15.76
+twotone  ss_hot trim_code=1.0   -0.18                 -0.18           -0.18                                            -101.42    41.79            14.14                                                                                          -59.63   -15.86
+twotone  ss_hot trim_code=2.0   1.1                   1.15            1.1                                              -99.13     36.92            14.06                                                                                          -62.21   -15.94
+twotone  ss_hot trim_code=3.0   1.7                   1.91            1.7                                              -100.81    37.41            13.98                                                                                          -63.41   -16.02
+twotone  ff_cold trim_code=0.0  -0.99                 -0.99           -0.9                                             -102.14    44.11            15.23                                                                                          -58.03   -14.77
+twotone  ff_cold trim_code=1.0  -4.52                 -4.52           -4.44                                            -95.43     44.47            15.03                                                                                          -50.96   -14.97
+twotone  ff_cold trim_code=2.0  -5.55                 -5.55           -5.49                                            -101.26    52.35            14.88                                                                                          -48.91   -15.12
+twotone  ff_cold trim_code=3.0  -5.82                 -5.82           -5.78                                            -109.19    60.84            14.75                                                                                          -48.35   -15.25
+twotone  ff_hot trim_code=0.0   4.99                  4.99            5.87                                             -111.98    41.99            14.51                                                                                          -69.99   -15.49
+twotone  ff_hot trim_code=1.0   2.42                  2.42            2.66                                             -103.14    38.3             14.42                                                                                          -64.84   -15.58
+twotone  ff_hot trim_code=2.0   0.01                  0.01            0.12                                             -102.62    42.6             14.33                                                                                          -60.02   -15.67
+twotone  ff_hot trim_code=3.0   -1.08                 -1.08           -0.99                                            -105.75    47.91            14.23                                                                                          -57.84   -15.77
+core_dc  tt trim_code=0.0                 5.3735                                      15.039      2.0425                                                    16.301      0.0030875  3.0247           3.0877           3.1397           3.0875                           0.47556
+core_dc  tt trim_code=1.0                 14.615                                      15.039      2.0426                                                    16.301      0.0030875  3.0246           3.0877           3.1396           3.0875                           0.47556
+core_dc  tt trim_code=2.0                 23.957                                      15.039      2.0426                                                    16.301      0.0030875  3.0246           3.0877           3.1396           3.0875                           0.47556
+core_dc  tt trim_code=3.0                 33.589                                      15.039      2.0426                                                    16.301      0.0030875  3.0246           3.0877           3.1396           3.0875                           0.47556
+core_dc  ss_cold trim_code=0.0            4.2205                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=1.0            12.228                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=2.0            20.305                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=3.0            28.542                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_hot trim_code=0.0             5.2027                                      11.81       2.3258                                                    15.027      0.0031062  3.1064           3.1804           3.2342           3.1061                           0.47905
+core_dc  ss_hot trim_code=1.0             13.835                                      11.81       2.3258                                                    15.027      0.0031061  3.1064           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=2.0             22.549                                      11.81       2.3259                                                    15.027      0.0031061  3.1064           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=3.0             31.481                                      11.811      2.3259                                                    15.027      0.0031061  3.1064           3.1803           3.2341           3.1061                           0.47905
+core_dc  ff_cold trim_code=0.0            5.7697                                      15.932      1.9172                                                    17.837      0.0030708  2.9647           3.0227           3.0711           3.0708                           0.46425
+core_dc  ff_cold trim_code=1.0            15.739                                      15.932      1.9173                                                    17.837      0.0030708  2.9647           3.0227           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=2.0            25.888                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0227           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=3.0            36.419                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_hot trim_code=0.0             8.5325                                      10.211      1.7804                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=1.0             16.973                                      10.211      1.7804                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=2.0             26.978                                      10.211      1.7805                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=3.0             37.531                                      10.211      1.7805                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
+
+Rows missed:
+
+- row iip3_typical, missed: -5.82 dBm (at least -4) at ff_cold trim_code=3.0; 20 values from -5.82 to 4.99, 5 outside
+- row iip3_drawn, missed: -5.82 dBm (at least -2) at ff_cold trim_code=3.0; 20 values from -5.82 to 4.99, 7 outside
+
+twotone's iip3_dbm by run and corner; the last line names the line of the highest value at each corner:
+
+===========================  ===========================  ===========================  ===========================  ===========================  ===========================  =====
+Run                          tt                           ss_cold                      ss_hot                       ff_cold                      ff_hot                       Worst
+===========================  ===========================  ===========================  ===========================  ===========================  ===========================  =====
+1 + 2k units, trim_code=0.0  -1.78                        -1.61                        -2.10                        -0.99                        4.99                         -2.10
+1 + 2k units, trim_code=1.0  1.28                         -3.81                        -0.18                        -4.52                        2.42                         -4.52
+1 + 2k units, trim_code=2.0  0.25                         -4.69                        1.10                         -5.55                        0.01                         -5.55
+1 + 2k units, trim_code=3.0  -0.60                        -4.83                        1.70                         -5.82                        -1.08                        -5.82
+Best                         1 + 2k units, trim_code=1.0  1 + 2k units, trim_code=0.0  1 + 2k units, trim_code=3.0  1 + 2k units, trim_code=0.0  1 + 2k units, trim_code=0.0
+===========================  ===========================  ===========================  ===========================  ===========================  ===========================  =====
 
 .. end pmos_low_current
