@@ -380,7 +380,7 @@ N 2700 330 2700 350 {lab=VSS}
 C {lab_pin.sym} 2700 350 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {RREFERENCE1..9: RSENSE's unit in series, about 24 kohm} 2100 550 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
-mirror legs, unit 0.3u/4u = IREF/8
+mirror legs, finger 0.3u/4u = IREF/12
 ----------------------------------------} 3500 -1400 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -1100 0 0 {name=MENABLE
 l=0.13u
@@ -401,8 +401,8 @@ C {lab_pin.sym} 3700 -1100 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {common leg switch; wide for a small drop} 3790 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -800 0 0 {name=MLEG
 l=4u
-w=1.2u
-ng=4
+w=0.6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -415,8 +415,9 @@ N 3620 -770 3620 -730 {lab=VSS}
 C {lab_pin.sym} 3620 -730 0 1 {name=l69 sig_type=std_logic lab=VSS}
 N 3620 -800 3700 -800 {lab=VSS}
 C {lab_pin.sym} 3700 -800 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {4 units: 0.5 x IREF, always on; code 100 gives
-1.5 x IREF = 15 uA, code 000 0.5 x and code 111 2.25 x} 3790 -830 0 0 0.25 0.25 {layer=8}
+T {2 fingers: IREF/6, always on; code 100 gives
+1.5 x IREF = 15 uA, code 000 IREF/6 and code 111 2.5 x:
+the drawn stage's best is near code 000 when cold} 3790 -830 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
 trim legs
 ----------------------------------------} 4500 -1400 0 0 0.3 0.3 {layer=4}
@@ -439,8 +440,8 @@ C {lab_pin.sym} 4700 -1100 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {TRIM0 high: leg on; 1u for a small drop} 4790 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -800 0 0 {name=MLEG0
 l=4u
-w=0.6u
-ng=2
+w=1.2u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -453,7 +454,7 @@ N 4620 -770 4620 -730 {lab=VSS}
 C {lab_pin.sym} 4620 -730 0 1 {name=l77 sig_type=std_logic lab=VSS}
 N 4620 -800 4700 -800 {lab=VSS}
 C {lab_pin.sym} 4700 -800 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {2 units: 0.25 x IREF} 4790 -830 0 0 0.25 0.25 {layer=8}
+T {4 fingers: IREF/3} 4790 -830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -1100 0 0 {name=MTRIM1
 l=0.13u
 w=1u
@@ -473,8 +474,8 @@ C {lab_pin.sym} 5700 -1100 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {TRIM1 high: leg on; 1u for a small drop} 5790 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -800 0 0 {name=MLEG1
 l=4u
-w=1.2u
-ng=4
+w=2.4u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -487,7 +488,7 @@ N 5620 -770 5620 -730 {lab=VSS}
 C {lab_pin.sym} 5620 -730 0 1 {name=l85 sig_type=std_logic lab=VSS}
 N 5620 -800 5700 -800 {lab=VSS}
 C {lab_pin.sym} 5700 -800 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {4 units: 0.5 x IREF} 5790 -830 0 0 0.25 0.25 {layer=8}
+T {8 fingers: 2/3 x IREF} 5790 -830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -1100 0 0 {name=MTRIM2
 l=0.13u
 w=1u
@@ -507,8 +508,8 @@ C {lab_pin.sym} 6700 -1100 0 1 {name=l90 sig_type=std_logic lab=VSS}
 T {TRIM2 high: leg on; 1u for a small drop} 6790 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -800 0 0 {name=MLEG2
 l=4u
-w=2.4u
-ng=8
+w=4.8u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -521,7 +522,7 @@ N 6620 -770 6620 -730 {lab=VSS}
 C {lab_pin.sym} 6620 -730 0 1 {name=l93 sig_type=std_logic lab=VSS}
 N 6620 -800 6700 -800 {lab=VSS}
 C {lab_pin.sym} 6700 -800 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {8 units: 1.0 x IREF} 6790 -830 0 0 0.25 0.25 {layer=8}
+T {16 fingers: 4/3 x IREF} 6790 -830 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
 disable: ENB or CANCELB high
 ----------------------------------------} 4500 -500 0 0 0.3 0.3 {layer=4}
@@ -743,8 +744,8 @@ T {RSHIFT1..8: 3.75 uA through 8 x RSOURCE lifts PB, and so PG,
 over PR by the replica's 30 uA times RSOURCE, whatever the sheet} 100 1550 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -500 0 0 {name=MDIODE
 l=4u
-w=2.4u
-ng=8
+w=3.6u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -757,5 +758,5 @@ N 3620 -470 3620 -430 {lab=VSS}
 C {lab_pin.sym} 3620 -430 0 1 {name=l332 sig_type=std_logic lab=VSS}
 N 3620 -500 3700 -500 {lab=VSS}
 C {lab_pin.sym} 3700 -500 0 1 {name=l333 sig_type=std_logic lab=VSS}
-T {8 units take PREF's 10 uA from laor_bias: the legs
+T {12 fingers take PREF's 10 uA from laor_bias: the legs
 mirror a current drawn beside them, not a gate voltage} 3790 -530 0 0 0.25 0.25 {layer=8}

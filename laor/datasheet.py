@@ -751,7 +751,8 @@ def _record_name(section: Section) -> str:
             f"run on {section.run_on}: {runs})")
 
 
-DEFAULT_CODE = 4
+DEFAULT_CODE  = 4
+LEG_FINGER_UA = 10 / 12   # one leg finger: IREF/12
 
 
 def _code_line(label: str) -> int | None:
@@ -789,13 +790,14 @@ def trim_part(inputs: Inputs) -> list[str]:
     if missing:
         raise ValueError(f"pmos_sweep record: no figures at tt for codes {missing}")
     rows = [[f"{code:03b}" + (" (default)" if code == DEFAULT_CODE else ""),
-             f"{4 + 2 * code}", f"{pmos[code]:.1f}", f"{iip3[code]:.2f}", f"{gain[code]:.2f}"]
+             f"{LEG_FINGER_UA * (2 + 4 * code):.2f}", f"{pmos[code]:.1f}", f"{iip3[code]:.2f}",
+             f"{gain[code]:.2f}"]
             for code in range(8)]
     return [_generated_by(f"{_record_name(section)} and {_record_name(current)}"), "",
-            "The figures for each trim code at tt are below (TRIM2 is the high bit; a unit "
-            "is 1.25 uA of PMOS bias leg; the core PMOS current is that of core_dc's copy of "
-            "the core at the extracted stage's bias).", "",
-            *rst_table(["TRIM2..0", "Leg units", "Core PMOS (uA)", "IIP3 (dBm)",
+            "The figures for each trim code at tt are below (TRIM2 is the high bit; the leg "
+            "current is that of the PMOS bias legs at an IREF of 10 uA; the core PMOS current "
+            "is that of core_dc's copy of the core at the extracted stage's bias).", "",
+            *rst_table(["TRIM2..0", "Legs (uA)", "Core PMOS (uA)", "IIP3 (dBm)",
                         "Gain (dB)"], rows), "",
             *best_code_lines(section)]
 

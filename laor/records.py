@@ -105,9 +105,9 @@ MOS_SIZE  = tuple(CardEdit("sg13g2_moslv_mismatch.lib", f"sg13g2_lv_{kind}_{term
 RESISTOR  = tuple(CardEdit("resistors_mod_mismatch.lib", term, 0.0, count=3)
                   for term in ("smm_rsh", "smm_w", "smm_l"))
 
-# The PMOS bias legs: the trim's eight codes (code k is 4 + 2k units of
-# 1.25 uA, code 100 12 units), then past its ends with the always-on leg
-# redrawn: 2 units at code 000, and 24 and 32 units at code 111.
+# The PMOS bias legs: the trim's eight codes (code k is 2 + 4k fingers of
+# IREF/12, 0.83 uA each; code 100 18 fingers, 15 uA), then past its ends
+# with the always-on leg redrawn: 1 finger at code 000, and 20 at code 111.
 CODES    = "trim_code=0,1,2,3,4,5,6,7"
 PLACES   = f"{FIVE},{CROSSINGS}"
 
@@ -116,34 +116,24 @@ STUDIES: dict[str, Study] = {
         "PMOS current sweep",
         "Two-tone IIP3 of the drawn stage and the core PMOS current (core_dc's "
         "copy of the core at the stage's bias) at the eight trim codes (code k "
-        "gives 4 + 2k units of the PMOS bias legs, code 100 the default 12) at "
+        "gives 2 + 4k fingers of the PMOS bias legs, IREF/12 each; code 100 the "
+        "default 18, 15 uA) at "
         "the five corners, and at codes 000, 100 and 111 at the crossings "
         "(ff_hot_low is ff at 1.08 V and 105 C); past the trim's ends at the "
         "five corners, with the always-on "
         "leg redrawn alike in laor_amp's schematic and merged extraction "
-        "(laor.variants): 2 units at code 000, and 24 and 32 units at code 111; "
+        "(laor.variants): 1 finger at code 000 (0.83 uA of legs), and 20 at code "
+        "111 (40 uA); "
         "and the drive c = v_sg / v_g at 915 MHz in magnitude and phase.",
         (Run(("twotone", "core_dc"), FIVE, at=CODES, label="code"),
          Run(("twotone", "core_dc"), CROSSINGS, at="trim_code=0,4,7", label="code"),
-         Run(("twotone", "core_dc"), FIVE, at="trim_code=0", variant=Variant(legs=2),
-             label="2 units"),
-         Run(("twotone", "core_dc"), FIVE, at="trim_code=7", variant=Variant(legs=10),
-             label="24 units"),
-         Run(("twotone", "core_dc"), FIVE, at="trim_code=7", variant=Variant(legs=18),
-             label="32 units"),
+         Run(("twotone", "core_dc"), FIVE, at="trim_code=0", variant=Variant(legs=1),
+             label="0.83 uA"),
+         Run(("twotone", "core_dc"), FIVE, at="trim_code=7", variant=Variant(legs=20),
+             label="40 uA"),
          Run(("drive",), PLACES, label="drive")),
         ("iip3_dbm", "id_pmos_ua", "iip3_lower_dbm", "iip3_upper_dbm", "gain", "drive",
          "drive_phase_deg"),
-        grid=("twotone", "iip3_dbm")),
-    "pmos_low_current": Study(
-        "PMOS current sweep at low current",
-        "Two-tone IIP3 of the drawn stage and the core PMOS current with the "
-        "always-on leg redrawn to 1 unit (laor.variants), at codes 000 to 011: "
-        "1, 3, 5 and 7 units, at the five corners. With section 24's 2, 4 and 6 "
-        "units and section 25's PMOS removed it maps the weak-inversion end.",
-        (Run(("twotone", "core_dc"), FIVE, at="trim_code=0,1,2,3", variant=Variant(legs=1),
-             label="1 + 2k units"),),
-        ("iip3_dbm", "id_pmos_ua", "iip3_lower_dbm", "iip3_upper_dbm"),
         grid=("twotone", "iip3_dbm")),
     "trim_current": Study(
         "Core PMOS current by trim code",

@@ -3,7 +3,7 @@
 # ============================================================================
 """Copies of laor_amp's schematic netlist and of its merged extraction with
 one canceller part changed alike in both, so that signoff's device check
-still pairs them: the PMOS bias's always-on leg in units of 0.3 um, the
+still pairs them: the PMOS bias's always-on leg in fingers of 0.3 um, the
 core PMOS removed, or C_c or C_b redrawn square. For recorded sweeps only;
 the product's netlists are never edited.
 
@@ -30,7 +30,7 @@ class VariantError(ValueError):
 
 @dataclass(frozen=True)
 class Variant:
-    legs:        int | None   = None    # always-on leg units
+    legs:        int | None   = None    # always-on leg fingers
     remove_pmos: bool         = False
     cc_um:       float | None = None    # C_c side
     cb_um:       float | None = None    # C_b side

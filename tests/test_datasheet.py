@@ -226,7 +226,7 @@ def test_trim_table_orders_the_codes_and_names_the_best():
     lines = datasheet.trim_part(SimpleNamespace(sections=read_sections(_sweep_section())))
     body  = [line for line in lines if line[:3] in {f"{c:03b}" for c in range(8)}]
     assert [line.split()[0] for line in body] == [f"{c:03b}" for c in range(8)]
-    assert body[4].split()[:6] == ["100", "(default)", "12", "60.0", "0.10", "14.40"]
+    assert body[4].split()[:6] == ["100", "(default)", "15.00", "60.0", "0.10", "14.40"]
     best = {line.split()[0]: line.split()[1:] for line in lines
             if line.split()[:1] in (["tt"], ["ff_hot"])}
     assert best["tt"] == ["111", "0.40", "0.10", "none"]
