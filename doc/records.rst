@@ -1910,9 +1910,13 @@ core_dc  ss_cold_bcs trim_code=7.0   69.26       2.7737      16.274      2.3276 
 27. PMOS current sweep at low current
 -------------------------------------
 
-``make pmos_low_current``. Section 24 found IIP3 peaking at the low end of
-the PMOS current, below the trim's range, at ss_cold and ff_hot; this run
-fills in that end at 1, 3, 5 and 7 units.
+Section 24 found IIP3 peaking at the low end of the PMOS current, below
+the trim's range, at ss_cold and ff_hot; this run filled in that end at 1,
+3, 5 and 7 units of the first trim (a unit 1.25 uA of leg, the default 12
+units). It led to the trim of today (code k gives 2 + 4k fingers of
+IREF/12, down to 1.67 uA of leg at code 000), whose PMOS sweep of section 24
+covers that end, so the study is no longer run: its command is that of
+``python3 -m laor.records pmos_low_current`` at the commit named below.
 
 .. record pmos_low_current
 
@@ -1992,3 +1996,16 @@ Best                         1 + 2k units, trim_code=1.0  1 + 2k units, trim_cod
 ===========================  ===========================  ===========================  ===========================  ===========================  ===========================  =====
 
 .. end pmos_low_current
+
+28. Drawn stage against the schematic
+-------------------------------------
+
+``make drawn_against_schematic``. The canceller is centred on the schematic
+and misses on the drawn stage (design review, E1). This run sets the
+schematic beside the drawn stage, and the drawn stage with PG's wiring
+capacitance to OUT and VSS (14.8 and 30.7 fF) taken out of its extraction,
+which shows what share of the gap that wiring makes.
+
+.. record drawn_against_schematic
+
+.. end drawn_against_schematic

@@ -4,10 +4,12 @@
 """Copies of laor_amp's schematic netlist and of its merged extraction with
 one canceller part changed alike in both, so that signoff's device check
 still pairs them: the PMOS bias's always-on leg in fingers of 0.3 um, the
-core PMOS removed, or C_c or C_b redrawn square. For recorded sweeps only;
-the product's netlists are never edited.
+core PMOS removed, or C_c or C_b redrawn square; or PG's wiring to OUT and
+VSS taken out of the extraction alone. For recorded sweeps only; the
+product's netlists are never edited.
 
     python3 -m laor.variants OUT --legs 16 [--remove-pmos] [--cc 4.2] [--cb 2.5]
+                             [--no-pg-wiring]
 """
 
 from __future__ import annotations
@@ -34,6 +36,7 @@ class Variant:
     remove_pmos: bool         = False
     cc_um:       float | None = None    # C_c side
     cb_um:       float | None = None    # C_b side
+    pg_wiring:   bool         = True    # False: PG's wiring caps removed
 
     def label(self) -> str:
         parts = []
@@ -45,6 +48,8 @@ class Variant:
             parts.append(f"cc={self.cc_um:g}um")
         if self.cb_um is not None:
             parts.append(f"cb={self.cb_um:g}um")
+        if not self.pg_wiring:
+            parts.append("pg_wiring=removed")
         return ",".join(parts) or "as drawn"
 
 
@@ -61,6 +66,8 @@ CC   = (r"^XCC PG G cap_cmim .*$",
         r"^X\w+ (?:pg G|G pg) cap_cmim .*$")
 CB   = (r"^XCB PG OUT cap_cmim .*$",
         r"^X\w+ (?:pg OUT|OUT pg) cap_cmim .*$")
+# the extraction's wiring capacitors from PG to OUT and to VSS
+PG_WIRING = (r"^Cw\w* (?:OUT pg|pg OUT) \S+$", r"^Cw\w* (?:VSS pg|pg VSS) \S+$")
 
 
 def _one(text: str, pattern: str) -> re.Match:
@@ -88,7 +95,7 @@ def apply(schematic: str, extracted: str, variant: Variant) -> tuple[str, str]:
     for index, text in enumerate(texts):
         if variant.legs is not None:
             if variant.legs < 1:
-                raise VariantError("the always-on leg needs at least one unit")
+                raise VariantError("the always-on leg needs at least one finger")
             if index == 0:
                 text = _replace(text, LEG[0], lambda line: _set(_set(
                     line, "w", f"{UNIT_UM * variant.legs:.4g}u"), "ng", str(variant.legs)))
@@ -100,6 +107,9 @@ def apply(schematic: str, extracted: str, variant: Variant) -> tuple[str, str]:
             if side is not None:
                 text = _replace(text, patterns[index], lambda line: _set(_set(
                     line, "w", f"{side:g}u"), "l", f"{side:g}u"))
+        if not variant.pg_wiring and index == 1:
+            for pattern in PG_WIRING:
+                text = _replace(text, pattern, lambda line: "* removed: " + line)
         texts[index] = text
     return texts[0], texts[1]
 
@@ -122,8 +132,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--remove-pmos", action="store_true")
     parser.add_argument("--cc", type=float, help="C_c side in um")
     parser.add_argument("--cb", type=float, help="C_b side in um")
+    parser.add_argument("--no-pg-wiring", action="store_true")
     args = parser.parse_args(argv)
-    paths = write(args.out, Variant(args.legs, args.remove_pmos, args.cc, args.cb))
+    paths = write(args.out, Variant(args.legs, args.remove_pmos, args.cc, args.cb,
+                                    not args.no_pg_wiring))
     print(" ".join(str(path) for path in paths))
     return 0
 

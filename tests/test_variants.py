@@ -22,6 +22,9 @@ X21 VSS PREF xpbias_leg VSS sg13_lv_nmos w=0.3u l=4u ng=1 m=8 as=0.057p
 X867 VSS PREF xpbias_t0 VSS sg13_lv_nmos w=0.3u l=4u ng=1 m=1 as=0.102p
 X257 pg OUT cap_cmim l=2u w=2u
 X495 pg G cap_cmim l=3.6u w=3.6u
+Cw67 OUT pg 1.48242e-14
+Cw219 VSS pg 3.06558e-14
+Cw36 G pg 1.1e-15
 .ends
 """
 
@@ -45,6 +48,14 @@ def test_capacitors_redrawn_square():
     assert "XCC PG G cap_cmim w=4.2u l=4.2u" in schematic
     assert "X495 pg G cap_cmim l=4.2u w=4.2u" in extracted
     assert "X257 pg OUT cap_cmim l=1.5u w=1.5u" in extracted
+
+
+def test_pg_wiring_leaves_the_extraction_alone():
+    schematic, extracted = apply(SCHEMATIC, EXTRACTED, Variant(pg_wiring=False))
+    assert schematic == SCHEMATIC
+    assert "* removed: Cw67 OUT pg" in extracted
+    assert "* removed: Cw219 VSS pg" in extracted
+    assert "\nCw36 G pg 1.1e-15" in extracted
 
 
 def test_a_missing_line_fails():
