@@ -380,7 +380,7 @@ N 2700 330 2700 350 {lab=VSS}
 C {lab_pin.sym} 2700 350 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {RREFERENCE1..9: RSENSE's unit in series, about 24 kohm} 2100 550 0 0 0.25 0.25 {layer=8}
 T {----------------------------------------
-mirror legs, finger 0.3u/4u = IREF/12
+mirror legs, finger 0.2u/4u = IREF/12
 ----------------------------------------} 3500 -1400 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -1100 0 0 {name=MENABLE
 l=0.13u
@@ -401,7 +401,7 @@ C {lab_pin.sym} 3700 -1100 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {common leg switch; wide for a small drop} 3790 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -800 0 0 {name=MLEG
 l=4u
-w=0.6u
+w=0.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -440,7 +440,7 @@ C {lab_pin.sym} 4700 -1100 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {TRIM0 high: leg on; 1u for a small drop} 4790 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -800 0 0 {name=MLEG0
 l=4u
-w=1.2u
+w=0.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -474,7 +474,7 @@ C {lab_pin.sym} 5700 -1100 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {TRIM1 high: leg on; 1u for a small drop} 5790 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -800 0 0 {name=MLEG1
 l=4u
-w=2.4u
+w=1.6u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -508,7 +508,7 @@ C {lab_pin.sym} 6700 -1100 0 1 {name=l90 sig_type=std_logic lab=VSS}
 T {TRIM2 high: leg on; 1u for a small drop} 6790 -1130 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -800 0 0 {name=MLEG2
 l=4u
-w=4.8u
+w=3.2u
 ng=16
 m=1
 model=sg13_lv_nmos
@@ -744,7 +744,7 @@ T {RSHIFT1..8: 3.75 uA through 8 x RSOURCE lifts PB, and so PG,
 over PR by the replica's 30 uA times RSOURCE, whatever the sheet} 100 1550 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -500 0 0 {name=MDIODE
 l=4u
-w=3.6u
+w=2.4u
 ng=12
 m=1
 model=sg13_lv_nmos

@@ -88,9 +88,10 @@ production test. With PG at VDD the core PMOS's gate sits one choke drop
 over its source, so a leak of under 2 uA stays (row cancel_off_pmos), and
 the benefit read with CANCEL is a little under the PMOS removed. TRIM2..0
 set binary-weighted mirror legs of the PMOS replica bias (TRIM2 the
-largest) beside an always-on leg: code k gives 4 + 2k units of 1.25 uA,
-from a third of the default code 100 (12 units) at code 000 to one and a
-half times it at code 111. Every figure outside the tables below is taken
+largest) beside an always-on leg: code k gives 2 + 4k fingers of IREF/12,
+from 1.67 uA at code 000, a ninth of the default code 100's 15 uA, to 25
+uA at code 111. The drawn stage's best current lies near code 000 at the
+cold corners and at ff_hot, and near code 110 at ss_hot. Every figure outside the tables below is taken
 at the default code 100, untrimmed.
 
 .. generated trim

@@ -493,4 +493,34 @@ The table lists each failure with its cause and fix.
        ``signoff sim signoff/laor.toml ds_benefit --corner tt --samples 0
        -D netlist=DIR`` on copies of the netlists with C_c and MLEG2
        redrawn.
+   * - F43
+     - The trim of F42 (4 to 18 units of 1.25 uA about code 100's 12) did
+       not reach the best PMOS current at ss_cold, ff_cold and ff_hot: its
+       code 000 read -4.41, -5.19 and 0.93 dBm there, and IIP3 still rose
+       toward lower current.
+     - The drawn stage drives the PMOS harder than the schematic (c of
+       about 2.04 against 1.62, E1), and at the cold corners and at
+       ff_hot its best IIP3 comes at about 4 to 9 uA of core PMOS, under
+       the 16 to 22 uA of the trim's lowest code. The sweep at 1, 3, 5 and 7 units
+       (laor recorded runs, section 27) found -1.61, -0.99 and 4.99 dBm
+       at 1 unit there.
+     - The legs count fingers of IREF/12 (the PREF diode 12 fingers, the
+       always-on leg 2, TRIM0 4, TRIM1 8, TRIM2 16): code k gives 2 + 4k
+       fingers, 1.67 to 25 uA of leg, code 100 still 15 uA, in one
+       interdigitated array of 21 drain strips. laor recorded runs,
+       section 24, the PMOS sweep on this trim (F44 for the finger width).
+   * - F44
+     - With the trim of F43 drawn in fingers 0.3 um wide, the sign-off's
+       ds_benefit_corners read -0.01 dB at ff_hot (at least 0; 0.00
+       before), on the schematic.
+     - Twelve diode fingers at 10 uA run at two thirds of the old current
+       density, so PREF's V_GS fell and the legs, whose drains sit higher,
+       gave about 1 % more core PMOS current (65.90 against 65.14 uA at
+       ff_hot); at ff_hot the canceller's benefit on the schematic is
+       about zero, and that moved it under.
+     - The array's fingers drawn 0.2 um wide, the old density; ds_benefit
+       at ff_hot reads 0.00 dB again (``signoff sim signoff/laor.toml
+       ds_benefit --corner ff_hot --samples 0 -D netlist=DIR`` on copies
+       of the leaf netlists; 4 um fingers 6 um long gave 0.01 dB but a
+       wider array). The sign-off of this stage covers it.
 

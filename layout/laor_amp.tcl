@@ -65,11 +65,11 @@ set mtrim_size      {1.0  0.13 1}
 # Trim-leg mirror in one diffusion, by drain strip as the VC pair: A
 # MDIODE (the PREF diode), B MLEG, C MLEG2, D MLEG1, E MLEG0, each
 # symmetric about the centre, with dummy fingers at both ends.
-set mdiode_size     {0.3  4.0  12}
-set mleg_size       {0.3  4.0  2}
-set mleg2_size      {0.3  4.0  16}
-set mleg1_size      {0.3  4.0  8}
-set mleg0_size      {0.3  4.0  4}
+set mdiode_size     {0.2  4.0  12}
+set mleg_size       {0.2  4.0  2}
+set mleg2_size      {0.2  4.0  16}
+set mleg1_size      {0.2  4.0  8}
+set mleg0_size      {0.2  4.0  4}
 set leg_units       {C A D C A E C A D C B C D A C E A C D A C}
 set leg_dummy       1
 set norp_size       {1.0  0.13 2}   ;# CANCELB and ENB PMOS in series
