@@ -521,6 +521,6 @@ The table lists each failure with its cause and fix.
      - The array's fingers drawn 0.2 um wide, the old density; ds_benefit
        at ff_hot reads 0.00 dB again (``signoff sim signoff/laor.toml
        ds_benefit --corner ff_hot --samples 0 -D netlist=DIR`` on copies
-       of the leaf netlists; 4 um fingers 6 um long gave 0.01 dB but a
+       of the leaf netlists; 0.3 um fingers 6 um long gave 0.01 dB but a
        wider array). The sign-off of this stage covers it.
 

@@ -1488,260 +1488,234 @@ trim's reach past its ends.
 PMOS current sweep
 ------------------
 
-Two-tone IIP3 of the drawn stage and the core PMOS current (core_dc's copy of the core at the stage's bias) at the eight trim codes (code k gives 4 + 2k units of the PMOS bias legs, code 100 the default 12) at the five corners, and at codes 000, 100 and 111 at the crossings (ff_hot_low is ff at 1.08 V and 105 C); past the trim's ends at the five corners, with the always-on leg redrawn alike in laor_amp's schematic and merged extraction (laor.variants): 2 units at code 000, and 24 and 32 units at code 111; and the drive c = v_sg / v_g at 915 MHz in magnitude and phase.
+Two-tone IIP3 of the drawn stage and the core PMOS current (core_dc's copy of the core at the stage's bias) at the eight trim codes (code k gives 2 + 4k fingers of the PMOS bias legs, IREF/12 each; code 100 the default 18, 15 uA) at the five corners, and at codes 000, 100 and 111 at the crossings (ff_hot_low is ff at 1.08 V and 105 C); past the trim's ends at the five corners, with the always-on leg redrawn alike in laor_amp's schematic and merged extraction (laor.variants): 1 finger at code 000 (0.83 uA of legs), and 20 at code 111 (40 uA); and the drive c = v_sg / v_g at 915 MHz in magnitude and phase.
 
-Run on 2026-12-24 at commit f13237a with uncommitted changes.
+Run on 2026-12-24 at commit aad5940.
 
 Command::
 
-    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/records/pmos_sweep_0 --at trim_code=0,1,2,3,4,5,6,7
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/pmos_sweep_0 --at trim_code=0,1,2,3,4,5,6,7
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 2265 s on 5 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 1920 s on 4 cores.
 
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-twotone  tt trim_code=0.0       0.88                  0.88            0.92                                             -97.05     35.3             14.57                                                                                          -61.75   -15.43
-twotone  tt trim_code=1.0       -0.27                 -0.26           -0.27                                            -100.64    41.19            14.46                                                                                          -59.45   -15.54
-twotone  tt trim_code=2.0       -0.79                 -0.71           -0.79                                            -106.21    47.79            14.36                                                                                          -58.42   -15.64
-twotone  tt trim_code=3.0       -0.87                 -0.72           -0.87                                            -112.38    54.12            14.27                                                                                          -58.26   -15.73
-twotone  tt trim_code=4.0       -0.68                 -0.42           -0.68                                            -118.42    59.78            14.19                                                                                          -58.64   -15.81
-twotone  tt trim_code=5.0       -0.29                 0.15            -0.29                                            -119.42    60               14.11                                                                                          -59.41   -15.89
-twotone  tt trim_code=6.0       0.22                  0.98            0.22                                             -117.88    57.43            14.04                                                                                          -60.45   -15.96
-twotone  tt trim_code=7.0       0.82                  2.14            0.82                                             -117.34    55.69            13.97                                                                                          -61.65   -16.03
-twotone  ss_cold trim_code=0.0  -4.41                 -4.41           -4.33                                            -92.55     41.37            14.97                                                                                          -51.19   -15.03
-twotone  ss_cold trim_code=1.0  -4.81                 -4.81           -4.78                                            -98.36     47.99            14.85                                                                                          -50.37   -15.15
-twotone  ss_cold trim_code=2.0  -4.78                 -4.76           -4.78                                            -104.85    54.41            14.75                                                                                          -50.45   -15.25
-twotone  ss_cold trim_code=3.0  -4.57                 -4.49           -4.57                                            -105.09    54.22            14.66                                                                                          -50.87   -15.34
-twotone  ss_cold trim_code=4.0  -4.25                 -4.09           -4.25                                            -101.97    50.48            14.58                                                                                          -51.49   -15.42
-twotone  ss_cold trim_code=5.0  -3.88                 -3.6            -3.88                                            -100.41    48.16            14.51                                                                                          -52.25   -15.49
-twotone  ss_cold trim_code=6.0  -3.5                  -3.09           -3.5                                             -99.76     46.77            14.46                                                                                          -52.99   -15.54
-twotone  ss_cold trim_code=7.0  -3.22                 -2.68           -3.22                                            -99.61     46.05            14.42                                                                                          -53.56   -15.58
-twotone  ss_hot trim_code=0.0   0.58                  0.59            0.58                                             -99.5      38.34            14.1                                                                                           -61.16   -15.9
-twotone  ss_hot trim_code=1.0   1.49                  1.61            1.49                                             -99.72     36.74            14.02                                                                                          -62.97   -15.98
-twotone  ss_hot trim_code=2.0   1.83                  2.15            1.83                                             -102.33    38.66            13.95                                                                                          -63.67   -16.05
-twotone  ss_hot trim_code=3.0   1.96                  2.51            1.96                                             -105.87    41.96            13.88                                                                                          -63.91   -16.12
-twotone  ss_hot trim_code=4.0   2.03                  2.86            2.03                                             -109.6     45.55            13.81                                                                                          -64.05   -16.19
-twotone  ss_hot trim_code=5.0   2.08                  3.26            2.08                                             -113.49    49.33            13.75                                                                                          -64.16   -16.25
-twotone  ss_hot trim_code=6.0   2.09                  3.64            2.09                                             -117.23    53.05            13.69                                                                                          -64.18   -16.31
-twotone  ss_hot trim_code=7.0   2.03                  3.91            2.03                                             -120.76    56.7             13.64                                                                                          -64.06   -16.36
-twotone  ff_cold trim_code=0.0  -5.19                 -5.19           -5.12                                            -97.74     48.13            14.95                                                                                          -49.61   -15.05
-twotone  ff_cold trim_code=1.0  -5.74                 -5.74           -5.69                                            -105.71    57.2             14.81                                                                                          -48.51   -15.19
-twotone  ff_cold trim_code=2.0  -5.83                 -5.83           -5.79                                            -109.35    61.01            14.69                                                                                          -48.34   -15.31
-twotone  ff_cold trim_code=3.0  -5.68                 -5.68           -5.66                                            -108.57    59.94            14.58                                                                                          -48.63   -15.42
-twotone  ff_cold trim_code=4.0  -5.4                  -5.4            -5.4                                             -106.69    57.49            14.47                                                                                          -49.2    -15.53
-twotone  ff_cold trim_code=5.0  -5.03                 -4.99           -5.03                                            -104.65    54.71            14.38                                                                                          -49.94   -15.62
-twotone  ff_cold trim_code=6.0  -4.57                 -4.49           -4.57                                            -103.91    53.05            14.28                                                                                          -50.85   -15.72
-twotone  ff_cold trim_code=7.0  -4.04                 -3.9            -4.04                                            -104.03    52.1             14.19                                                                                          -51.93   -15.81
-twotone  ff_hot trim_code=0.0   0.93                  0.93            1.07                                             -102.22    40.36            14.37                                                                                          -61.86   -15.63
-twotone  ff_hot trim_code=1.0   -0.65                 -0.65           -0.55                                            -103.94    45.23            14.28                                                                                          -58.71   -15.72
-twotone  ff_hot trim_code=2.0   -1.39                 -1.39           -1.3                                             -108.04    50.83            14.19                                                                                          -57.22   -15.81
-twotone  ff_hot trim_code=3.0   -1.75                 -1.75           -1.66                                            -113.28    56.77            14.1                                                                                           -56.51   -15.9
-twotone  ff_hot trim_code=4.0   -1.88                 -1.88           -1.78                                            -118.99    62.74            14.02                                                                                          -56.25   -15.98
-twotone  ff_hot trim_code=5.0   -1.86                 -1.86           -1.75                                            -125.11    68.83            13.94                                                                                          -56.28   -16.06
-twotone  ff_hot trim_code=6.0   -1.74                 -1.74           -1.6                                             -130.85    74.32            13.87                                                                                          -56.53   -16.13
-twotone  ff_hot trim_code=7.0   -1.53                 -1.53           -1.37                                            -132.82    75.89            13.79                                                                                          -56.93   -16.21
-core_dc  tt trim_code=0.0                 58.349                                      15.039      2.0426                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
-core_dc  tt trim_code=1.0                 68.601                                      15.039      2.0427                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
-core_dc  tt trim_code=2.0                 78.893                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
-core_dc  tt trim_code=3.0                 89.315                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
-core_dc  tt trim_code=4.0                 58.349                                      15.039      2.0426                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
-core_dc  tt trim_code=5.0                 68.601                                      15.039      2.0427                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
-core_dc  tt trim_code=6.0                 78.893                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
-core_dc  tt trim_code=7.0                 89.315                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
-core_dc  ss_cold trim_code=0.0            48.741                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
-core_dc  ss_cold trim_code=1.0            56.398                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
-core_dc  ss_cold trim_code=2.0            63.134                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
-core_dc  ss_cold trim_code=3.0            68.04                                       16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
-core_dc  ss_cold trim_code=4.0            48.741                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
-core_dc  ss_cold trim_code=5.0            56.398                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
-core_dc  ss_cold trim_code=6.0            63.134                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
-core_dc  ss_cold trim_code=7.0            68.04                                       16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
-core_dc  ss_hot trim_code=0.0             54.004                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=1.0             63.118                                      11.811      2.326                                                     15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=2.0             72.05                                       11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=3.0             80.686                                      11.811      2.3273                                                    15.027      0.003106   3.1062           3.1803           3.234            3.106                            0.47905
-core_dc  ss_hot trim_code=4.0             54.004                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=5.0             63.118                                      11.811      2.326                                                     15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=6.0             72.05                                       11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=7.0             80.686                                      11.811      2.326                                                     15.027      0.003106   3.1063           3.1803           3.234            3.106                            0.47905
-core_dc  ff_cold trim_code=0.0            63.843                                      15.932      1.9174                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=1.0            75.334                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=2.0            87.003                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=3.0            98.913                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=4.0            63.843                                      15.932      1.9174                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=5.0            75.334                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=6.0            87.003                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=7.0            98.913                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_hot trim_code=0.0             65.135                                      10.212      1.7806                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
-core_dc  ff_hot trim_code=1.0             76.68                                       10.212      1.7805                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
-core_dc  ff_hot trim_code=2.0             88.455                                      10.212      1.7807                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
-core_dc  ff_hot trim_code=3.0             100.51                                      10.212      1.7807                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
-core_dc  ff_hot trim_code=4.0             65.135                                      10.212      1.7806                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
-core_dc  ff_hot trim_code=5.0             76.68                                       10.212      1.7805                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
-core_dc  ff_hot trim_code=6.0             88.455                                      10.212      1.7807                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
-core_dc  ff_hot trim_code=7.0             100.51                                      10.212      1.7807                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
+twotone  tt trim_code=0.0       -0.98                 -0.98           -0.94                                            -104.91    46.86            14.73                                                                                          -58.04   -15.27
+twotone  tt trim_code=1.0       0.86                  0.86            0.9                                              -97.04     35.32            14.57                                                                                          -61.72   -15.43
+twotone  tt trim_code=2.0       -0.52                 -0.48           -0.52                                            -102.4     43.45            14.42                                                                                          -58.96   -15.58
+twotone  tt trim_code=3.0       -0.88                 -0.75           -0.88                                            -110.44    52.2             14.3                                                                                           -58.24   -15.7
+twotone  tt trim_code=4.0       -0.67                 -0.4            -0.67                                            -118.5     59.83            14.19                                                                                          -58.67   -15.81
+twotone  tt trim_code=5.0       -0.1                  0.44            -0.1                                             -118.7     58.91            14.08                                                                                          -59.79   -15.92
+twotone  tt trim_code=6.0       0.66                  1.79            0.66                                             -117.42    56.09            13.98                                                                                          -61.32   -16.02
+twotone  tt trim_code=7.0       1.45                  4.02            1.45                                             -117.7     54.79            13.89                                                                                          -62.91   -16.11
+twotone  ss_cold trim_code=0.0  -1.77                 -1.77           -1.69                                            -96.88     40.42            15.18                                                                                          -56.46   -14.82
+twotone  ss_cold trim_code=1.0  -4.41                 -4.41           -4.33                                            -92.52     41.33            14.97                                                                                          -51.18   -15.03
+twotone  ss_cold trim_code=2.0  -4.83                 -4.83           -4.81                                            -100.54    50.2             14.81                                                                                          -50.34   -15.19
+twotone  ss_cold trim_code=3.0  -4.65                 -4.59           -4.65                                            -105.07    54.37            14.69                                                                                          -50.7    -15.31
+twotone  ss_cold trim_code=4.0  -4.25                 -4.09           -4.25                                            -102.01    50.51            14.58                                                                                          -51.5    -15.42
+twotone  ss_cold trim_code=5.0  -3.74                 -3.42           -3.74                                            -100.09    47.58            14.49                                                                                          -52.52   -15.51
+twotone  ss_cold trim_code=6.0  -3.29                 -2.79           -3.29                                            -99.63     46.21            14.43                                                                                          -53.42   -15.57
+twotone  ss_cold trim_code=7.0  -3.17                 -2.59           -3.17                                            -99.61     45.95            14.41                                                                                          -53.66   -15.59
+twotone  ss_hot trim_code=0.0   -1.74                 -1.74           -1.72                                            -111.75    55.22            14.22                                                                                          -56.53   -15.78
+twotone  ss_hot trim_code=1.0   0.59                  0.6             0.59                                             -99.45     38.26            14.1                                                                                           -61.19   -15.9
+twotone  ss_hot trim_code=2.0   1.65                  1.83            1.65                                             -100.41    37.1             13.99                                                                                          -63.31   -16.01
+twotone  ss_hot trim_code=3.0   1.93                  2.41            1.93                                             -104.69    40.83            13.9                                                                                           -63.86   -16.1
+twotone  ss_hot trim_code=4.0   2.03                  2.88            2.03                                             -109.64    45.58            13.81                                                                                          -64.06   -16.19
+twotone  ss_hot trim_code=5.0   2.09                  3.41            2.09                                             -114.83    50.65            13.73                                                                                          -64.18   -16.27
+twotone  ss_hot trim_code=6.0   2.05                  3.85            2.05                                             -119.69    55.58            13.65                                                                                          -64.11   -16.35
+twotone  ss_hot trim_code=7.0   1.9                   3.98            1.9                                              -123.65    59.86            13.59                                                                                          -63.79   -16.41
+twotone  ff_cold trim_code=0.0  -1.83                 -1.83           -1.73                                            -98.84     42.5             15.19                                                                                          -56.34   -14.81
+twotone  ff_cold trim_code=1.0  -5.21                 -5.21           -5.14                                            -97.8      48.22            14.95                                                                                          -49.58   -15.05
+twotone  ff_cold trim_code=2.0  -5.81                 -5.81           -5.76                                            -108.62    60.24            14.77                                                                                          -48.38   -15.23
+twotone  ff_cold trim_code=3.0  -5.74                 -5.74           -5.72                                            -108.45    59.93            14.61                                                                                          -48.52   -15.39
+twotone  ff_cold trim_code=4.0  -5.38                 -5.38           -5.38                                            -106.52    57.28            14.47                                                                                          -49.23   -15.53
+twotone  ff_cold trim_code=5.0  -4.85                 -4.8            -4.85                                            -104.22    53.92            14.34                                                                                          -50.3    -15.66
+twotone  ff_cold trim_code=6.0  -4.17                 -4.05           -4.17                                            -103.94    52.28            14.22                                                                                          -51.65   -15.78
+twotone  ff_cold trim_code=7.0  -3.35                 -3.11           -3.35                                            -104.94    51.65            14.1                                                                                           -53.29   -15.9
+twotone  ff_hot trim_code=0.0   5.29                  5.29            6.27                                             -109.51    38.94            14.49                                                                                          -70.57   -15.51
+twotone  ff_hot trim_code=1.0   0.88                  0.88            1.02                                             -102.19    40.43            14.37                                                                                          -61.76   -15.63
+twotone  ff_hot trim_code=2.0   -0.99                 -0.99           -0.89                                            -105.2     47.17            14.24                                                                                          -58.03   -15.76
+twotone  ff_hot trim_code=3.0   -1.68                 -1.68           -1.59                                            -111.66    55.01            14.13                                                                                          -56.65   -15.87
+twotone  ff_hot trim_code=4.0   -1.88                 -1.88           -1.78                                            -119.22    62.98            14.02                                                                                          -56.24   -15.98
+twotone  ff_hot trim_code=5.0   -1.82                 -1.82           -1.7                                             -127.26    70.9             13.91                                                                                          -56.36   -16.09
+twotone  ff_hot trim_code=6.0   -1.59                 -1.59           -1.43                                            -132.92    76.09            13.81                                                                                          -56.83   -16.19
+twotone  ff_hot trim_code=7.0   -1.23                 -1.23           -1.02                                            -132.41    74.86            13.71                                                                                          -57.55   -16.29
+core_dc  tt trim_code=0.0                 7.0255                                      15.039      2.0425                                                    16.301      0.0030875  3.0247           3.0877           3.1397           3.0875                           0.47556
+core_dc  tt trim_code=1.0                 19.521                                      15.039      2.0426                                                    16.301      0.0030875  3.0246           3.0877           3.1396           3.0875                           0.47556
+core_dc  tt trim_code=2.0                 32.297                                      15.039      2.0426                                                    16.301      0.0030875  3.0246           3.0877           3.1396           3.0875                           0.47556
+core_dc  tt trim_code=3.0                 45.573                                      15.039      2.0427                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0875                           0.47556
+core_dc  tt trim_code=4.0                 58.749                                      15.039      2.0426                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=5.0                 72.605                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=6.0                 86.531                                      15.04       2.0428                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=7.0                 100.58                                      15.04       2.0427                                                    16.301      0.0030874  3.0245           3.0876           3.1395           3.0874                           0.47556
+core_dc  ss_cold trim_code=0.0            5.6219                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=1.0            16.422                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=2.0            27.302                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=3.0            38.352                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=4.0            48.761                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=5.0            58.89                                       16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_cold trim_code=6.0            66.779                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_cold trim_code=7.0            69.362                                      16.69       2.6383                                                    19.444      0.0027751  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_hot trim_code=0.0             6.7151                                      11.81       2.3258                                                    15.027      0.0031062  3.1064           3.1804           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=1.0             18.412                                      11.81       2.3258                                                    15.027      0.0031061  3.1064           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=2.0             30.268                                      11.81       2.3258                                                    15.027      0.0031061  3.1064           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=3.0             42.447                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=4.0             54.324                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=5.0             66.593                                      11.811      2.326                                                     15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=6.0             78.4                                        11.811      2.326                                                     15.027      0.003106   3.1063           3.1803           3.234            3.1061                           0.47905
+core_dc  ss_hot trim_code=7.0             89.084                                      11.811      2.3259                                                    15.027      0.003106   3.1063           3.1802           3.234            3.106                            0.47905
+core_dc  ff_cold trim_code=0.0            7.5512                                      15.932      1.9173                                                    17.837      0.0030708  2.9647           3.0227           3.0711           3.0708                           0.46425
+core_dc  ff_cold trim_code=1.0            21.113                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0227           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=2.0            35.087                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=3.0            49.741                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=4.0            64.473                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=5.0            80.087                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=6.0            95.962                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=7.0            112.28                                      15.932      1.9173                                                    17.837      0.0030707  2.9646           3.0226           3.0709           3.0707                           0.46425
+core_dc  ff_hot trim_code=0.0             9.7046                                      10.211      1.7804                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=1.0             22.232                                      10.211      1.7804                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=2.0             36.249                                      10.211      1.7805                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=3.0             50.978                                      10.211      1.7805                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=4.0             65.897                                      10.212      1.7806                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=5.0             81.626                                      10.212      1.7806                                                    14.127      0.0034495  3.3371           3.3976           3.4496           3.4495                           0.36239
+core_dc  ff_hot trim_code=6.0             97.728                                      10.212      1.7806                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
+core_dc  ff_hot trim_code=7.0             114.35                                      10.212      1.7807                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 
 Rows missed:
 
-- row iip3_typical, missed: -5.83 dBm (at least -4) at ff_cold trim_code=2.0; 40 values from -5.83 to 2.09, 13 outside
-- row iip3_drawn, missed: -5.83 dBm (at least -2) at ff_cold trim_code=2.0; 40 values from -5.83 to 2.09, 16 outside
+- row iip3_typical, missed: -5.81 dBm (at least -4) at ff_cold trim_code=2.0; 40 values from -5.81 to 5.29, 10 outside
+- row iip3_drawn, missed: -5.81 dBm (at least -2) at ff_cold trim_code=2.0; 40 values from -5.81 to 5.29, 14 outside
 
 Command::
 
-    signoff sim records/laor.records.toml twotone core_dc --corner ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 5 --out build/records/pmos_sweep_1 --at trim_code=0,4,7
+    signoff sim records/laor.records.toml twotone core_dc --corner ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 4 --out build/records/pmos_sweep_1 --at trim_code=0,4,7
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 536 s on 5 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 583 s on 4 cores.
 
 =======  ==========================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 Bench    Where                       iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
 =======  ==========================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-twotone  ss_cold_high trim_code=0.0  -4.71                 -4.71           -4.64                                            -92.44     41.87            15.26                                                                                          -50.57   -14.74
-twotone  ss_cold_high trim_code=4.0  -3.91                 -3.58           -3.91                                            -98.73     46.54            14.82                                                                                          -52.19   -15.18
-twotone  ss_cold_high trim_code=7.0  -2.06                 0.14            -2.06                                            -98.86     42.99            14.58                                                                                          -55.87   -15.42
-twotone  ff_hot_low trim_code=0.0    2.98                  2.98            3.07                                             -102.83    36.87            14.03                                                                                          -65.95   -15.97
-twotone  ff_hot_low trim_code=4.0    -0.17                 -0.17           -0.16                                            -117.71    58.04            13.7                                                                                           -59.67   -16.3
-twotone  ff_hot_low trim_code=7.0    0.14                  0.18            0.14                                             -133.53    73.25            13.49                                                                                          -60.28   -16.51
-twotone  ff_hot_wcs trim_code=0.0    4.57                  4.57            5.68                                             -100.72    31.58            14.5                                                                                           -69.15   -15.5
-twotone  ff_hot_wcs trim_code=4.0    1.52                  1.52            1.62                                             -113.43    50.39            14.18                                                                                          -63.03   -15.82
-twotone  ff_hot_wcs trim_code=7.0    2.64                  2.64            2.7                                              -126.17    60.89            13.97                                                                                          -65.27   -16.03
-twotone  ss_cold_bcs trim_code=0.0   -6.72                 -6.72           -6.65                                            -94.79     48.23            14.88                                                                                          -46.56   -15.12
-twotone  ss_cold_bcs trim_code=4.0   -6.67                 -6.67           -6.64                                            -100.25    53.58            14.46                                                                                          -46.66   -15.54
-twotone  ss_cold_bcs trim_code=7.0   -5.77                 -5.75           -5.77                                            -97        48.54            14.26                                                                                          -48.46   -15.74
-core_dc  ss_cold_high trim_code=0.0            57.758                                      16.642      2.6441                                                    19.176      0.0029119  2.7825           2.8581           2.9123           2.9119                           0.57196
-core_dc  ss_cold_high trim_code=4.0            57.758                                      16.642      2.6441                                                    19.176      0.0029119  2.7825           2.8581           2.9123           2.9119                           0.57196
-core_dc  ss_cold_high trim_code=7.0            89.031                                      16.642      2.644                                                     19.177      0.0029119  2.7825           2.8581           2.9122           2.9119                           0.57196
-core_dc  ff_hot_low trim_code=0.0              60.285                                      10.927      1.7812                                                    14.199      0.0033287  3.3289           3.3893           3.4412           3.3287                           0.36217
-core_dc  ff_hot_low trim_code=4.0              60.285                                      10.927      1.7812                                                    14.199      0.0033287  3.3289           3.3893           3.4412           3.3287                           0.36217
-core_dc  ff_hot_low trim_code=7.0              92.192                                      10.928      1.7813                                                    14.199      0.0033287  3.3289           3.3893           3.4411           3.3287                           0.36217
-core_dc  ff_hot_wcs trim_code=0.0              66.576                                      10.089      1.7475                                                    14.129      0.0034707  3.3601           3.4199           3.4709           3.4707                           0.36172
-core_dc  ff_hot_wcs trim_code=4.0              66.576                                      10.089      1.7475                                                    14.129      0.0034707  3.3601           3.4199           3.4709           3.4707                           0.36172
-core_dc  ff_hot_wcs trim_code=7.0              103.84                                      10.089      1.7477                                                    14.129      0.0034707  3.3601           3.4199           3.4709           3.4707                           0.36172
-core_dc  ss_cold_bcs trim_code=0.0             47.85                                       16.275      2.3277                                                    19.443      0.0027738  2.7741           2.8402           2.8908           2.7738                           0.57177
-core_dc  ss_cold_bcs trim_code=4.0             47.85                                       16.275      2.3277                                                    19.443      0.0027738  2.7741           2.8402           2.8908           2.7738                           0.57177
-core_dc  ss_cold_bcs trim_code=7.0             69.26                                       16.274      2.3276                                                    19.443      0.0027737  2.774            2.8401           2.8908           2.7737                           0.57177
+twotone  ss_cold_high trim_code=0.0  -2.25                 -2.25           -2.12                                            -94.87     39.36            15.49                                                                                          -55.51   -14.51
+twotone  ss_cold_high trim_code=4.0  -3.89                 -3.56           -3.89                                            -98.7      46.48            14.82                                                                                          -52.22   -15.18
+twotone  ss_cold_high trim_code=7.0  -1.66                 2.76            -1.66                                            -100.38    43.69            14.51                                                                                          -56.69   -15.49
+twotone  ff_hot_low trim_code=0.0    1.82                  1.82            1.88                                             -111.04    47.4             14.14                                                                                          -63.64   -15.86
+twotone  ff_hot_low trim_code=4.0    -0.17                 -0.17           -0.16                                            -117.85    58.2             13.7                                                                                           -59.66   -16.3
+twotone  ff_hot_low trim_code=7.0    0.48                  0.55            0.48                                             -133.35    72.4             13.42                                                                                          -60.95   -16.58
+twotone  ff_hot_wcs trim_code=0.0    1.82                  1.82            2.17                                             -109.69    46.06            14.61                                                                                          -63.63   -15.39
+twotone  ff_hot_wcs trim_code=4.0    1.52                  1.52            1.62                                             -113.61    50.57            14.18                                                                                          -63.04   -15.82
+twotone  ff_hot_wcs trim_code=7.0    3.55                  3.55            3.61                                             -130.3     63.21            13.89                                                                                          -67.09   -16.11
+twotone  ss_cold_bcs trim_code=0.0   -4.04                 -4.04           -4                                               -97.67     45.76            15.12                                                                                          -51.92   -14.88
+twotone  ss_cold_bcs trim_code=4.0   -6.67                 -6.67           -6.64                                            -100.25    53.58            14.46                                                                                          -46.67   -15.54
+twotone  ss_cold_bcs trim_code=7.0   -5.54                 -5.51           -5.54                                            -97        48.08            14.22                                                                                          -48.91   -15.78
+core_dc  ss_cold_high trim_code=0.0            6.3971                                      16.642      2.6441                                                    19.176      0.0029119  2.7826           2.8581           2.9123           2.912                            0.57196
+core_dc  ss_cold_high trim_code=4.0            58.048                                      16.642      2.6441                                                    19.176      0.0029119  2.7825           2.8581           2.9123           2.9119                           0.57196
+core_dc  ss_cold_high trim_code=7.0            100.16                                      16.642      2.6438                                                    19.177      0.0029119  2.7825           2.858            2.9122           2.9119                           0.57196
+core_dc  ff_hot_low trim_code=0.0              8.9924                                      10.927      1.781                                                     14.199      0.0033288  3.329            3.3894           3.4413           3.3288                           0.36217
+core_dc  ff_hot_low trim_code=4.0              60.845                                      10.927      1.7812                                                    14.199      0.0033287  3.3289           3.3893           3.4412           3.3287                           0.36217
+core_dc  ff_hot_low trim_code=7.0              104.24                                      10.928      1.7813                                                    14.199      0.0033286  3.3289           3.3892           3.4411           3.3286                           0.36217
+core_dc  ff_hot_wcs trim_code=0.0              9.141                                       10.088      1.7474                                                    14.129      0.0034708  3.3602           3.42             3.471            3.4708                           0.36172
+core_dc  ff_hot_wcs trim_code=4.0              67.376                                      10.089      1.7475                                                    14.129      0.0034707  3.3601           3.4199           3.4709           3.4707                           0.36172
+core_dc  ff_hot_wcs trim_code=7.0              118.5                                       10.089      1.7477                                                    14.129      0.0034706  3.3601           3.4198           3.4708           3.4707                           0.36172
+core_dc  ss_cold_bcs trim_code=0.0             5.5905                                      16.275      2.3276                                                    19.443      0.0027738  2.7741           2.8402           2.8908           2.7738                           0.57177
+core_dc  ss_cold_bcs trim_code=4.0             47.88                                       16.275      2.3277                                                    19.443      0.0027738  2.7741           2.8402           2.8908           2.7738                           0.57177
+core_dc  ss_cold_bcs trim_code=7.0             74.034                                      16.274      2.3276                                                    19.443      0.0027737  2.774            2.8401           2.8908           2.7737                           0.57177
 =======  ==========================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 
 Rows missed:
 
-- row iip3_typical, missed: -6.72 dBm (at least -4) at ss_cold_bcs trim_code=0.0; 12 values from -6.72 to 4.57, 4 outside
-- row iip3_drawn, missed: -6.72 dBm (at least -2) at ss_cold_bcs trim_code=0.0; 12 values from -6.72 to 4.57, 6 outside
+- row iip3_typical, missed: -6.67 dBm (at least -4) at ss_cold_bcs trim_code=4.0; 12 values from -6.67 to 3.55, 3 outside
+- row iip3_drawn, missed: -6.67 dBm (at least -2) at ss_cold_bcs trim_code=4.0; 12 values from -6.67 to 3.55, 5 outside
 
 Command::
 
-    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/records/pmos_sweep_2 --at trim_code=0 -D amp=build/records/pmos_sweep_2_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_2_amp/laor_amp.sim.spice
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/pmos_sweep_2 --at trim_code=0 -D amp=build/records/pmos_sweep_2_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_2_amp/laor_amp.sim.spice
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 177 s on 5 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 337 s on 4 cores.
 
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-twotone  tt trim_code=0.0       0.34                  0.34            0.39                                             -100.13    39.44            14.69                                                                                          -60.69   -15.31
-twotone  ss_cold trim_code=0.0  -2.73                 -2.73           -2.63                                            -92.68     38.14            15.12                                                                                          -54.53   -14.88
-twotone  ss_hot trim_code=0.0   -1.08                 -1.08           -1.07                                            -105.98    48.14            14.19                                                                                          -57.84   -15.81
-twotone  ff_cold trim_code=0.0  -3.26                 -3.26           -3.17                                            -95.85     42.36            15.12                                                                                          -53.49   -14.88
-twotone  ff_hot trim_code=0.0   4.53                  4.53            5.16                                             -106.05    36.99            14.47                                                                                          -69.06   -15.53
-core_dc  tt trim_code=0.0                 48.207                                      15.039      2.0427                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
-core_dc  ss_cold trim_code=0.0            40.634                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
-core_dc  ss_hot trim_code=0.0             44.82                                       11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
-core_dc  ff_cold trim_code=0.0            52.562                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_hot trim_code=0.0             53.782                                      10.211      1.7805                                                    14.127      0.0034495  3.3371           3.3977           3.4497           3.4495                           0.36239
+twotone  tt trim_code=0.0       -2.53                 -2.53           -2.49                                            -115.04    60.09            14.78                                                                                          -54.95   -15.22
+twotone  ss_cold trim_code=0.0  -2.18                 -2.17           -2.18                                            -107.39    51.75            15.25                                                                                          -55.64   -14.75
+twotone  ss_hot trim_code=0.0   -2.44                 -2.44           -2.42                                            -114.93    59.81            14.25                                                                                          -55.13   -15.75
+twotone  ff_cold trim_code=0.0  -0.93                 -0.93           -0.88                                            -106.94    48.79            15.26                                                                                          -58.14   -14.74
+twotone  ff_hot trim_code=0.0   4.73                  4.73            5.5                                              -114.46    45               14.51                                                                                          -69.45   -15.49
+core_dc  tt trim_code=0.0                 3.8615                                      15.039      2.0425                                                    16.301      0.0030875  3.0247           3.0877           3.1397           3.0875                           0.47556
+core_dc  ss_cold trim_code=0.0            2.909                                       16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
+core_dc  ss_hot trim_code=0.0             3.8404                                      11.81       2.3258                                                    15.027      0.0031062  3.1064           3.1804           3.2342           3.1062                           0.47905
+core_dc  ff_cold trim_code=0.0            4.1381                                      15.932      1.9172                                                    17.837      0.0030708  2.9647           3.0227           3.0711           3.0708                           0.46425
+core_dc  ff_hot trim_code=0.0             7.9825                                      10.211      1.7804                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 
 Rows missed:
 
-- row iip3_drawn, missed: -3.26 dBm (at least -2) at ff_cold trim_code=0.0; 5 values from -3.26 to 4.53, 2 outside
+- row iip3_drawn, missed: -2.53 dBm (at least -2) at tt trim_code=0.0; 5 values from -2.53 to 4.73, 3 outside
 
 Command::
 
-    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/records/pmos_sweep_3 --at trim_code=7 -D amp=build/records/pmos_sweep_3_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_3_amp/laor_amp.sim.spice
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/pmos_sweep_3 --at trim_code=7 -D amp=build/records/pmos_sweep_3_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_3_amp/laor_amp.sim.spice
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 189 s on 5 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 341 s on 4 cores.
 
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-twotone  tt trim_code=7.0       1.89                  12.86           1.89                                             -119.83    56.04            13.77                                                                                          -63.78   -16.23
-twotone  ss_cold trim_code=7.0  -3.97                 -3.62           -3.97                                            -100.29    48.23            14.51                                                                                          -52.07   -15.49
-twotone  ss_hot trim_code=7.0   1.68                  3.88            1.68                                             -126.42    63.05            13.54                                                                                          -63.37   -16.46
-twotone  ff_cold trim_code=7.0  -2.01                 -1.39           -2.01                                            -108.17    52.19            13.95                                                                                          -55.98   -16.05
-twotone  ff_hot trim_code=7.0   -0.56                 -0.56           -0.21                                            -133.37    74.5             13.58                                                                                          -58.87   -16.42
-core_dc  tt trim_code=7.0                 120.43                                      15.04       2.0427                                                    16.301      0.0030874  3.0245           3.0876           3.1395           3.0874                           0.47556
-core_dc  ss_cold trim_code=7.0            57.267                                      16.69       2.6377                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
-core_dc  ss_hot trim_code=7.0             97.168                                      11.811      2.3256                                                    15.027      0.003106   3.1063           3.1802           3.234            3.106                            0.47905
-core_dc  ff_cold trim_code=7.0            135.66                                      15.932      1.9174                                                    17.837      0.0030706  2.9646           3.0225           3.0709           3.0707                           0.46425
-core_dc  ff_hot trim_code=7.0             138.08                                      10.213      1.7807                                                    14.127      0.0034494  3.337            3.3975           3.4496           3.4494                           0.36239
+twotone  tt trim_code=7.0       0.22                  1.85            0.22                                             -128.08    67.64            13.57                                                                                          -60.43   -16.43
+twotone  ss_cold trim_code=7.0  -4.8                  -4.68           -4.8                                             -104.36    53.96            14.9                                                                                           -50.4    -15.1
+twotone  ss_hot trim_code=7.0   1.8                   3.85            1.8                                              -129.31    65.71            13.73                                                                                          -63.6    -16.27
+twotone  ff_cold trim_code=7.0  -0.22                 2.36            -0.22                                            -115.49    55.94            13.65                                                                                          -59.55   -16.35
+twotone  ff_hot trim_code=7.0   1.32                  1.32            2.85                                             -140.78    78.13            13.3                                                                                           -62.64   -16.7
+core_dc  tt trim_code=7.0                 156.18                                      15.041      2.0415                                                    16.301      0.0030873  3.0245           3.0875           3.1395           3.0873                           0.47556
+core_dc  ss_cold trim_code=7.0            20.835                                      16.69       2.6371                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_hot trim_code=7.0             66.625                                      11.811      2.3241                                                    15.027      0.003106   3.1063           3.1802           3.234            3.106                            0.47905
+core_dc  ff_cold trim_code=7.0            187.9                                       15.932      1.917                                                     17.837      0.0030706  2.9646           3.0225           3.0709           3.0706                           0.46425
+core_dc  ff_hot trim_code=7.0             193.51                                      10.213      1.7807                                                    14.127      0.0034493  3.337            3.3975           3.4495           3.4493                           0.36239
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 
 Rows missed:
 
-- row iip3_drawn, missed: -3.97 dBm (at least -2) at ss_cold trim_code=7.0; 5 values from -3.97 to 1.89, 2 outside
+- row iip3_typical, missed: -4.8 dBm (at least -4) at ss_cold trim_code=7.0; 5 values from -4.8 to 1.8, 1 outside
+- row iip3_drawn, missed: -4.8 dBm (at least -2) at ss_cold trim_code=7.0; 5 values from -4.8 to 1.8, 1 outside
 
 Command::
 
-    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/records/pmos_sweep_4 --at trim_code=7 -D amp=build/records/pmos_sweep_4_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_4_amp/laor_amp.sim.spice
+    signoff sim records/laor.records.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 4 --out build/records/pmos_sweep_4
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 164 s on 5 cores.
-
-=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
-=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-twotone  tt trim_code=7.0       0.26                  1.95            0.26                                             -128.86    68.33            13.58                                                                                          -60.53   -16.42
-twotone  ss_cold trim_code=7.0  -4.82                 -4.7            -4.82                                            -104.58    54.23            14.89                                                                                          -50.36   -15.11
-twotone  ss_hot trim_code=7.0   1.81                  3.93            1.81                                             -129.09    65.46            13.71                                                                                          -63.62   -16.29
-twotone  ff_cold trim_code=7.0  -0.19                 2.45            -0.19                                            -115.41    55.78            13.66                                                                                          -59.63   -16.34
-twotone  ff_hot trim_code=7.0   1.22                  1.22            2.63                                             -140.86    78.41            13.32                                                                                          -62.45   -16.68
-core_dc  tt trim_code=7.0                 155.31                                      15.041      2.0415                                                    16.301      0.0030873  3.0245           3.0875           3.1395           3.0873                           0.47556
-core_dc  ss_cold trim_code=7.0            21.295                                      16.69       2.637                                                     19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
-core_dc  ss_hot trim_code=7.0             68.385                                      11.811      2.3241                                                    15.027      0.003106   3.1063           3.1802           3.234            3.106                            0.47905
-core_dc  ff_cold trim_code=7.0            185.56                                      15.932      1.9171                                                    17.837      0.0030706  2.9646           3.0225           3.0709           3.0706                           0.46425
-core_dc  ff_hot trim_code=7.0             190.65                                      10.213      1.7807                                                    14.127      0.0034493  3.337            3.3975           3.4495           3.4493                           0.36239
-=======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-
-Rows missed:
-
-- row iip3_typical, missed: -4.82 dBm (at least -4) at ss_cold trim_code=7.0; 5 values from -4.82 to 1.81, 1 outside
-- row iip3_drawn, missed: -4.82 dBm (at least -2) at ss_cold trim_code=7.0; 5 values from -4.82 to 1.81, 1 outside
-
-Command::
-
-    signoff sim records/laor.records.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 5 --out build/records/pmos_sweep_5
-
-View: extracted. Wall time 10 s on 5 cores.
+View: extracted. Wall time 13 s on 4 cores.
 
 =====  ============  ======  ======  ===============
 Bench  Where         gain    drive   drive_phase_deg
 =====  ============  ======  ======  ===============
-drive  tt            3.5453  2.0425  176.65
-drive  ss_cold       3.5711  2.0865  176.43
-drive  ss_hot        3.125   1.8586  175.52
-drive  ff_cold       4.0853  2.2739  177.84
-drive  ff_hot        3.7107  2.1035  177.45
-drive  ss_cold_high  3.66    2.1153  177
-drive  ff_hot_low    3.5997  2.0597  176.52
-drive  ff_hot_wcs    3.2732  1.9021  177.03
-drive  ss_cold_bcs   4.0689  2.3235  176.83
+drive  tt            3.544   2.0415  176.64
+drive  ss_cold       3.571   2.0865  176.43
+drive  ss_hot        3.1242  1.8579  175.52
+drive  ff_cold       4.0825  2.272   177.83
+drive  ff_hot        3.7084  2.1018  177.44
+drive  ss_cold_high  3.6588  2.1144  177
+drive  ff_hot_low    3.5981  2.0585  176.51
+drive  ff_hot_wcs    3.2713  1.9006  177.02
+drive  ss_cold_bcs   4.0688  2.3234  176.83
 =====  ============  ======  ======  ===============
 
 twotone's iip3_dbm by run and corner; the last line names the line of the highest value at each corner:
 
-=======================  =======================  ======================  ===================  =======================  ======================  ===================  ===================  ===================  ===================  =====
-Run                      tt                       ss_cold                 ss_hot               ff_cold                  ff_hot                  ss_cold_high         ff_hot_low           ff_hot_wcs           ss_cold_bcs          Worst
-=======================  =======================  ======================  ===================  =======================  ======================  ===================  ===================  ===================  ===================  =====
-code, trim_code=0.0      0.88                     -4.41                   0.58                 -5.19                    0.93                    -4.71                2.98                 4.57                 -6.72                -6.72
-code, trim_code=1.0      -0.27                    -4.81                   1.49                 -5.74                    -0.65                                                                                                       -5.74
-code, trim_code=2.0      -0.79                    -4.78                   1.83                 -5.83                    -1.39                                                                                                       -5.83
-code, trim_code=3.0      -0.87                    -4.57                   1.96                 -5.68                    -1.75                                                                                                       -5.68
-code, trim_code=4.0      -0.68                    -4.25                   2.03                 -5.40                    -1.88                   -3.91                -0.17                1.52                 -6.67                -6.67
-code, trim_code=5.0      -0.29                    -3.88                   2.08                 -5.03                    -1.86                                                                                                       -5.03
-code, trim_code=6.0      0.22                     -3.50                   2.09                 -4.57                    -1.74                                                                                                       -4.57
-code, trim_code=7.0      0.82                     -3.22                   2.03                 -4.04                    -1.53                   -2.06                0.14                 2.64                 -5.77                -5.77
-2 units, trim_code=0.0   0.34                     -2.73                   -1.08                -3.26                    4.53                                                                                                        -3.26
-24 units, trim_code=7.0  1.89                     -3.97                   1.68                 -2.01                    -0.56                                                                                                       -3.97
-32 units, trim_code=7.0  0.26                     -4.82                   1.81                 -0.19                    1.22                                                                                                        -4.82
-Best                     24 units, trim_code=7.0  2 units, trim_code=0.0  code, trim_code=6.0  32 units, trim_code=7.0  2 units, trim_code=0.0  code, trim_code=7.0  code, trim_code=0.0  code, trim_code=0.0  code, trim_code=7.0
-=======================  =======================  ======================  ===================  =======================  ======================  ===================  ===================  ===================  ===================  =====
+======================  ===================  ===================  ===================  ====================  ===================  ===================  ===================  ===================  ===================  =====
+Run                     tt                   ss_cold              ss_hot               ff_cold               ff_hot               ss_cold_high         ff_hot_low           ff_hot_wcs           ss_cold_bcs          Worst
+======================  ===================  ===================  ===================  ====================  ===================  ===================  ===================  ===================  ===================  =====
+code, trim_code=0.0     -0.98                -1.77                -1.74                -1.83                 5.29                 -2.25                1.82                 1.82                 -4.04                -4.04
+code, trim_code=1.0     0.86                 -4.41                0.59                 -5.21                 0.88                                                                                                     -5.21
+code, trim_code=2.0     -0.52                -4.83                1.65                 -5.81                 -0.99                                                                                                    -5.81
+code, trim_code=3.0     -0.88                -4.65                1.93                 -5.74                 -1.68                                                                                                    -5.74
+code, trim_code=4.0     -0.67                -4.25                2.03                 -5.38                 -1.88                -3.89                -0.17                1.52                 -6.67                -6.67
+code, trim_code=5.0     -0.10                -3.74                2.09                 -4.85                 -1.82                                                                                                    -4.85
+code, trim_code=6.0     0.66                 -3.29                2.05                 -4.17                 -1.59                                                                                                    -4.17
+code, trim_code=7.0     1.45                 -3.17                1.90                 -3.35                 -1.23                -1.66                0.48                 3.55                 -5.54                -5.54
+0.83 uA, trim_code=0.0  -2.53                -2.18                -2.44                -0.93                 4.73                                                                                                     -2.53
+40 uA, trim_code=7.0    0.22                 -4.80                1.80                 -0.22                 1.32                                                                                                     -4.80
+Best                    code, trim_code=7.0  code, trim_code=0.0  code, trim_code=5.0  40 uA, trim_code=7.0  code, trim_code=0.0  code, trim_code=7.0  code, trim_code=0.0  code, trim_code=7.0  code, trim_code=0.0
+======================  ===================  ===================  ===================  ====================  ===================  ===================  ===================  ===================  ===================  =====
 
 .. end pmos_sweep
 
