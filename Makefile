@@ -84,7 +84,7 @@ check: netlist test signoff pex
 # ----------------------------------------------------------------------------
 # Recorded runs, outside CI; each writes its section of doc/records.rst
 # ----------------------------------------------------------------------------
-RECORDS := pmos_sweep drawn_against_schematic trim_current canceller_off stability level_sweep crossings mismatch mismatch_split mismatch_devices rfmode \
+RECORDS := pmos_sweep trim_current canceller_off stability level_sweep crossings mismatch mismatch_split mismatch_devices rfmode \
            choke ground_offset \
            ripple dibl_spread model_level model_spacing model_step model_window rf_leakage \
            im3_decomposition

@@ -135,17 +135,6 @@ STUDIES: dict[str, Study] = {
         ("iip3_dbm", "id_pmos_ua", "iip3_lower_dbm", "iip3_upper_dbm", "gain", "drive",
          "drive_phase_deg"),
         grid=("twotone", "iip3_dbm")),
-    "drawn_against_schematic": Study(
-        "Drawn stage against the schematic",
-        "Two-tone IIP3 at the default code on the leaf schematics, on the drawn "
-        "stage, and on the drawn stage with the extraction's wiring capacitors "
-        "from PG to OUT and to VSS taken out (laor.variants), at the five corners.",
-        (Run(("twotone",), FIVE, schematic=True, label="schematic"),
-         Run(("twotone",), FIVE, label="drawn"),
-         Run(("twotone",), FIVE, variant=Variant(pg_wiring=False),
-             label="drawn, PG wiring removed")),
-        ("iip3_dbm", "gain_db", "iip3_lower_dbm", "iip3_upper_dbm"),
-        grid=("twotone", "iip3_dbm")),
     "trim_current": Study(
         "Core PMOS current by trim code",
         "The core PMOS current (core_dc's copy of the core at the stage's bias) "

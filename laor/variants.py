@@ -3,13 +3,11 @@
 # ============================================================================
 """Copies of laor_amp's schematic netlist and of its merged extraction with
 one canceller part changed alike in both, so that signoff's device check
-still pairs them: the PMOS bias's always-on leg in fingers of 0.3 um, the
-core PMOS removed, or C_c or C_b redrawn square; or PG's wiring to OUT and
-VSS taken out of the extraction alone. For recorded sweeps only; the
-product's netlists are never edited.
+still pairs them: the PMOS bias's always-on leg in fingers, the
+core PMOS removed, or C_c or C_b redrawn square. For recorded sweeps only;
+the product's netlists are never edited.
 
     python3 -m laor.variants OUT --legs 16 [--remove-pmos] [--cc 4.2] [--cb 2.5]
-                             [--no-pg-wiring]
 """
 
 from __future__ import annotations
@@ -23,7 +21,6 @@ __all__ = ["Variant", "VariantError", "apply", "write", "main"]
 
 SCHEMATIC = Path("build/layout/laor_amp.spice")
 EXTRACTED = Path("build/layout/laor_amp.sim.spice")
-UNIT_UM   = 0.3
 
 
 class VariantError(ValueError):
@@ -36,7 +33,6 @@ class Variant:
     remove_pmos: bool         = False
     cc_um:       float | None = None    # C_c side
     cb_um:       float | None = None    # C_b side
-    pg_wiring:   bool         = True    # False: PG's wiring caps removed
 
     def label(self) -> str:
         parts = []
@@ -48,8 +44,6 @@ class Variant:
             parts.append(f"cc={self.cc_um:g}um")
         if self.cb_um is not None:
             parts.append(f"cb={self.cb_um:g}um")
-        if not self.pg_wiring:
-            parts.append("pg_wiring=removed")
         return ",".join(parts) or "as drawn"
 
 
@@ -66,8 +60,6 @@ CC   = (r"^XCC PG G cap_cmim .*$",
         r"^X\w+ (?:pg G|G pg) cap_cmim .*$")
 CB   = (r"^XCB PG OUT cap_cmim .*$",
         r"^X\w+ (?:pg OUT|OUT pg) cap_cmim .*$")
-# the extraction's wiring capacitors from PG to OUT and to VSS
-PG_WIRING = (r"^Cw\w* (?:OUT pg|pg OUT) \S+$", r"^Cw\w* (?:VSS pg|pg VSS) \S+$")
 
 
 def _one(text: str, pattern: str) -> re.Match:
@@ -89,6 +81,15 @@ def _set(line: str, key: str, value: str) -> str:
     return edited
 
 
+def _finger_um(line: str) -> float:
+    """One finger's width of a schematic MOS line, w over ng."""
+    width = re.search(r"\bw=([0-9.]+)u\b", line)
+    fingers = re.search(r"\bng=(\d+)\b", line)
+    if not width or not fingers:
+        raise VariantError(f"no w= in um and ng= in {line!r}")
+    return float(width.group(1)) / int(fingers.group(1))
+
+
 def apply(schematic: str, extracted: str, variant: Variant) -> tuple[str, str]:
     """The two netlists with the variant's changes."""
     texts = [schematic, extracted]
@@ -98,7 +99,8 @@ def apply(schematic: str, extracted: str, variant: Variant) -> tuple[str, str]:
                 raise VariantError("the always-on leg needs at least one finger")
             if index == 0:
                 text = _replace(text, LEG[0], lambda line: _set(_set(
-                    line, "w", f"{UNIT_UM * variant.legs:.4g}u"), "ng", str(variant.legs)))
+                    line, "w", f"{_finger_um(line) * variant.legs:.4g}u"), "ng",
+                    str(variant.legs)))
             else:
                 text = _replace(text, LEG[1], lambda line: _set(line, "m", str(variant.legs)))
         if variant.remove_pmos:
@@ -107,9 +109,6 @@ def apply(schematic: str, extracted: str, variant: Variant) -> tuple[str, str]:
             if side is not None:
                 text = _replace(text, patterns[index], lambda line: _set(_set(
                     line, "w", f"{side:g}u"), "l", f"{side:g}u"))
-        if not variant.pg_wiring and index == 1:
-            for pattern in PG_WIRING:
-                text = _replace(text, pattern, lambda line: "* removed: " + line)
         texts[index] = text
     return texts[0], texts[1]
 
@@ -132,10 +131,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--remove-pmos", action="store_true")
     parser.add_argument("--cc", type=float, help="C_c side in um")
     parser.add_argument("--cb", type=float, help="C_b side in um")
-    parser.add_argument("--no-pg-wiring", action="store_true")
     args = parser.parse_args(argv)
-    paths = write(args.out, Variant(args.legs, args.remove_pmos, args.cc, args.cb,
-                                    not args.no_pg_wiring))
+    paths = write(args.out, Variant(args.legs, args.remove_pmos, args.cc, args.cb))
     print(" ".join(str(path) for path in paths))
     return 0
 

@@ -22,9 +22,6 @@ X21 VSS PREF xpbias_leg VSS sg13_lv_nmos w=0.3u l=4u ng=1 m=8 as=0.057p
 X867 VSS PREF xpbias_t0 VSS sg13_lv_nmos w=0.3u l=4u ng=1 m=1 as=0.102p
 X257 pg OUT cap_cmim l=2u w=2u
 X495 pg G cap_cmim l=3.6u w=3.6u
-Cw67 OUT pg 1.48242e-14
-Cw219 VSS pg 3.06558e-14
-Cw36 G pg 1.1e-15
 .ends
 """
 
@@ -35,6 +32,13 @@ def test_legs_change_alike_in_both_views():
     assert "X21 VSS PREF xpbias_leg VSS sg13_lv_nmos w=0.3u l=4u ng=1 m=20 " in extracted
     assert "XMLEG0 T0 PREF VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 m=1" in schematic
     assert "xpbias_t0 VSS sg13_lv_nmos w=0.3u l=4u ng=1 m=1 " in extracted
+
+
+def test_legs_keep_the_drawn_finger_width():
+    narrow = SCHEMATIC.replace("XMLEG LEG PREF VSS VSS sg13_lv_nmos w=2.4u l=4u ng=8",
+                               "XMLEG LEG PREF VSS VSS sg13_lv_nmos w=0.4u l=4u ng=2")
+    schematic, _ = apply(narrow, EXTRACTED, Variant(legs=20))
+    assert "XMLEG LEG PREF VSS VSS sg13_lv_nmos w=4u l=4u ng=20 m=1" in schematic
 
 
 def test_pmos_removed_from_both_views():
@@ -48,14 +52,6 @@ def test_capacitors_redrawn_square():
     assert "XCC PG G cap_cmim w=4.2u l=4.2u" in schematic
     assert "X495 pg G cap_cmim l=4.2u w=4.2u" in extracted
     assert "X257 pg OUT cap_cmim l=1.5u w=1.5u" in extracted
-
-
-def test_pg_wiring_leaves_the_extraction_alone():
-    schematic, extracted = apply(SCHEMATIC, EXTRACTED, Variant(pg_wiring=False))
-    assert schematic == SCHEMATIC
-    assert "* removed: Cw67 OUT pg" in extracted
-    assert "* removed: Cw219 VSS pg" in extracted
-    assert "\nCw36 G pg 1.1e-15" in extracted
 
 
 def test_a_missing_line_fails():
