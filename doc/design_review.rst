@@ -333,17 +333,20 @@ names a record of the laor recorded runs or the schematic.
      - No fixed PMOS current served every corner, and the trim (8 to 15
        units about code 100's 12) could not reach the best current.
      - serious
-     - The trim is re-centred on code 100: an always-on leg of 4 units and
-       legs of 2, 4 and 8 give 4 to 18 units (0.33 to 1.5 times the
-       default) in one interdigitated array with the PREF diode. The
-       current law that would follow the corners is not built
-       (signoff/pending, pmos_current_law).
-     - laor recorded runs, sections 24 and 26: IIP3 and the core PMOS
+     - The trim is re-centred on code 100 and reaches down to the drawn
+       stage's best at the cold corners: an always-on leg of 2 fingers
+       and legs of 4, 8 and 16 fingers of IREF/12 give 1.67 to 25 uA of
+       leg (a ninth to five thirds of the default 15 uA) in one
+       interdigitated array with the PREF diode (laor design failures,
+       F43 and F44). The current law that would follow the corners is not
+       built (E7; signoff/pending, pmos_current_law).
+     - laor recorded runs, sections 24, 26 and 27: IIP3 and the core PMOS
        current at the eight codes at five corners (codes 000, 100 and 111
-       at the crossings), and past the trim's ends at 2, 24 and 32 units.
-       The best code lies inside the trim at tt and ss_hot only; ss_cold
-       and ff_hot do best at 2 units (-2.73 and 4.53 dBm), ff_cold at 32
-       (-0.19 dBm) (signoff/pending, trim_reach).
+       at the crossings), and past the trim's ends at 0.83 and 40 uA of
+       leg. The best code brackets the best current at tt, ss_cold,
+       ss_hot and ff_hot; at ff_cold both legs past the ends beat its best
+       code 000 (signoff/pending, trim_reach). The datasheet lists the
+       best code per corner.
    * - E5
      - IIP3 at -40 dBm tones lay 1.5 to 1.8 dB under the -30 dBm figure.
      - moderate
@@ -356,10 +359,12 @@ names a record of the laor recorded runs or the schematic.
      - The core current spread 6.7 % (one sigma) with mismatch.
      - moderate
      - Judged on the bias's own share (E8).
-     - The sign-off's 20 seeds at tt (-2.75 to 1.49 dBm). The record of
-       20 seeds at ff_cold, the corner of least IIP3, and at ff_hot (laor
-       recorded runs, section 4, make mismatch) was not rerun on this
-       stage; its section holds the run of an earlier bias.
+     - The sign-off's 20 seeds at tt, and the record of 20 seeds at
+       ff_cold, the corner of least IIP3, and at ff_hot (laor recorded
+       runs, section 4, make mismatch) on the drawn stage at the default
+       code: -6.82 to -4.47 dBm (sigma 0.67 dB) at ff_cold and -2.96 to
+       -0.46 dBm at ff_hot, against the plan's aim of -4 dBm
+       (signoff/pending, mismatch_aim).
    * - E7
      - The hot corners split by process, not supply, and the ff IM3 lay
        136 degrees from opposition.
@@ -367,10 +372,19 @@ names a record of the laor recorded runs or the schematic.
      - Decomposed on the fitted model (laor recorded runs, section 23):
        the cascode node's own IM3 turns the NMOS IM3 to about 138 degrees
        from the PMOS share at ff, against 146 to 162 degrees at tt and ss;
-       the drive c turns by under 3 degrees over the corners. No fixed
-       ratio to the reference follows it (F38); the law is pending.
-     - Sections 23 and 24 of the laor recorded runs (the drive c in
-       magnitude and phase per corner in section 24).
+       the drive c turns by under 3 degrees over the corners. The law the
+       records support is the weak-inversion cubic balance, core PMOS
+       current proportional to (n U_T)^3 a3 / c^3 (a3 the NMOS's cubic
+       term, c the drive): scaled to tt's best of 14.6 uA it asks 7.6,
+       28.2, 5.7 and 17.6 uA at ss_cold, ss_hot, ff_cold and ff_hot,
+       where the drawn stage does best at about 4, 36 or more, 6 and 8.5
+       uA; the temperature term, U_T cubed, carries most of it. It is not
+       built: IREF is flat with temperature, and the ff_hot share would
+       still be off by two (signoff/pending, pmos_current_law).
+     - Sections 23, 24 and 27 of the laor recorded runs (the drive c in
+       magnitude and phase per corner in section 24). The law's currents
+       were worked by hand from the sign-off's core_dc figures (a3/a1,
+       gm/I_D and the core current) and section 24's drive, with n = 1.35.
    * - E9
      - With PG at VDD the off PMOS still carries current (0.82 uA at
        ff_hot), so a benefit read with CANCEL reads low.
