@@ -321,12 +321,14 @@ names a record of the laor recorded runs or the schematic.
        from -5.39 to -2.76 dBm, but broke the specification's model_iip3
        and ds_benefit rows (F42), so the signed-off centring stands and
        the two rows of the drawn stage stay open (signoff/pending). At the
-       default the sign-off reads IIP3 -0.68, -4.25, 2.03, -5.40 and -1.88
-       dBm and a benefit of 3.65, 0.85, 5.42, -0.87 and -1.53 dB with
-       CANCEL at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+       default the sign-off reads IIP3 -0.68, -4.26, 2.03, -5.41 and -1.87
+       dBm and a benefit of 3.65, 0.84, 5.41, -0.88 and -1.53 dB with
+       CANCEL at tt, ss_cold, ss_hot, ff_cold and ff_hot; at each corner's
+       best trim code IIP3 reads 1.40, -1.75, 2.09, -1.76 and 5.28 dBm
+       (E2).
      - Rows iip3_drawn (at least -2 dBm) and cancel_benefit (at least
        3 dB, CANCEL high against low) at five corners on the extracted
-       stage, both open with out_of_reach naming F38 to F42; the cancel
+       stage, both open in signoff/pending naming F38 to F42; the cancel
        bench; the planted fault cancel_from_enable, caught by the row
        cancel_off_pmos.
    * - E2

@@ -1490,213 +1490,213 @@ PMOS current sweep
 
 Two-tone IIP3 of the drawn stage and the core PMOS current (core_dc's copy of the core at the stage's bias) at the eight trim codes (code k gives 2 + 4k fingers of the PMOS bias legs, IREF/12 each; code 100 the default 18, 15 uA) at the five corners, and at codes 000, 100 and 111 at the crossings (ff_hot_low is ff at 1.08 V and 105 C); past the trim's ends at the five corners, with the always-on leg redrawn alike in laor_amp's schematic and merged extraction (laor.variants): 1 finger at code 000 (0.83 uA of legs), and 20 at code 111 (40 uA); and the drive c = v_sg / v_g at 915 MHz in magnitude and phase.
 
-Run on 2026-12-24 at commit aad5940.
+Run on 2026-12-24 at commit bb45eed.
 
 Command::
 
-    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/pmos_sweep_0 --at trim_code=0,1,2,3,4,5,6,7
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 6 --out build/records/pmos_sweep_0 --at trim_code=0,1,2,3,4,5,6,7
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 1920 s on 4 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 1247 s on 6 cores.
 
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-twotone  tt trim_code=0.0       -0.98                 -0.98           -0.94                                            -104.91    46.86            14.73                                                                                          -58.04   -15.27
-twotone  tt trim_code=1.0       0.86                  0.86            0.9                                              -97.04     35.32            14.57                                                                                          -61.72   -15.43
-twotone  tt trim_code=2.0       -0.52                 -0.48           -0.52                                            -102.4     43.45            14.42                                                                                          -58.96   -15.58
-twotone  tt trim_code=3.0       -0.88                 -0.75           -0.88                                            -110.44    52.2             14.3                                                                                           -58.24   -15.7
-twotone  tt trim_code=4.0       -0.67                 -0.4            -0.67                                            -118.5     59.83            14.19                                                                                          -58.67   -15.81
-twotone  tt trim_code=5.0       -0.1                  0.44            -0.1                                             -118.7     58.91            14.08                                                                                          -59.79   -15.92
-twotone  tt trim_code=6.0       0.66                  1.79            0.66                                             -117.42    56.09            13.98                                                                                          -61.32   -16.02
-twotone  tt trim_code=7.0       1.45                  4.02            1.45                                             -117.7     54.79            13.89                                                                                          -62.91   -16.11
-twotone  ss_cold trim_code=0.0  -1.77                 -1.77           -1.69                                            -96.88     40.42            15.18                                                                                          -56.46   -14.82
-twotone  ss_cold trim_code=1.0  -4.41                 -4.41           -4.33                                            -92.52     41.33            14.97                                                                                          -51.18   -15.03
-twotone  ss_cold trim_code=2.0  -4.83                 -4.83           -4.81                                            -100.54    50.2             14.81                                                                                          -50.34   -15.19
-twotone  ss_cold trim_code=3.0  -4.65                 -4.59           -4.65                                            -105.07    54.37            14.69                                                                                          -50.7    -15.31
-twotone  ss_cold trim_code=4.0  -4.25                 -4.09           -4.25                                            -102.01    50.51            14.58                                                                                          -51.5    -15.42
-twotone  ss_cold trim_code=5.0  -3.74                 -3.42           -3.74                                            -100.09    47.58            14.49                                                                                          -52.52   -15.51
-twotone  ss_cold trim_code=6.0  -3.29                 -2.79           -3.29                                            -99.63     46.21            14.43                                                                                          -53.42   -15.57
-twotone  ss_cold trim_code=7.0  -3.17                 -2.59           -3.17                                            -99.61     45.95            14.41                                                                                          -53.66   -15.59
-twotone  ss_hot trim_code=0.0   -1.74                 -1.74           -1.72                                            -111.75    55.22            14.22                                                                                          -56.53   -15.78
-twotone  ss_hot trim_code=1.0   0.59                  0.6             0.59                                             -99.45     38.26            14.1                                                                                           -61.19   -15.9
-twotone  ss_hot trim_code=2.0   1.65                  1.83            1.65                                             -100.41    37.1             13.99                                                                                          -63.31   -16.01
-twotone  ss_hot trim_code=3.0   1.93                  2.41            1.93                                             -104.69    40.83            13.9                                                                                           -63.86   -16.1
-twotone  ss_hot trim_code=4.0   2.03                  2.88            2.03                                             -109.64    45.58            13.81                                                                                          -64.06   -16.19
-twotone  ss_hot trim_code=5.0   2.09                  3.41            2.09                                             -114.83    50.65            13.73                                                                                          -64.18   -16.27
-twotone  ss_hot trim_code=6.0   2.05                  3.85            2.05                                             -119.69    55.58            13.65                                                                                          -64.11   -16.35
-twotone  ss_hot trim_code=7.0   1.9                   3.98            1.9                                              -123.65    59.86            13.59                                                                                          -63.79   -16.41
-twotone  ff_cold trim_code=0.0  -1.83                 -1.83           -1.73                                            -98.84     42.5             15.19                                                                                          -56.34   -14.81
-twotone  ff_cold trim_code=1.0  -5.21                 -5.21           -5.14                                            -97.8      48.22            14.95                                                                                          -49.58   -15.05
-twotone  ff_cold trim_code=2.0  -5.81                 -5.81           -5.76                                            -108.62    60.24            14.77                                                                                          -48.38   -15.23
-twotone  ff_cold trim_code=3.0  -5.74                 -5.74           -5.72                                            -108.45    59.93            14.61                                                                                          -48.52   -15.39
-twotone  ff_cold trim_code=4.0  -5.38                 -5.38           -5.38                                            -106.52    57.28            14.47                                                                                          -49.23   -15.53
-twotone  ff_cold trim_code=5.0  -4.85                 -4.8            -4.85                                            -104.22    53.92            14.34                                                                                          -50.3    -15.66
-twotone  ff_cold trim_code=6.0  -4.17                 -4.05           -4.17                                            -103.94    52.28            14.22                                                                                          -51.65   -15.78
-twotone  ff_cold trim_code=7.0  -3.35                 -3.11           -3.35                                            -104.94    51.65            14.1                                                                                           -53.29   -15.9
-twotone  ff_hot trim_code=0.0   5.29                  5.29            6.27                                             -109.51    38.94            14.49                                                                                          -70.57   -15.51
-twotone  ff_hot trim_code=1.0   0.88                  0.88            1.02                                             -102.19    40.43            14.37                                                                                          -61.76   -15.63
-twotone  ff_hot trim_code=2.0   -0.99                 -0.99           -0.89                                            -105.2     47.17            14.24                                                                                          -58.03   -15.76
-twotone  ff_hot trim_code=3.0   -1.68                 -1.68           -1.59                                            -111.66    55.01            14.13                                                                                          -56.65   -15.87
-twotone  ff_hot trim_code=4.0   -1.88                 -1.88           -1.78                                            -119.22    62.98            14.02                                                                                          -56.24   -15.98
-twotone  ff_hot trim_code=5.0   -1.82                 -1.82           -1.7                                             -127.26    70.9             13.91                                                                                          -56.36   -16.09
-twotone  ff_hot trim_code=6.0   -1.59                 -1.59           -1.43                                            -132.92    76.09            13.81                                                                                          -56.83   -16.19
-twotone  ff_hot trim_code=7.0   -1.23                 -1.23           -1.02                                            -132.41    74.86            13.71                                                                                          -57.55   -16.29
-core_dc  tt trim_code=0.0                 7.0255                                      15.039      2.0425                                                    16.301      0.0030875  3.0247           3.0877           3.1397           3.0875                           0.47556
-core_dc  tt trim_code=1.0                 19.521                                      15.039      2.0426                                                    16.301      0.0030875  3.0246           3.0877           3.1396           3.0875                           0.47556
-core_dc  tt trim_code=2.0                 32.297                                      15.039      2.0426                                                    16.301      0.0030875  3.0246           3.0877           3.1396           3.0875                           0.47556
-core_dc  tt trim_code=3.0                 45.573                                      15.039      2.0427                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0875                           0.47556
-core_dc  tt trim_code=4.0                 58.749                                      15.039      2.0426                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
-core_dc  tt trim_code=5.0                 72.605                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
-core_dc  tt trim_code=6.0                 86.531                                      15.04       2.0428                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
-core_dc  tt trim_code=7.0                 100.58                                      15.04       2.0427                                                    16.301      0.0030874  3.0245           3.0876           3.1395           3.0874                           0.47556
-core_dc  ss_cold trim_code=0.0            5.6219                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
-core_dc  ss_cold trim_code=1.0            16.422                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
-core_dc  ss_cold trim_code=2.0            27.302                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
-core_dc  ss_cold trim_code=3.0            38.352                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
-core_dc  ss_cold trim_code=4.0            48.761                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
-core_dc  ss_cold trim_code=5.0            58.89                                       16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
-core_dc  ss_cold trim_code=6.0            66.779                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
-core_dc  ss_cold trim_code=7.0            69.362                                      16.69       2.6383                                                    19.444      0.0027751  2.7755           2.8507           2.9047           2.7752                           0.57114
-core_dc  ss_hot trim_code=0.0             6.7151                                      11.81       2.3258                                                    15.027      0.0031062  3.1064           3.1804           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=1.0             18.412                                      11.81       2.3258                                                    15.027      0.0031061  3.1064           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=2.0             30.268                                      11.81       2.3258                                                    15.027      0.0031061  3.1064           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=3.0             42.447                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=4.0             54.324                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=5.0             66.593                                      11.811      2.326                                                     15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
-core_dc  ss_hot trim_code=6.0             78.4                                        11.811      2.326                                                     15.027      0.003106   3.1063           3.1803           3.234            3.1061                           0.47905
-core_dc  ss_hot trim_code=7.0             89.084                                      11.811      2.3259                                                    15.027      0.003106   3.1063           3.1802           3.234            3.106                            0.47905
-core_dc  ff_cold trim_code=0.0            7.5512                                      15.932      1.9173                                                    17.837      0.0030708  2.9647           3.0227           3.0711           3.0708                           0.46425
-core_dc  ff_cold trim_code=1.0            21.113                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0227           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=2.0            35.087                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=3.0            49.741                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=4.0            64.473                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=5.0            80.087                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=6.0            95.962                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
-core_dc  ff_cold trim_code=7.0            112.28                                      15.932      1.9173                                                    17.837      0.0030707  2.9646           3.0226           3.0709           3.0707                           0.46425
-core_dc  ff_hot trim_code=0.0             9.7046                                      10.211      1.7804                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
-core_dc  ff_hot trim_code=1.0             22.232                                      10.211      1.7804                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
-core_dc  ff_hot trim_code=2.0             36.249                                      10.211      1.7805                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
-core_dc  ff_hot trim_code=3.0             50.978                                      10.211      1.7805                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
-core_dc  ff_hot trim_code=4.0             65.897                                      10.212      1.7806                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
-core_dc  ff_hot trim_code=5.0             81.626                                      10.212      1.7806                                                    14.127      0.0034495  3.3371           3.3976           3.4496           3.4495                           0.36239
-core_dc  ff_hot trim_code=6.0             97.728                                      10.212      1.7806                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
-core_dc  ff_hot trim_code=7.0             114.35                                      10.212      1.7807                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
+twotone  tt trim_code=0.0       -1.02                 -1.02           -0.99                                            -105.12    47.17            14.73                                                                                          -57.96   -15.27
+twotone  tt trim_code=1.0       0.89                  0.89            0.94                                             -97        35.21            14.57                                                                                          -61.79   -15.43
+twotone  tt trim_code=2.0       -0.5                  -0.46           -0.5                                             -102.19    43.19            14.43                                                                                          -59      -15.57
+twotone  tt trim_code=3.0       -0.88                 -0.76           -0.88                                            -110.11    51.87            14.3                                                                                           -58.24   -15.7
+twotone  tt trim_code=4.0       -0.68                 -0.43           -0.68                                            -118.15    59.51            14.19                                                                                          -58.63   -15.81
+twotone  tt trim_code=5.0       -0.14                 0.38            -0.14                                            -118.84    59.12            14.09                                                                                          -59.72   -15.91
+twotone  tt trim_code=6.0       0.61                  1.68            0.61                                             -117.45    56.23            13.99                                                                                          -61.22   -16.01
+twotone  tt trim_code=7.0       1.4                   3.81            1.4                                              -117.67    54.87            13.9                                                                                           -62.8    -16.1
+twotone  ss_cold trim_code=0.0  -1.75                 -1.75           -1.68                                            -97.02     40.53            15.18                                                                                          -56.49   -14.82
+twotone  ss_cold trim_code=1.0  -4.4                  -4.4            -4.32                                            -92.45     41.24            14.97                                                                                          -51.21   -15.03
+twotone  ss_cold trim_code=2.0  -4.83                 -4.83           -4.81                                            -100.37    50.03            14.81                                                                                          -50.34   -15.19
+twotone  ss_cold trim_code=3.0  -4.66                 -4.6            -4.66                                            -105.09    54.4             14.69                                                                                          -50.69   -15.31
+twotone  ss_cold trim_code=4.0  -4.26                 -4.1            -4.26                                            -102.05    50.57            14.58                                                                                          -51.47   -15.42
+twotone  ss_cold trim_code=5.0  -3.75                 -3.43           -3.75                                            -100.13    47.64            14.49                                                                                          -52.49   -15.51
+twotone  ss_cold trim_code=6.0  -3.3                  -2.8            -3.3                                             -99.63     46.24            14.43                                                                                          -53.4    -15.57
+twotone  ss_cold trim_code=7.0  -3.17                 -2.58           -3.17                                            -99.61     45.94            14.41                                                                                          -53.67   -15.59
+twotone  ss_hot trim_code=0.0   -1.75                 -1.75           -1.74                                            -111.97    55.48            14.22                                                                                          -56.49   -15.78
+twotone  ss_hot trim_code=1.0   0.56                  0.57            0.56                                             -99.5      38.37            14.1                                                                                           -61.13   -15.9
+twotone  ss_hot trim_code=2.0   1.64                  1.81            1.64                                             -100.33    37.05            14                                                                                             -63.28   -16
+twotone  ss_hot trim_code=3.0   1.93                  2.39            1.93                                             -104.51    40.66            13.9                                                                                           -63.85   -16.1
+twotone  ss_hot trim_code=4.0   2.03                  2.85            2.03                                             -109.39    45.34            13.81                                                                                          -64.05   -16.19
+twotone  ss_hot trim_code=5.0   2.09                  3.38            2.09                                             -114.52    50.35            13.73                                                                                          -64.18   -16.27
+twotone  ss_hot trim_code=6.0   2.06                  3.83            2.06                                             -119.36    55.24            13.66                                                                                          -64.12   -16.34
+twotone  ss_hot trim_code=7.0   1.91                  3.98            1.91                                             -123.4     59.57            13.59                                                                                          -63.82   -16.41
+twotone  ff_cold trim_code=0.0  -1.76                 -1.76           -1.67                                            -99.03     42.56            15.19                                                                                          -56.47   -14.81
+twotone  ff_cold trim_code=1.0  -5.18                 -5.18           -5.11                                            -97.6      47.96            14.96                                                                                          -49.64   -15.04
+twotone  ff_cold trim_code=2.0  -5.8                  -5.8            -5.76                                            -108.33    59.94            14.77                                                                                          -48.39   -15.23
+twotone  ff_cold trim_code=3.0  -5.75                 -5.75           -5.73                                            -108.42    59.93            14.62                                                                                          -48.49   -15.38
+twotone  ff_cold trim_code=4.0  -5.41                 -5.41           -5.41                                            -106.75    57.56            14.48                                                                                          -49.18   -15.52
+twotone  ff_cold trim_code=5.0  -4.9                  -4.85           -4.9                                             -104.3     54.1             14.35                                                                                          -50.21   -15.65
+twotone  ff_cold trim_code=6.0  -4.24                 -4.12           -4.24                                            -103.91    52.39            14.23                                                                                          -51.52   -15.77
+twotone  ff_cold trim_code=7.0  -3.44                 -3.22           -3.44                                            -104.8     51.69            14.11                                                                                          -53.11   -15.89
+twotone  ff_hot trim_code=0.0   5.28                  5.28            6.27                                             -109.66    39.1             14.49                                                                                          -70.56   -15.51
+twotone  ff_hot trim_code=1.0   0.95                  0.95            1.09                                             -102.2     40.3             14.37                                                                                          -61.9    -15.63
+twotone  ff_hot trim_code=2.0   -0.95                 -0.95           -0.85                                            -105.01    46.91            14.25                                                                                          -58.11   -15.75
+twotone  ff_hot trim_code=3.0   -1.66                 -1.66           -1.57                                            -111.3     54.62            14.13                                                                                          -56.68   -15.87
+twotone  ff_hot trim_code=4.0   -1.87                 -1.87           -1.78                                            -118.75    62.49            14.02                                                                                          -56.25   -15.98
+twotone  ff_hot trim_code=5.0   -1.83                 -1.83           -1.71                                            -126.7     70.36            13.92                                                                                          -56.34   -16.08
+twotone  ff_hot trim_code=6.0   -1.61                 -1.61           -1.46                                            -132.96    76.18            13.82                                                                                          -56.78   -16.18
+twotone  ff_hot trim_code=7.0   -1.27                 -1.27           -1.06                                            -132.42    74.95            13.72                                                                                          -57.47   -16.28
+core_dc  tt trim_code=0.0                 6.9255                                      15.039      2.0425                                                    16.301      0.0030875  3.0247           3.0877           3.1397           3.0875                           0.47556
+core_dc  tt trim_code=1.0                 19.291                                      15.039      2.0426                                                    16.301      0.0030875  3.0246           3.0877           3.1396           3.0875                           0.47556
+core_dc  tt trim_code=2.0                 31.927                                      15.039      2.0426                                                    16.301      0.0030875  3.0246           3.0877           3.1396           3.0875                           0.47556
+core_dc  tt trim_code=3.0                 45.033                                      15.039      2.0427                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0875                           0.47556
+core_dc  tt trim_code=4.0                 58.129                                      15.039      2.0426                                                    16.301      0.0030874  3.0246           3.0877           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=5.0                 71.825                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=6.0                 85.611                                      15.04       2.0427                                                    16.301      0.0030874  3.0246           3.0876           3.1396           3.0874                           0.47556
+core_dc  tt trim_code=7.0                 99.537                                      15.04       2.0427                                                    16.301      0.0030874  3.0245           3.0876           3.1395           3.0874                           0.47556
+core_dc  ss_cold trim_code=0.0            5.5619                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=1.0            16.292                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=2.0            27.122                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=3.0            38.121                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=4.0            48.531                                      16.69       2.6386                                                    19.444      0.0027752  2.7755           2.8507           2.9048           2.7752                           0.57114
+core_dc  ss_cold trim_code=5.0            58.63                                       16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_cold trim_code=6.0            66.589                                      16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_cold trim_code=7.0            69.422                                      16.69       2.6383                                                    19.444      0.0027751  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_hot trim_code=0.0             6.6451                                      11.81       2.3258                                                    15.027      0.0031062  3.1064           3.1804           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=1.0             18.212                                      11.81       2.3258                                                    15.027      0.0031061  3.1064           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=2.0             29.948                                      11.81       2.3258                                                    15.027      0.0031061  3.1064           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=3.0             41.998                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=4.0             53.734                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=5.0             65.891                                      11.811      2.3259                                                    15.027      0.0031061  3.1063           3.1803           3.2341           3.1061                           0.47905
+core_dc  ss_hot trim_code=6.0             77.618                                      11.811      2.326                                                     15.027      0.003106   3.1063           3.1803           3.234            3.1061                           0.47905
+core_dc  ss_hot trim_code=7.0             88.304                                      11.811      2.3259                                                    15.027      0.003106   3.1063           3.1803           3.234            3.106                            0.47905
+core_dc  ff_cold trim_code=0.0            7.4212                                      15.932      1.9173                                                    17.837      0.0030708  2.9647           3.0227           3.0711           3.0708                           0.46425
+core_dc  ff_cold trim_code=1.0            20.783                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0227           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=2.0            34.556                                      15.932      1.9173                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=3.0            49.099                                      288.32      1.9173                                                    17.793      0.003071   2.9647           3.0226           3.071            3.071                            0.46425
+core_dc  ff_cold trim_code=4.0            63.533                                      15.932      1.9174                                                    17.837      0.0030707  2.9647           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=5.0            78.886                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=6.0            94.55                                       15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_cold trim_code=7.0            110.61                                      15.932      1.9174                                                    17.837      0.0030707  2.9646           3.0226           3.071            3.0707                           0.46425
+core_dc  ff_hot trim_code=0.0             9.6246                                      10.211      1.7804                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=1.0             21.93                                       10.211      1.7804                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=2.0             35.739                                      10.211      1.7805                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=3.0             50.248                                      10.211      1.7805                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=4.0             64.995                                      10.212      1.7806                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=5.0             80.484                                      10.212      1.7806                                                    14.127      0.0034495  3.3371           3.3976           3.4497           3.4495                           0.36239
+core_dc  ff_hot trim_code=6.0             96.346                                      10.212      1.7806                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
+core_dc  ff_hot trim_code=7.0             112.7                                       10.212      1.7806                                                    14.127      0.0034494  3.3371           3.3976           3.4496           3.4494                           0.36239
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 
 Rows missed:
 
-- row iip3_typical, missed: -5.81 dBm (at least -4) at ff_cold trim_code=2.0; 40 values from -5.81 to 5.29, 10 outside
-- row iip3_drawn, missed: -5.81 dBm (at least -2) at ff_cold trim_code=2.0; 40 values from -5.81 to 5.29, 14 outside
+- row iip3_typical, missed: -5.8 dBm (at least -4) at ff_cold trim_code=2.0; 40 values from -5.8 to 5.28, 10 outside
+- row iip3_drawn, missed: -5.8 dBm (at least -2) at ff_cold trim_code=2.0; 40 values from -5.8 to 5.28, 14 outside
 
 Command::
 
-    signoff sim records/laor.records.toml twotone core_dc --corner ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 4 --out build/records/pmos_sweep_1 --at trim_code=0,4,7
+    signoff sim records/laor.records.toml twotone core_dc --corner ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 6 --out build/records/pmos_sweep_1 --at trim_code=0,4,7
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 583 s on 4 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 359 s on 6 cores.
 
 =======  ==========================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 Bench    Where                       iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
 =======  ==========================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-twotone  ss_cold_high trim_code=0.0  -2.25                 -2.25           -2.12                                            -94.87     39.36            15.49                                                                                          -55.51   -14.51
-twotone  ss_cold_high trim_code=4.0  -3.89                 -3.56           -3.89                                            -98.7      46.48            14.82                                                                                          -52.22   -15.18
-twotone  ss_cold_high trim_code=7.0  -1.66                 2.76            -1.66                                            -100.38    43.69            14.51                                                                                          -56.69   -15.49
-twotone  ff_hot_low trim_code=0.0    1.82                  1.82            1.88                                             -111.04    47.4             14.14                                                                                          -63.64   -15.86
-twotone  ff_hot_low trim_code=4.0    -0.17                 -0.17           -0.16                                            -117.85    58.2             13.7                                                                                           -59.66   -16.3
-twotone  ff_hot_low trim_code=7.0    0.48                  0.55            0.48                                             -133.35    72.4             13.42                                                                                          -60.95   -16.58
-twotone  ff_hot_wcs trim_code=0.0    1.82                  1.82            2.17                                             -109.69    46.06            14.61                                                                                          -63.63   -15.39
-twotone  ff_hot_wcs trim_code=4.0    1.52                  1.52            1.62                                             -113.61    50.57            14.18                                                                                          -63.04   -15.82
-twotone  ff_hot_wcs trim_code=7.0    3.55                  3.55            3.61                                             -130.3     63.21            13.89                                                                                          -67.09   -16.11
-twotone  ss_cold_bcs trim_code=0.0   -4.04                 -4.04           -4                                               -97.67     45.76            15.12                                                                                          -51.92   -14.88
-twotone  ss_cold_bcs trim_code=4.0   -6.67                 -6.67           -6.64                                            -100.25    53.58            14.46                                                                                          -46.67   -15.54
-twotone  ss_cold_bcs trim_code=7.0   -5.54                 -5.51           -5.54                                            -97        48.08            14.22                                                                                          -48.91   -15.78
-core_dc  ss_cold_high trim_code=0.0            6.3971                                      16.642      2.6441                                                    19.176      0.0029119  2.7826           2.8581           2.9123           2.912                            0.57196
-core_dc  ss_cold_high trim_code=4.0            58.048                                      16.642      2.6441                                                    19.176      0.0029119  2.7825           2.8581           2.9123           2.9119                           0.57196
-core_dc  ss_cold_high trim_code=7.0            100.16                                      16.642      2.6438                                                    19.177      0.0029119  2.7825           2.858            2.9122           2.9119                           0.57196
-core_dc  ff_hot_low trim_code=0.0              8.9924                                      10.927      1.781                                                     14.199      0.0033288  3.329            3.3894           3.4413           3.3288                           0.36217
-core_dc  ff_hot_low trim_code=4.0              60.845                                      10.927      1.7812                                                    14.199      0.0033287  3.3289           3.3893           3.4412           3.3287                           0.36217
-core_dc  ff_hot_low trim_code=7.0              104.24                                      10.928      1.7813                                                    14.199      0.0033286  3.3289           3.3892           3.4411           3.3286                           0.36217
-core_dc  ff_hot_wcs trim_code=0.0              9.141                                       10.088      1.7474                                                    14.129      0.0034708  3.3602           3.42             3.471            3.4708                           0.36172
-core_dc  ff_hot_wcs trim_code=4.0              67.376                                      10.089      1.7475                                                    14.129      0.0034707  3.3601           3.4199           3.4709           3.4707                           0.36172
-core_dc  ff_hot_wcs trim_code=7.0              118.5                                       10.089      1.7477                                                    14.129      0.0034706  3.3601           3.4198           3.4708           3.4707                           0.36172
-core_dc  ss_cold_bcs trim_code=0.0             5.5905                                      16.275      2.3276                                                    19.443      0.0027738  2.7741           2.8402           2.8908           2.7738                           0.57177
-core_dc  ss_cold_bcs trim_code=4.0             47.88                                       16.275      2.3277                                                    19.443      0.0027738  2.7741           2.8402           2.8908           2.7738                           0.57177
-core_dc  ss_cold_bcs trim_code=7.0             74.034                                      16.274      2.3276                                                    19.443      0.0027737  2.774            2.8401           2.8908           2.7737                           0.57177
+twotone  ss_cold_high trim_code=0.0  -2.22                 -2.22           -2.1                                             -95.06     39.5             15.49                                                                                          -55.56   -14.51
+twotone  ss_cold_high trim_code=4.0  -3.92                 -3.61           -3.92                                            -98.79     46.64            14.83                                                                                          -52.15   -15.17
+twotone  ss_cold_high trim_code=7.0  -1.68                 2.44            -1.68                                            -100.2     43.57            14.51                                                                                          -56.64   -15.49
+twotone  ff_hot_low trim_code=0.0    1.8                   1.8             1.86                                             -111.16    47.57            14.14                                                                                          -63.59   -15.86
+twotone  ff_hot_low trim_code=4.0    -0.17                 -0.17           -0.16                                            -117.5     57.84            13.7                                                                                           -59.67   -16.3
+twotone  ff_hot_low trim_code=7.0    0.44                  0.51            0.44                                             -133.31    72.43            13.43                                                                                          -60.88   -16.57
+twotone  ff_hot_wcs trim_code=0.0    1.78                  1.78            2.14                                             -109.86    46.29            14.61                                                                                          -63.57   -15.39
+twotone  ff_hot_wcs trim_code=4.0    1.52                  1.52            1.62                                             -113.25    50.22            14.18                                                                                          -63.03   -15.82
+twotone  ff_hot_wcs trim_code=7.0    3.42                  3.42            3.49                                             -129.8     62.95            13.9                                                                                           -66.85   -16.1
+twotone  ss_cold_bcs trim_code=0.0   -4                    -4              -3.96                                            -97.79     45.79            15.12                                                                                          -51.99   -14.88
+twotone  ss_cold_bcs trim_code=4.0   -6.67                 -6.67           -6.65                                            -100.32    53.67            14.46                                                                                          -46.65   -15.54
+twotone  ss_cold_bcs trim_code=7.0   -5.55                 -5.52           -5.55                                            -96.99     48.09            14.22                                                                                          -48.9    -15.78
+core_dc  ss_cold_high trim_code=0.0            6.3071                                      16.642      2.6441                                                    19.176      0.0029119  2.7826           2.8581           2.9123           2.912                            0.57196
+core_dc  ss_cold_high trim_code=4.0            57.416                                      16.642      2.6441                                                    19.176      0.0029119  2.7825           2.8581           2.9123           2.9119                           0.57196
+core_dc  ss_cold_high trim_code=7.0            99.048                                      16.642      2.6438                                                    19.177      0.0029119  2.7825           2.858            2.9122           2.9119                           0.57196
+core_dc  ff_hot_low trim_code=0.0              8.9324                                      10.927      1.781                                                     14.199      0.0033288  3.329            3.3894           3.4413           3.3288                           0.36217
+core_dc  ff_hot_low trim_code=4.0              60.213                                      10.927      1.7812                                                    14.199      0.0033287  3.3289           3.3893           3.4412           3.3287                           0.36217
+core_dc  ff_hot_low trim_code=7.0              103.11                                      10.928      1.7814                                                    14.199      0.0033286  3.3289           3.3892           3.4411           3.3286                           0.36217
+core_dc  ff_hot_wcs trim_code=0.0              9.051                                       10.088      1.7474                                                    14.129      0.0034708  3.3602           3.42             3.471            3.4708                           0.36172
+core_dc  ff_hot_wcs trim_code=4.0              66.436                                      10.089      1.7475                                                    14.129      0.0034707  3.3601           3.4199           3.4709           3.4707                           0.36172
+core_dc  ff_hot_wcs trim_code=7.0              116.78                                      10.089      1.7477                                                    14.129      0.0034707  3.3601           3.4198           3.4708           3.4707                           0.36172
+core_dc  ss_cold_bcs trim_code=0.0             5.5305                                      16.275      2.3276                                                    19.443      0.0027738  2.7741           2.8402           2.8908           2.7738                           0.57177
+core_dc  ss_cold_bcs trim_code=4.0             47.65                                       16.275      2.3277                                                    19.443      0.0027738  2.7741           2.8402           2.8908           2.7738                           0.57177
+core_dc  ss_cold_bcs trim_code=7.0             73.865                                      16.274      2.3276                                                    19.443      0.0027737  2.774            2.8401           2.8908           2.7737                           0.57177
 =======  ==========================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 
 Rows missed:
 
-- row iip3_typical, missed: -6.67 dBm (at least -4) at ss_cold_bcs trim_code=4.0; 12 values from -6.67 to 3.55, 3 outside
-- row iip3_drawn, missed: -6.67 dBm (at least -2) at ss_cold_bcs trim_code=4.0; 12 values from -6.67 to 3.55, 5 outside
+- row iip3_typical, missed: -6.67 dBm (at least -4) at ss_cold_bcs trim_code=4.0; 12 values from -6.67 to 3.42, 2 outside
+- row iip3_drawn, missed: -6.67 dBm (at least -2) at ss_cold_bcs trim_code=4.0; 12 values from -6.67 to 3.42, 5 outside
 
 Command::
 
-    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/pmos_sweep_2 --at trim_code=0 -D amp=build/records/pmos_sweep_2_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_2_amp/laor_amp.sim.spice
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 6 --out build/records/pmos_sweep_2 --at trim_code=0 -D amp=build/records/pmos_sweep_2_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_2_amp/laor_amp.sim.spice
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 337 s on 4 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 235 s on 6 cores.
 
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-twotone  tt trim_code=0.0       -2.53                 -2.53           -2.49                                            -115.04    60.09            14.78                                                                                          -54.95   -15.22
-twotone  ss_cold trim_code=0.0  -2.18                 -2.17           -2.18                                            -107.39    51.75            15.25                                                                                          -55.64   -14.75
-twotone  ss_hot trim_code=0.0   -2.44                 -2.44           -2.42                                            -114.93    59.81            14.25                                                                                          -55.13   -15.75
-twotone  ff_cold trim_code=0.0  -0.93                 -0.93           -0.88                                            -106.94    48.79            15.26                                                                                          -58.14   -14.74
-twotone  ff_hot trim_code=0.0   4.73                  4.73            5.5                                              -114.46    45               14.51                                                                                          -69.45   -15.49
-core_dc  tt trim_code=0.0                 3.8615                                      15.039      2.0425                                                    16.301      0.0030875  3.0247           3.0877           3.1397           3.0875                           0.47556
-core_dc  ss_cold trim_code=0.0            2.909                                       16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
-core_dc  ss_hot trim_code=0.0             3.8404                                      11.81       2.3258                                                    15.027      0.0031062  3.1064           3.1804           3.2342           3.1062                           0.47905
-core_dc  ff_cold trim_code=0.0            4.1381                                      15.932      1.9172                                                    17.837      0.0030708  2.9647           3.0227           3.0711           3.0708                           0.46425
+twotone  tt trim_code=0.0       -2.55                 -2.55           -2.52                                            -115.29    60.39            14.78                                                                                          -54.9    -15.22
+twotone  ss_cold trim_code=0.0  -2.2                  -2.2            -2.2                                             -107.58    51.98            15.25                                                                                          -55.6    -14.75
+twotone  ss_hot trim_code=0.0   -2.45                 -2.45           -2.43                                            -115.64    60.54            14.25                                                                                          -55.11   -15.75
+twotone  ff_cold trim_code=0.0  -0.95                 -0.95           -0.9                                             -107.18    49.09            15.27                                                                                          -58.09   -14.73
+twotone  ff_hot trim_code=0.0   4.73                  4.73            5.5                                              -113.78    44.33            14.51                                                                                          -69.45   -15.49
+core_dc  tt trim_code=0.0                 3.8115                                      15.039      2.0425                                                    16.301      0.0030875  3.0247           3.0877           3.1397           3.0875                           0.47556
+core_dc  ss_cold trim_code=0.0            2.879                                       16.69       2.6385                                                    19.444      0.0027752  2.7755           2.8508           2.9048           2.7752                           0.57114
+core_dc  ss_hot trim_code=0.0             3.8004                                      11.81       2.3258                                                    15.027      0.0031062  3.1064           3.1804           3.2342           3.1062                           0.47905
+core_dc  ff_cold trim_code=0.0            4.0681                                      15.932      1.9172                                                    17.837      0.0030708  2.9647           3.0227           3.0711           3.0708                           0.46425
 core_dc  ff_hot trim_code=0.0             7.9825                                      10.211      1.7804                                                    14.127      0.0034495  3.3372           3.3977           3.4497           3.4495                           0.36239
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 
 Rows missed:
 
-- row iip3_drawn, missed: -2.53 dBm (at least -2) at tt trim_code=0.0; 5 values from -2.53 to 4.73, 3 outside
+- row iip3_drawn, missed: -2.55 dBm (at least -2) at tt trim_code=0.0; 5 values from -2.55 to 4.73, 3 outside
 
 Command::
 
-    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out build/records/pmos_sweep_3 --at trim_code=7 -D amp=build/records/pmos_sweep_3_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_3_amp/laor_amp.sim.spice
+    signoff sim records/laor.records.toml twotone core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 6 --out build/records/pmos_sweep_3 --at trim_code=7 -D amp=build/records/pmos_sweep_3_amp/laor_amp.spice -D extracted=build/records/pmos_sweep_3_amp/laor_amp.sim.spice
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 341 s on 4 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 235 s on 6 cores.
 
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 Bench    Where                  iip3_dbm  id_pmos_ua  iip3_lower_dbm  iip3_upper_dbm  a3_over_a1  core_vdd_spread_pct  floor_dbc  floor_margin_db  gain_db  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  id_core_ma  im3_dbc  output_dbm  vg_bias
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
-twotone  tt trim_code=7.0       0.22                  1.85            0.22                                             -128.08    67.64            13.57                                                                                          -60.43   -16.43
-twotone  ss_cold trim_code=7.0  -4.8                  -4.68           -4.8                                             -104.36    53.96            14.9                                                                                           -50.4    -15.1
-twotone  ss_hot trim_code=7.0   1.8                   3.85            1.8                                              -129.31    65.71            13.73                                                                                          -63.6    -16.27
-twotone  ff_cold trim_code=7.0  -0.22                 2.36            -0.22                                            -115.49    55.94            13.65                                                                                          -59.55   -16.35
-twotone  ff_hot trim_code=7.0   1.32                  1.32            2.85                                             -140.78    78.13            13.3                                                                                           -62.64   -16.7
-core_dc  tt trim_code=7.0                 156.18                                      15.041      2.0415                                                    16.301      0.0030873  3.0245           3.0875           3.1395           3.0873                           0.47556
-core_dc  ss_cold trim_code=7.0            20.835                                      16.69       2.6371                                                    19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
-core_dc  ss_hot trim_code=7.0             66.625                                      11.811      2.3241                                                    15.027      0.003106   3.1063           3.1802           3.234            3.106                            0.47905
-core_dc  ff_cold trim_code=7.0            187.9                                       15.932      1.917                                                     17.837      0.0030706  2.9646           3.0225           3.0709           3.0706                           0.46425
-core_dc  ff_hot trim_code=7.0             193.51                                      10.213      1.7807                                                    14.127      0.0034493  3.337            3.3975           3.4495           3.4493                           0.36239
+twotone  tt trim_code=7.0       0.27                  1.95            0.27                                             -128.54    68.01            13.58                                                                                          -60.53   -16.42
+twotone  ss_cold trim_code=7.0  -4.82                 -4.7            -4.82                                            -104.58    54.22            14.89                                                                                          -50.36   -15.11
+twotone  ss_hot trim_code=7.0   1.81                  3.93            1.81                                             -129.1     65.47            13.71                                                                                          -63.63   -16.29
+twotone  ff_cold trim_code=7.0  -0.18                 2.47            -0.18                                            -115.37    55.73            13.66                                                                                          -59.64   -16.34
+twotone  ff_hot trim_code=7.0   1.23                  1.23            2.64                                             -140.91    78.45            13.32                                                                                          -62.46   -16.68
+core_dc  tt trim_code=7.0                 155.26                                      15.041      2.0415                                                    16.301      0.0030873  3.0245           3.0875           3.1395           3.0873                           0.47556
+core_dc  ss_cold trim_code=7.0            21.325                                      16.69       2.637                                                     19.444      0.0027752  2.7755           2.8507           2.9047           2.7752                           0.57114
+core_dc  ss_hot trim_code=7.0             68.587                                      11.811      2.3242                                                    15.027      0.003106   3.1063           3.1802           3.234            3.106                            0.47905
+core_dc  ff_cold trim_code=7.0            185.2                                       15.932      1.9171                                                    17.837      0.0030706  2.9646           3.0225           3.0709           3.0706                           0.46425
+core_dc  ff_hot trim_code=7.0             190.75                                      10.213      1.7807                                                    14.127      0.0034493  3.337            3.3975           3.4495           3.4493                           0.36239
 =======  =====================  ========  ==========  ==============  ==============  ==========  ===================  =========  ===============  =======  ==========  =========  ===============  ===============  ===============  ==========  =======  ==========  =======
 
 Rows missed:
 
-- row iip3_typical, missed: -4.8 dBm (at least -4) at ss_cold trim_code=7.0; 5 values from -4.8 to 1.8, 1 outside
-- row iip3_drawn, missed: -4.8 dBm (at least -2) at ss_cold trim_code=7.0; 5 values from -4.8 to 1.8, 1 outside
+- row iip3_typical, missed: -4.82 dBm (at least -4) at ss_cold trim_code=7.0; 5 values from -4.82 to 1.81, 1 outside
+- row iip3_drawn, missed: -4.82 dBm (at least -2) at ss_cold trim_code=7.0; 5 values from -4.82 to 1.81, 1 outside
 
 Command::
 
-    signoff sim records/laor.records.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 4 --out build/records/pmos_sweep_4
+    signoff sim records/laor.records.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 6 --out build/records/pmos_sweep_4
 
-View: extracted. Wall time 13 s on 4 cores.
+View: extracted. Wall time 13 s on 6 cores.
 
 =====  ============  ======  ======  ===============
 Bench  Where         gain    drive   drive_phase_deg
 =====  ============  ======  ======  ===============
-drive  tt            3.544   2.0415  176.64
-drive  ss_cold       3.571   2.0865  176.43
-drive  ss_hot        3.1242  1.8579  175.52
-drive  ff_cold       4.0825  2.272   177.83
-drive  ff_hot        3.7084  2.1018  177.44
-drive  ss_cold_high  3.6588  2.1144  177
-drive  ff_hot_low    3.5981  2.0585  176.51
-drive  ff_hot_wcs    3.2713  1.9006  177.02
-drive  ss_cold_bcs   4.0688  2.3234  176.83
+drive  tt            3.5461  2.0431  176.65
+drive  ss_cold       3.572   2.0872  176.43
+drive  ss_hot        3.1257  1.8591  175.53
+drive  ff_cold       4.0868  2.2749  177.84
+drive  ff_hot        3.7111  2.1037  177.45
+drive  ss_cold_high  3.6615  2.1163  177.01
+drive  ff_hot_low    3.6     2.0599  176.52
+drive  ff_hot_wcs    3.2735  1.9023  177.03
+drive  ss_cold_bcs   4.0701  2.3243  176.83
 =====  ============  ======  ======  ===============
 
 twotone's iip3_dbm by run and corner; the last line names the line of the highest value at each corner:
@@ -1704,16 +1704,16 @@ twotone's iip3_dbm by run and corner; the last line names the line of the highes
 ======================  ===================  ===================  ===================  ====================  ===================  ===================  ===================  ===================  ===================  =====
 Run                     tt                   ss_cold              ss_hot               ff_cold               ff_hot               ss_cold_high         ff_hot_low           ff_hot_wcs           ss_cold_bcs          Worst
 ======================  ===================  ===================  ===================  ====================  ===================  ===================  ===================  ===================  ===================  =====
-code, trim_code=0.0     -0.98                -1.77                -1.74                -1.83                 5.29                 -2.25                1.82                 1.82                 -4.04                -4.04
-code, trim_code=1.0     0.86                 -4.41                0.59                 -5.21                 0.88                                                                                                     -5.21
-code, trim_code=2.0     -0.52                -4.83                1.65                 -5.81                 -0.99                                                                                                    -5.81
-code, trim_code=3.0     -0.88                -4.65                1.93                 -5.74                 -1.68                                                                                                    -5.74
-code, trim_code=4.0     -0.67                -4.25                2.03                 -5.38                 -1.88                -3.89                -0.17                1.52                 -6.67                -6.67
-code, trim_code=5.0     -0.10                -3.74                2.09                 -4.85                 -1.82                                                                                                    -4.85
-code, trim_code=6.0     0.66                 -3.29                2.05                 -4.17                 -1.59                                                                                                    -4.17
-code, trim_code=7.0     1.45                 -3.17                1.90                 -3.35                 -1.23                -1.66                0.48                 3.55                 -5.54                -5.54
-0.83 uA, trim_code=0.0  -2.53                -2.18                -2.44                -0.93                 4.73                                                                                                     -2.53
-40 uA, trim_code=7.0    0.22                 -4.80                1.80                 -0.22                 1.32                                                                                                     -4.80
+code, trim_code=0.0     -1.02                -1.75                -1.75                -1.76                 5.28                 -2.22                1.80                 1.78                 -4.00                -4.00
+code, trim_code=1.0     0.89                 -4.40                0.56                 -5.18                 0.95                                                                                                     -5.18
+code, trim_code=2.0     -0.50                -4.83                1.64                 -5.80                 -0.95                                                                                                    -5.80
+code, trim_code=3.0     -0.88                -4.66                1.93                 -5.75                 -1.66                                                                                                    -5.75
+code, trim_code=4.0     -0.68                -4.26                2.03                 -5.41                 -1.87                -3.92                -0.17                1.52                 -6.67                -6.67
+code, trim_code=5.0     -0.14                -3.75                2.09                 -4.90                 -1.83                                                                                                    -4.90
+code, trim_code=6.0     0.61                 -3.30                2.06                 -4.24                 -1.61                                                                                                    -4.24
+code, trim_code=7.0     1.40                 -3.17                1.91                 -3.44                 -1.27                -1.68                0.44                 3.42                 -5.55                -5.55
+0.83 uA, trim_code=0.0  -2.55                -2.20                -2.45                -0.95                 4.73                                                                                                     -2.55
+40 uA, trim_code=7.0    0.27                 -4.82                1.81                 -0.18                 1.23                                                                                                     -4.82
 Best                    code, trim_code=7.0  code, trim_code=0.0  code, trim_code=5.0  40 uA, trim_code=7.0  code, trim_code=0.0  code, trim_code=7.0  code, trim_code=0.0  code, trim_code=7.0  code, trim_code=0.0
 ======================  ===================  ===================  ===================  ====================  ===================  ===================  ===================  ===================  ===================  =====
 
@@ -1781,11 +1781,8 @@ Rows missed:
 26. Core PMOS current by trim code
 ----------------------------------
 
-``make trim_current``. The core_dc bench of section 24's run held TRIM2 at
-the supply whatever the code, so its core PMOS currents at codes 000 to 011
-are those of codes 100 to 111; the bench now follows the code, and this
-run gives the currents. Section 24's two-tone figures are not touched: its
-twotone bench drives every trim pin from the code.
+``make trim_current``. The core PMOS current at each trim code, at the
+five corners and the crossings: the datasheet's trim table takes it.
 
 .. record trim_current
 
@@ -1794,89 +1791,89 @@ Core PMOS current by trim code
 
 The core PMOS current (core_dc's copy of the core at the stage's bias) at the eight trim codes, at the five corners and the crossings.
 
-Run on 2026-12-24 at commit af4350f with uncommitted changes.
+Run on 2026-12-24 at commit effd912 with uncommitted changes.
 
 Command::
 
-    signoff sim records/laor.records.toml core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 8 --out build/records/trim_current_0 --at trim_code=0,1,2,3,4,5,6,7
+    signoff sim records/laor.records.toml core_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 1 --out build/records/trim_current_0 --at trim_code=0,1,2,3,4,5,6,7
 
-View: extracted laor_amp, laor_core on the schematic. Wall time 46 s on 8 cores.
+View: extracted laor_amp, laor_core on the schematic. Wall time 295 s on 1 cores.
 
 =======  ==========================  ==========  ==========  ==========  ===================  ==========  =========  ===============  ===============  ===============  =======
 Bench    Where                       id_pmos_ua  id_core_ma  a3_over_a1  core_vdd_spread_pct  gm_over_id  id_core    id_core_1v08_ma  id_core_1v20_ma  id_core_1v32_ma  vg_bias
 =======  ==========================  ==========  ==========  ==========  ===================  ==========  =========  ===============  ===============  ===============  =======
-core_dc  tt trim_code=0.0            19.401      3.0875      15.039      2.0426               16.301      0.0030875  3.0246           3.0877           3.1396           0.47556
-core_dc  tt trim_code=1.0            28.903      3.0875      15.039      2.0426               16.301      0.0030875  3.0246           3.0877           3.1396           0.47556
-core_dc  tt trim_code=2.0            38.565      3.0875      15.039      2.0426               16.301      0.0030875  3.0246           3.0877           3.1396           0.47556
-core_dc  tt trim_code=3.0            48.487      3.0874      15.039      2.0427               16.301      0.0030874  3.0246           3.0877           3.1396           0.47556
-core_dc  tt trim_code=4.0            58.349      3.0874      15.039      2.0426               16.301      0.0030874  3.0246           3.0877           3.1396           0.47556
-core_dc  tt trim_code=5.0            68.601      3.0874      15.039      2.0427               16.301      0.0030874  3.0246           3.0877           3.1396           0.47556
-core_dc  tt trim_code=6.0            78.893      3.0874      15.04       2.0427               16.301      0.0030874  3.0246           3.0876           3.1396           0.47556
-core_dc  tt trim_code=7.0            89.315      3.0874      15.04       2.0427               16.301      0.0030874  3.0246           3.0876           3.1396           0.47556
-core_dc  ss_cold trim_code=0.0       16.402      2.7752      16.69       2.6386               19.444      0.0027752  2.7755           2.8508           2.9048           0.57114
-core_dc  ss_cold trim_code=1.0       24.589      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
-core_dc  ss_cold trim_code=2.0       32.747      2.7752      16.69       2.6386               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
-core_dc  ss_cold trim_code=3.0       40.954      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
-core_dc  ss_cold trim_code=4.0       48.741      2.7752      16.69       2.6386               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
-core_dc  ss_cold trim_code=5.0       56.398      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
-core_dc  ss_cold trim_code=6.0       63.134      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9047           0.57114
-core_dc  ss_cold trim_code=7.0       68.04       2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9047           0.57114
-core_dc  ss_hot trim_code=0.0        18.322      3.1061      11.81       2.3258               15.027      0.0031061  3.1064           3.1803           3.2341           0.47905
-core_dc  ss_hot trim_code=1.0        27.166      3.1061      11.81       2.3259               15.027      0.0031061  3.1064           3.1803           3.2341           0.47905
-core_dc  ss_hot trim_code=2.0        36.068      3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
-core_dc  ss_hot trim_code=3.0        45.142      3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
-core_dc  ss_hot trim_code=4.0        54.004      3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
-core_dc  ss_hot trim_code=5.0        63.118      3.1061      11.811      2.326                15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
-core_dc  ss_hot trim_code=6.0        72.05       3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
-core_dc  ss_hot trim_code=7.0        80.686      3.106       11.811      2.326                15.027      0.003106   3.1063           3.1803           3.234            0.47905
-core_dc  ff_cold trim_code=0.0       20.913      3.0707      15.932      1.9173               17.837      0.0030707  2.9647           3.0227           3.071            0.46425
-core_dc  ff_cold trim_code=1.0       31.273      3.0707      15.932      1.9173               17.837      0.0030707  2.9647           3.0227           3.071            0.46425
-core_dc  ff_cold trim_code=2.0       41.873      3.0707      15.932      1.9173               17.837      0.0030707  2.9647           3.0226           3.071            0.46425
-core_dc  ff_cold trim_code=3.0       52.852      3.0707      15.932      1.9173               17.837      0.0030707  2.9647           3.0226           3.071            0.46425
-core_dc  ff_cold trim_code=4.0       63.843      3.0707      15.932      1.9174               17.837      0.0030707  2.9647           3.0226           3.071            0.46425
-core_dc  ff_cold trim_code=5.0       75.334      3.0707      15.932      1.9174               17.837      0.0030707  2.9646           3.0226           3.071            0.46425
-core_dc  ff_cold trim_code=6.0       87.003      3.0707      15.932      1.9174               17.837      0.0030707  2.9646           3.0226           3.071            0.46425
-core_dc  ff_cold trim_code=7.0       98.913      3.0707      15.932      1.9174               17.837      0.0030707  2.9646           3.0226           3.071            0.46425
-core_dc  ff_hot trim_code=0.0        22.02       3.4495      10.211      1.7804               14.127      0.0034495  3.3372           3.3977           3.4497           0.36239
-core_dc  ff_hot trim_code=1.0        32.334      3.4495      10.211      1.7805               14.127      0.0034495  3.3372           3.3977           3.4497           0.36239
-core_dc  ff_hot trim_code=2.0        43.007      3.4495      10.211      1.7805               14.127      0.0034495  3.3372           3.3977           3.4497           0.36239
-core_dc  ff_hot trim_code=3.0        54.012      3.4495      10.211      1.7805               14.127      0.0034495  3.3371           3.3977           3.4497           0.36239
-core_dc  ff_hot trim_code=4.0        65.135      3.4495      10.212      1.7806               14.127      0.0034495  3.3371           3.3976           3.4497           0.36239
-core_dc  ff_hot trim_code=5.0        76.68       3.4495      10.212      1.7805               14.127      0.0034495  3.3371           3.3976           3.4497           0.36239
-core_dc  ff_hot trim_code=6.0        88.455      3.4494      10.212      1.7807               14.127      0.0034494  3.3371           3.3976           3.4496           0.36239
-core_dc  ff_hot trim_code=7.0        100.51      3.4494      10.212      1.7807               14.127      0.0034494  3.3371           3.3976           3.4496           0.36239
-core_dc  ss_cold_high trim_code=0.0  18.587      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
-core_dc  ss_cold_high trim_code=1.0  28.065      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
-core_dc  ss_cold_high trim_code=2.0  37.763      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
-core_dc  ss_cold_high trim_code=3.0  47.78       2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
-core_dc  ss_cold_high trim_code=4.0  57.758      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
-core_dc  ss_cold_high trim_code=5.0  68.125      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
-core_dc  ss_cold_high trim_code=6.0  78.533      2.9119      16.642      2.644                19.177      0.0029119  2.7825           2.8581           2.9123           0.57196
-core_dc  ss_cold_high trim_code=7.0  89.031      2.9119      16.642      2.644                19.177      0.0029119  2.7825           2.8581           2.9122           0.57196
-core_dc  ff_hot_low trim_code=0.0    20.581      3.3288      10.927      1.7811               14.199      0.0033288  3.329            3.3894           3.4413           0.36217
-core_dc  ff_hot_low trim_code=1.0    30.186      3.3288      10.927      1.7811               14.199      0.0033288  3.329            3.3893           3.4412           0.36217
-core_dc  ff_hot_low trim_code=2.0    40.042      3.3287      10.927      1.7811               14.199      0.0033287  3.329            3.3893           3.4412           0.36217
-core_dc  ff_hot_low trim_code=3.0    50.177      3.3287      10.927      1.7812               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
-core_dc  ff_hot_low trim_code=4.0    60.285      3.3287      10.927      1.7812               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
-core_dc  ff_hot_low trim_code=5.0    70.791      3.3287      10.928      1.7813               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
-core_dc  ff_hot_low trim_code=6.0    81.407      3.3287      10.928      1.7812               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
-core_dc  ff_hot_low trim_code=7.0    92.192      3.3287      10.928      1.7813               14.199      0.0033287  3.3289           3.3893           3.4411           0.36217
-core_dc  ff_hot_wcs trim_code=0.0    21.838      3.4708      10.088      1.7474               14.129      0.0034708  3.3602           3.42             3.471            0.36172
-core_dc  ff_hot_wcs trim_code=1.0    32.481      3.4708      10.088      1.7474               14.129      0.0034708  3.3602           3.42             3.471            0.36172
-core_dc  ff_hot_wcs trim_code=2.0    43.506      3.4707      10.088      1.7474               14.129      0.0034707  3.3602           3.42             3.4709           0.36172
-core_dc  ff_hot_wcs trim_code=3.0    54.961      3.4707      10.088      1.7475               14.129      0.0034707  3.3602           3.4199           3.4709           0.36172
-core_dc  ff_hot_wcs trim_code=4.0    66.576      3.4707      10.089      1.7475               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
-core_dc  ff_hot_wcs trim_code=5.0    78.701      3.4707      10.089      1.7476               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
-core_dc  ff_hot_wcs trim_code=6.0    91.116      3.4707      10.089      1.7476               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
-core_dc  ff_hot_wcs trim_code=7.0    103.84      3.4707      10.089      1.7477               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
-core_dc  ss_cold_bcs trim_code=0.0   16.161      2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
-core_dc  ss_cold_bcs trim_code=1.0   24.148      2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
-core_dc  ss_cold_bcs trim_code=2.0   32.125      2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
-core_dc  ss_cold_bcs trim_code=3.0   40.163      2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
-core_dc  ss_cold_bcs trim_code=4.0   47.85       2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
-core_dc  ss_cold_bcs trim_code=5.0   55.587      2.7737      16.274      2.3277               19.443      0.0027737  2.774            2.8402           2.8908           0.57177
-core_dc  ss_cold_bcs trim_code=6.0   62.863      2.7737      16.274      2.3277               19.443      0.0027737  2.774            2.8402           2.8908           0.57177
-core_dc  ss_cold_bcs trim_code=7.0   69.26       2.7737      16.274      2.3276               19.443      0.0027737  2.774            2.8401           2.8908           0.57177
+core_dc  tt trim_code=0.0            6.9255      3.0875      15.039      2.0425               16.301      0.0030875  3.0247           3.0877           3.1397           0.47556
+core_dc  tt trim_code=1.0            19.291      3.0875      15.039      2.0426               16.301      0.0030875  3.0246           3.0877           3.1396           0.47556
+core_dc  tt trim_code=2.0            31.927      3.0875      15.039      2.0426               16.301      0.0030875  3.0246           3.0877           3.1396           0.47556
+core_dc  tt trim_code=3.0            45.033      3.0875      15.039      2.0427               16.301      0.0030874  3.0246           3.0877           3.1396           0.47556
+core_dc  tt trim_code=4.0            58.129      3.0874      15.039      2.0426               16.301      0.0030874  3.0246           3.0877           3.1396           0.47556
+core_dc  tt trim_code=5.0            71.825      3.0874      15.04       2.0427               16.301      0.0030874  3.0246           3.0876           3.1396           0.47556
+core_dc  tt trim_code=6.0            85.611      3.0874      15.04       2.0427               16.301      0.0030874  3.0246           3.0876           3.1396           0.47556
+core_dc  tt trim_code=7.0            99.537      3.0874      15.04       2.0427               16.301      0.0030874  3.0245           3.0876           3.1395           0.47556
+core_dc  ss_cold trim_code=0.0       5.5619      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8508           2.9048           0.57114
+core_dc  ss_cold trim_code=1.0       16.292      2.7752      16.69       2.6386               19.444      0.0027752  2.7755           2.8508           2.9048           0.57114
+core_dc  ss_cold trim_code=2.0       27.122      2.7752      16.69       2.6386               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
+core_dc  ss_cold trim_code=3.0       38.121      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
+core_dc  ss_cold trim_code=4.0       48.531      2.7752      16.69       2.6386               19.444      0.0027752  2.7755           2.8507           2.9048           0.57114
+core_dc  ss_cold trim_code=5.0       58.63       2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9047           0.57114
+core_dc  ss_cold trim_code=6.0       66.589      2.7752      16.69       2.6385               19.444      0.0027752  2.7755           2.8507           2.9047           0.57114
+core_dc  ss_cold trim_code=7.0       69.422      2.7752      16.69       2.6383               19.444      0.0027751  2.7755           2.8507           2.9047           0.57114
+core_dc  ss_hot trim_code=0.0        6.6451      3.1061      11.81       2.3258               15.027      0.0031062  3.1064           3.1804           3.2341           0.47905
+core_dc  ss_hot trim_code=1.0        18.212      3.1061      11.81       2.3258               15.027      0.0031061  3.1064           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=2.0        29.948      3.1061      11.81       2.3258               15.027      0.0031061  3.1064           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=3.0        41.998      3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=4.0        53.734      3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=5.0        65.891      3.1061      11.811      2.3259               15.027      0.0031061  3.1063           3.1803           3.2341           0.47905
+core_dc  ss_hot trim_code=6.0        77.618      3.1061      11.811      2.326                15.027      0.003106   3.1063           3.1803           3.234            0.47905
+core_dc  ss_hot trim_code=7.0        88.304      3.106       11.811      2.3259               15.027      0.003106   3.1063           3.1803           3.234            0.47905
+core_dc  ff_cold trim_code=0.0       7.4212      3.0708      15.932      1.9173               17.837      0.0030708  2.9647           3.0227           3.0711           0.46425
+core_dc  ff_cold trim_code=1.0       20.783      3.0707      15.932      1.9173               17.837      0.0030707  2.9647           3.0227           3.071            0.46425
+core_dc  ff_cold trim_code=2.0       34.556      3.0707      15.932      1.9173               17.837      0.0030707  2.9647           3.0226           3.071            0.46425
+core_dc  ff_cold trim_code=3.0       49.099      3.071       288.32      1.9173               17.793      0.003071   2.9647           3.0226           3.071            0.46425
+core_dc  ff_cold trim_code=4.0       63.533      3.0707      15.932      1.9174               17.837      0.0030707  2.9647           3.0226           3.071            0.46425
+core_dc  ff_cold trim_code=5.0       78.886      3.0707      15.932      1.9174               17.837      0.0030707  2.9646           3.0226           3.071            0.46425
+core_dc  ff_cold trim_code=6.0       94.55       3.0707      15.932      1.9174               17.837      0.0030707  2.9646           3.0226           3.071            0.46425
+core_dc  ff_cold trim_code=7.0       110.61      3.0707      15.932      1.9174               17.837      0.0030707  2.9646           3.0226           3.071            0.46425
+core_dc  ff_hot trim_code=0.0        9.6246      3.4495      10.211      1.7804               14.127      0.0034495  3.3372           3.3977           3.4497           0.36239
+core_dc  ff_hot trim_code=1.0        21.93       3.4495      10.211      1.7804               14.127      0.0034495  3.3372           3.3977           3.4497           0.36239
+core_dc  ff_hot trim_code=2.0        35.739      3.4495      10.211      1.7805               14.127      0.0034495  3.3372           3.3977           3.4497           0.36239
+core_dc  ff_hot trim_code=3.0        50.248      3.4495      10.211      1.7805               14.127      0.0034495  3.3372           3.3977           3.4497           0.36239
+core_dc  ff_hot trim_code=4.0        64.995      3.4495      10.212      1.7806               14.127      0.0034495  3.3371           3.3976           3.4497           0.36239
+core_dc  ff_hot trim_code=5.0        80.484      3.4495      10.212      1.7806               14.127      0.0034495  3.3371           3.3976           3.4497           0.36239
+core_dc  ff_hot trim_code=6.0        96.346      3.4494      10.212      1.7806               14.127      0.0034494  3.3371           3.3976           3.4496           0.36239
+core_dc  ff_hot trim_code=7.0        112.7       3.4494      10.212      1.7806               14.127      0.0034494  3.3371           3.3976           3.4496           0.36239
+core_dc  ss_cold_high trim_code=0.0  6.3071      2.912       16.642      2.6441               19.176      0.0029119  2.7826           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=1.0  18.427      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=2.0  31.017      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=3.0  44.206      2.9119      16.642      2.6442               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=4.0  57.416      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=5.0  71.228      2.9119      16.642      2.6441               19.176      0.0029119  2.7825           2.8581           2.9123           0.57196
+core_dc  ss_cold_high trim_code=6.0  85.108      2.9119      16.642      2.6441               19.177      0.0029119  2.7825           2.8581           2.9122           0.57196
+core_dc  ss_cold_high trim_code=7.0  99.048      2.9119      16.642      2.6438               19.177      0.0029119  2.7825           2.858            2.9122           0.57196
+core_dc  ff_hot_low trim_code=0.0    8.9324      3.3288      10.927      1.781                14.199      0.0033288  3.329            3.3894           3.4413           0.36217
+core_dc  ff_hot_low trim_code=1.0    20.511      3.3288      10.927      1.7811               14.199      0.0033288  3.329            3.3894           3.4413           0.36217
+core_dc  ff_hot_low trim_code=2.0    33.351      3.3287      10.927      1.8446               14.199      0.0033288  3.329            3.3915           3.4412           0.36217
+core_dc  ff_hot_low trim_code=3.0    46.762      3.3287      10.927      1.7811               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
+core_dc  ff_hot_low trim_code=4.0    60.213      3.3287      10.927      1.7812               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
+core_dc  ff_hot_low trim_code=5.0    74.286      3.3287      10.928      1.7813               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
+core_dc  ff_hot_low trim_code=6.0    88.577      3.3287      10.928      1.7813               14.199      0.0033287  3.3289           3.3893           3.4412           0.36217
+core_dc  ff_hot_low trim_code=7.0    103.11      3.3286      10.928      1.7814               14.199      0.0033286  3.3289           3.3892           3.4411           0.36217
+core_dc  ff_hot_wcs trim_code=0.0    9.051       3.4708      10.088      1.7474               14.129      0.0034708  3.3602           3.42             3.471            0.36172
+core_dc  ff_hot_wcs trim_code=1.0    21.748      3.4708      10.088      1.7474               14.129      0.0034708  3.3602           3.42             3.471            0.36172
+core_dc  ff_hot_wcs trim_code=2.0    35.977      3.4707      10.088      1.7475               14.129      0.0034707  3.3602           3.42             3.471            0.36172
+core_dc  ff_hot_wcs trim_code=3.0    51.037      3.4707      10.088      1.7475               14.129      0.0034707  3.3602           3.4199           3.4709           0.36172
+core_dc  ff_hot_wcs trim_code=4.0    66.436      3.4707      10.089      1.7475               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
+core_dc  ff_hot_wcs trim_code=5.0    82.716      3.4707      10.089      1.7476               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
+core_dc  ff_hot_wcs trim_code=6.0    99.447      3.4707      10.089      1.7476               14.129      0.0034707  3.3601           3.4199           3.4709           0.36172
+core_dc  ff_hot_wcs trim_code=7.0    116.78      3.4707      10.089      1.7477               14.129      0.0034707  3.3601           3.4198           3.4708           0.36172
+core_dc  ss_cold_bcs trim_code=0.0   5.5305      2.7738      16.275      2.3276               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=1.0   16.041      2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=2.0   26.631      2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=3.0   37.38       2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=4.0   47.65       2.7738      16.275      2.3277               19.443      0.0027738  2.7741           2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=5.0   57.919      2.7737      16.274      2.3277               19.443      0.0027737  2.774            2.8402           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=6.0   67.127      2.7737      16.274      2.3276               19.443      0.0027737  2.774            2.8401           2.8908           0.57177
+core_dc  ss_cold_bcs trim_code=7.0   73.865      2.7737      16.274      2.3276               19.443      0.0027737  2.774            2.8401           2.8908           0.57177
 =======  ==========================  ==========  ==========  ==========  ===================  ==========  =========  ===============  ===============  ===============  =======
 
 .. end trim_current
@@ -1970,16 +1967,3 @@ Best                         1 + 2k units, trim_code=1.0  1 + 2k units, trim_cod
 ===========================  ===========================  ===========================  ===========================  ===========================  ===========================  =====
 
 .. end pmos_low_current
-
-28. Drawn stage against the schematic
--------------------------------------
-
-``make drawn_against_schematic``. The canceller is centred on the schematic
-and misses on the drawn stage (design review, E1). This run sets the
-schematic beside the drawn stage, and the drawn stage with PG's wiring
-capacitance to OUT and VSS (14.8 and 30.7 fF) taken out of its extraction,
-which shows what share of the gap that wiring makes.
-
-.. record drawn_against_schematic
-
-.. end drawn_against_schematic
