@@ -759,4 +759,6 @@ C {lab_pin.sym} 3620 -430 0 1 {name=l332 sig_type=std_logic lab=VSS}
 N 3620 -500 3700 -500 {lab=VSS}
 C {lab_pin.sym} 3700 -500 0 1 {name=l333 sig_type=std_logic lab=VSS}
 T {12 fingers take PREF's 10 uA from laor_bias: the legs
-mirror a current drawn beside them, not a gate voltage} 3790 -530 0 0 0.25 0.25 {layer=8}
+mirror a current drawn beside them, not a gate voltage;
+0.2u fingers keep the first trim's current density, as
+0.3u ones moved the legs by 1 % (laor design failures, F44)} 3790 -530 0 0 0.25 0.25 {layer=8}

@@ -64,7 +64,8 @@ set menable_size    {4.0  0.13 1}
 set mtrim_size      {1.0  0.13 1}
 # Trim-leg mirror in one diffusion, by drain strip as the VC pair: A
 # MDIODE (the PREF diode), B MLEG, C MLEG2, D MLEG1, E MLEG0, each
-# symmetric about the centre, with dummy fingers at both ends.
+# symmetric about the centre, with dummy fingers at both ends; 0.2 um
+# fingers keep the diode's current density of the first trim (F44).
 set mdiode_size     {0.2  4.0  12}
 set mleg_size       {0.2  4.0  2}
 set mleg2_size      {0.2  4.0  16}
