@@ -219,38 +219,38 @@ sources of commit bb45eed).
 
 The rows at the five corners are below.
 
-================================================================  =======  ===========  =======  ======  =======  ======  ==============================================  ================
-Row                                                               Limit    tt           ss_cold  ss_hot  ff_cold  ff_hot  View, bench                                     Status
-================================================================  =======  ===========  =======  ======  =======  ======  ==============================================  ================
-S21 at 915 MHz (dB)                                               >= 10    14.26        14.72    13.85   14.62    14.09   extracted, sparam                               met
-IIP3, -30 dBm tones (dBm)                                         >= -8    -0.68        -4.26    2.03    -5.41    -1.87   extracted, twotone                              met
-IIP3 over PMOS removed (dB)                                       >= 3     4.60                                           schematic, ds_benefit                           met
-NF at 915 MHz (dB)                                                <= 5     2.92         2.33     3.42    2.43     3.51    extracted, noise                                met
-S11, 902 to 928 MHz (dB)                                          <= -8    -10.05       -9.12    -10.35  -9.59    -10.66  extracted, sparam                               met
-Rollett K, 0.1 to 6 GHz                                           > 1      1.77         1.73     1.64    1.94     1.77    extracted, sparam                               met
-\|delta\|, 0.1 to 6 GHz                                           < 1      0.931        0.926    0.924   0.938    0.938   extracted, sparam                               met
-Supply current (mA)                                               <= 8.5   3.58                                           extracted, function                             met
-Transient gain after EN rises, tt alone (dB)                      >= 10    14.22                                          extracted, function                             met
-Transient gain after EN rises (dB)                                >= 10    14.22        14.65    13.82   14.55    14.05   extracted, function                             met
-Model IIP3 error (dB)                                             <= 1.5   0.79         0.09     0.58    0.68     0.06    model, model                                    met
-IIP3 at tt, stretch (dBm)                                         >= -4    -0.68                                          extracted, twotone                              stretch, printed
-IIP3, 20 mismatch samples, stretch (dBm)                          >= -9    -2.59 worst                                    extracted, twotone, 20 samples                  stretch, printed
-Core a3/a1, project row (1/V2)                                    >= 0     15.0         16.7     11.8    15.9     10.2    schematic, core_dc                              met
-Core current change, 1.08 to 1.32 V, project row (%)              <= 3     2.04         2.64     2.33    1.92     1.78    schematic copy at the extracted bias, core_dc   met
-NMOS replica loop gain, project row                               >= 0     1.09         1.12     1.24    1.21     1.15    schematic, replica_loop                         met
-NMOS replica phase margin, project row (deg)                      >= 60    117          124      117     117      112     schematic, replica_loop                         met
-PMOS replica loop gain, project row                               >= 10    128.8        192.0    109.2   139.6    30.7    schematic, pmos_replica_loop                    met
-PMOS replica phase margin, project row (deg)                      >= 60    87           88       88      87       88      schematic, pmos_replica_loop                    met
-Start-up error, project row (%)                                   <= 1     0.000        0.000    0.000   0.000    0.000   extracted, startup                              met
-Core PMOS current change, choke 4.08 to 0.1 ohm, project row (%)  <= 5     0.37         0.30     0.36    0.43     1.39    schematic copy at the extracted bias, choke_dc  met
-Enable time, band settle, project row (ns)                        <= 1000  460          463      583     365      443     extracted, function                             met
-IIP3 over PMOS removed, every corner, project row (dB)            >= 0     4.60         3.85     3.52    2.18     0.00    schematic, ds_benefit                           met
-IIP3 of the drawn stage, default code, project row (dBm)          >= -2    -0.68        -4.26    2.03    -5.41    -1.87   extracted, twotone                              open (pending)
-IIP3, CANCEL high over low, project row (dB)                      >= 3     3.65         0.84     5.41    -0.88    -1.53   extracted, cancel                               open (pending)
-core PMOS current with CANCEL low, drawn stage, project row (uA)  <= 2     0.004        0.000    0.014   0.002    0.812   extracted, cancel                               met
-Two-tone floor margin, project row (dB)                           >= 20    59.5         50.6     45.3    57.6     62.5    extracted, twotone                              met
-Model IIP3, -30 dBm tones, project row (dBm)                      >= -8    -1.47        -4.35    1.44    -6.09    -1.82   model, model_alone                              met
-================================================================  =======  ===========  =======  ======  =======  ======  ==============================================  ================
+===================================================================  =======  ===========  =======  ======  =======  ======  ==============================================  ================
+Row                                                                  Limit    tt           ss_cold  ss_hot  ff_cold  ff_hot  View, bench                                     Status
+===================================================================  =======  ===========  =======  ======  =======  ======  ==============================================  ================
+S21 at 915 MHz (dB)                                                  >= 10    14.26        14.72    13.85   14.62    14.09   extracted, sparam                               met
+IIP3, -30 dBm tones (dBm)                                            >= -8    -0.68        -4.26    2.03    -5.41    -1.87   extracted, twotone                              met
+IIP3 over PMOS removed (dB)                                          >= 3     4.60                                           schematic, ds_benefit                           met
+NF at 915 MHz (dB)                                                   <= 5     2.92         2.33     3.42    2.43     3.51    extracted, noise                                met
+S11, 902 to 928 MHz (dB)                                             <= -8    -10.05       -9.12    -10.35  -9.59    -10.66  extracted, sparam                               met
+Rollett K, 0.1 to 6 GHz                                              > 1      1.77         1.73     1.64    1.94     1.77    extracted, sparam                               met
+\|delta\|, 0.1 to 6 GHz                                              < 1      0.931        0.926    0.924   0.938    0.938   extracted, sparam                               met
+Supply current (mA)                                                  <= 8.5   3.58                                           extracted, function                             met
+Transient gain after EN rises, tt alone (dB)                         >= 10    14.22                                          extracted, function                             met
+Transient gain after EN rises (dB)                                   >= 10    14.22        14.65    13.82   14.55    14.05   extracted, function                             met
+Model IIP3 error (dB)                                                <= 1.5   0.79         0.09     0.58    0.68     0.06    model, model                                    met
+IIP3 at tt, stretch (dBm)                                            >= -4    -0.68                                          extracted, twotone                              stretch, printed
+IIP3, 20 mismatch samples, stretch (dBm)                             >= -9    -2.59 worst                                    extracted, twotone, 20 samples                  stretch, printed
+Core a3/a1, project row (1/V2)                                       >= 0     15.0         16.7     11.8    15.9     10.2    schematic, core_dc                              met
+Core current change from 1.2 V, at 1.08 and 1.32 V, project row (%)  <= 3     2.04         2.64     2.33    1.92     1.78    schematic copy at the extracted bias, core_dc   met
+NMOS replica loop gain, project row                                  >= 0     1.09         1.12     1.24    1.21     1.15    schematic, replica_loop                         met
+NMOS replica phase margin, project row (deg)                         >= 60    117          124      117     117      112     schematic, replica_loop                         met
+PMOS replica loop gain, project row                                  >= 10    128.8        192.0    109.2   139.6    30.7    schematic, pmos_replica_loop                    met
+PMOS replica phase margin, project row (deg)                         >= 60    87           88       88      87       88      schematic, pmos_replica_loop                    met
+Start-up error, project row (%)                                      <= 1     0.000        0.000    0.000   0.000    0.000   extracted, startup                              met
+Core PMOS current change, choke 4.08 to 0.1 ohm, project row (%)     <= 5     0.37         0.30     0.36    0.43     1.39    schematic copy at the extracted bias, choke_dc  met
+Enable time, band settle, project row (ns)                           <= 1000  460          463      583     365      443     extracted, function                             met
+IIP3 over PMOS removed, every corner, project row (dB)               >= 0     4.60         3.85     3.52    2.18     0.00    schematic, ds_benefit                           met
+IIP3 of the drawn stage, default code, project row (dBm)             >= -2    -0.68        -4.26    2.03    -5.41    -1.87   extracted, twotone                              open (pending)
+IIP3, CANCEL high over low, project row (dB)                         >= 3     3.65         0.84     5.41    -0.88    -1.53   extracted, cancel                               open (pending)
+core PMOS current with CANCEL low, drawn stage, project row (uA)     <= 2     0.004        0.000    0.014   0.002    0.812   extracted, cancel                               met
+Two-tone floor margin, project row (dB)                              >= 20    59.5         50.6     45.3    57.6     62.5    extracted, twotone                              met
+Model IIP3, -30 dBm tones, project row (dBm)                         >= -8    -1.47        -4.35    1.44    -6.09    -1.82   model, model_alone                              met
+===================================================================  =======  ===========  =======  ======  =======  ======  ==============================================  ================
 
 .. end results
 
@@ -405,23 +405,30 @@ recorded study crossings (``python3 -m laor.records crossings``, run on
 records/laor.records.toml sparam noise core_dc function twotone --corner
 ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 8 --out
 build/records/crossings_0`` (view: extracted laor_amp, laor_core on the
-schematic)).
+schematic)), but for the IIP3 column, which comes from the recorded study
+pmos_sweep (``python3 -m laor.records pmos_sweep``, run on 2026-12-24 at
+commit bb45eed: ``signoff sim records/laor.records.toml twotone core_dc
+--corner ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs --samples 0 -j 6 --out
+build/records/pmos_sweep_1 --at trim_code=0,4,7`` (view: extracted laor_amp,
+laor_core on the schematic)).
 
 The main figures at the crossings of the supply, temperature and passive
-ranges are below.
+ranges are below, with IIP3 at the default trim code 100.
 
-============  ========  ========  =====  =======  ==========  ========  =========  =========
-Crossing      S21 (dB)  S11 (dB)  K      NF (dB)  IIP3 (dBm)  Idd (mA)  Gain (dB)  Core (mA)
-============  ========  ========  =====  =======  ==========  ========  =========  =========
-ss_cold_high  14.9      -9.023    1.831  2.315    -3.12       3.43      14.85      2.912
-ff_hot_low    13.79     -10.73    1.733  3.533    0.45        3.796     13.75      3.329
-ff_hot_wcs    14.27     -9.694    1.566  3.361    2.1         3.962     14.23      3.471
-ss_cold_bcs   14.6      -10.12    1.93   2.428    -6.26       3.256     14.53      2.774
-============  ========  ========  =====  =======  ==========  ========  =========  =========
+============  ========  ========  =====  =======  =================  ========  =========  =========
+Crossing      S21 (dB)  S11 (dB)  K      NF (dB)  IIP3 at 100 (dBm)  Idd (mA)  Gain (dB)  Core (mA)
+============  ========  ========  =====  =======  =================  ========  =========  =========
+ss_cold_high  14.9      -9.023    1.831  2.315    -3.92              3.43      14.85      2.912
+ff_hot_low    13.79     -10.73    1.733  3.533    -0.17              3.796     13.75      3.329
+ff_hot_wcs    14.27     -9.694    1.566  3.361    1.52               3.962     14.23      3.471
+ss_cold_bcs   14.6      -10.12    1.93   2.428    -6.67              3.256     14.53      2.774
+============  ========  ========  =====  =======  =================  ========  =========  =========
 
-Rows missed at the crossings, as recorded:
+Rows missed at the crossings, as recorded; those of IIP3 are the PMOS sweep's,
+over codes 000, 100, 111:
 
-- row iip3_typical, missed: -6.26 dBm (at least -4) at ss_cold_bcs; 4 values from -6.26 to 2.1, 1 outside
+- row iip3_typical, missed: -6.67 dBm (at least -4) at ss_cold_bcs trim_code=4.0; 12 values from -6.67 to 3.42, 2 outside
+- row iip3_drawn, missed: -6.67 dBm (at least -2) at ss_cold_bcs trim_code=4.0; 12 values from -6.67 to 3.42, 5 outside
 
 .. end records
 

@@ -122,9 +122,9 @@ The table lists each failure with its cause and fix.
        falls from ss_cold to ff_hot while the V_DS the core needs rises.
      - An rppd and a diode shift the cascode drain 0.19 to 0.27 V above the
        replica gate, and VC comes from a strong-inversion diode fed by a
-       mirror of the replica. The core current changes by 2.4 % or less
-       from 1.08 to 1.32 V (row core_vdd_spread); the shift closes a local
-       loop, covered by the replica_loop and startup rows.
+       mirror of the replica. The core current stays within 2.4 % of its
+       1.2 V value at 1.08 and 1.32 V (row core_vdd_spread); the shift
+       closes a local loop, covered by the replica_loop and startup rows.
    * - F12
      - Enable settling rose to 619 ns at tt and 660 ns at ff_hot, against
        the function bench's 800 ns window.

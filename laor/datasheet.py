@@ -93,7 +93,7 @@ LABELS = {
     "iip3_typical":       ("IIP3 at tt", 2),
     "iip3_mismatch":      ("IIP3, 20 mismatch samples", 2),
     "core_a3":            ("Core a3/a1", 1),
-    "core_vdd_spread":    ("Core current change, 1.08 to 1.32 V", 2),
+    "core_vdd_spread":    ("Core current change from 1.2 V, at 1.08 and 1.32 V", 2),
     "replica_loop_gain":  ("NMOS replica loop gain", 2),
     "replica_loop_pm":    ("NMOS replica phase margin", 0),
     "pmos_replica_loop_gain": ("PMOS replica loop gain", 1),
@@ -908,9 +908,7 @@ def spacing_lines(inputs: Inputs) -> list[str]:
 
 
 def records_part(inputs: Inputs) -> list[str]:
-    mismatch  = _need(inputs.sections, "mismatch")
-    crossings = _need(inputs.sections, "crossings")
-
+    mismatch = _need(inputs.sections, "mismatch")
     found = [(b, w, f) for b, w, f in figures_of(mismatch) if w.endswith(" mismatch")]
     rows  = []
     for bench, where, figures in found:
@@ -928,30 +926,90 @@ def records_part(inputs: Inputs) -> list[str]:
     lines = [_generated_by(_record_name(mismatch)), "",
              "The spreads over twenty fixed-seed mismatch samples are below.", "",
              *rst_table(["Figure", "Corner", "Least", "Greatest", "Sigma"], rows), ""]
+    return lines + crossings_lines(inputs)
 
+
+def command_sections(section: Section) -> list[Section]:
+    """One section a command of a record, holding that command's lines."""
+    starts = [i for i, line in enumerate(section.lines) if line.strip() == "Command::"]
+    if len(starts) != len(section.commands):
+        raise ValueError(f"recorded section {section.name}: {len(starts)} command blocks and "
+                         f"{len(section.commands)} commands")
+    ends = starts[1:] + [len(section.lines)]
+    return [Section(section.name, section.lines[start:end], (command,), (view,), section.run_on)
+            for start, end, command, view in zip(starts, ends, section.commands, section.views)]
+
+
+def missed_lines(section: Section) -> list[tuple[str, str]]:
+    """(row, line) of each row that a record lists as missed."""
+    found = []
+    for line in section.lines:
+        if not line.startswith("- row "):
+            continue
+        match = re.match(r"^- row (\w+), ", line)
+        if not match:
+            raise ValueError(f"recorded section {section.name}: '{line}' names no row")
+        found.append((match.group(1), line.removeprefix("- ")))
+    return found
+
+
+def crossings_lines(inputs: Inputs) -> list[str]:
+    """The crossings record's figures, with IIP3 at the default code taken
+    from the PMOS sweep, which ran on the present trim."""
+    crossings = _need(inputs.sections, "crossings")
+    sweep     = _need(inputs.sections, "pmos_sweep")
     columns = (("sparam", "s21_db", "S21 (dB)"), ("sparam", "s11_db", "S11 (dB)"),
                ("sparam", "k_min", "K"), ("noise", "nf_db", "NF (dB)"),
-               ("twotone", "iip3_dbm", "IIP3 (dBm)"), ("function", "idd_ma", "Idd (mA)"),
+               ("twotone", "iip3_dbm", "IIP3 at 100 (dBm)"), ("function", "idd_ma", "Idd (mA)"),
                ("function", "gain_db", "Gain (dB)"), ("core_dc", "id_core_ma", "Core (mA)"))
     by_corner: dict[str, dict[tuple[str, str], str]] = {}
     for bench, where, figures in figures_of(crossings):
         for name, value in figures.items():
-            by_corner.setdefault(where, {})[(bench, name)] = value
+            if bench != "twotone":
+                by_corner.setdefault(where, {})[(bench, name)] = value
+
+    # IIP3 at the crossings is the PMOS sweep's, as in the best-code table.
+    runs = [run for run in command_sections(sweep)
+            if any(_at(where, "trim_code")[0] in by_corner
+                   for bench, where, _ in figures_of(run) if bench == "twotone")]
+    if len(runs) != 1:
+        raise ValueError(f"pmos_sweep record: {len(runs)} runs at the crossings, expected 1")
+    codes = set()
+    for bench, where, figures in figures_of(runs[0]):
+        if bench != "twotone":
+            continue
+        corner, code = _at(where, "trim_code")
+        codes.add(int(code))
+        if code == DEFAULT_CODE and corner in by_corner:
+            by_corner[corner][("twotone", "iip3_dbm")] = figures.get("iip3_dbm", "")
+
     rows = []
     for corner, figures in by_corner.items():
         row = [corner]
         for bench, name, _ in columns:
-            if (bench, name) not in figures:
-                raise ValueError(f"crossings record: no {bench} {name} at {corner}")
+            if not figures.get((bench, name)):
+                record = "pmos_sweep" if bench == "twotone" else "crossings"
+                raise ValueError(f"{record} record: no {bench} {name} at {corner}")
             row.append(f"{_number(figures[(bench, name)], corner):.4g}")
         rows.append(row)
-    missed = [line.removeprefix("- ") for line in crossings.lines if line.startswith("- row ")]
-    lines += [_generated_by(_record_name(crossings)), "",
-              "The main figures at the crossings of the supply, temperature and passive "
-              "ranges are below.", "",
-              *rst_table(["Crossing", *(label for _, _, label in columns)], rows)]
+
+    benches = {row.name: row.bench for row in inputs.rows}
+    def two_tone(row: str) -> bool:
+        if row not in benches:
+            raise ValueError(f"a record lists row {row} as missed, which {CONFIG} lacks")
+        return benches[row] == "twotone"
+    missed  = [line for row, line in missed_lines(crossings) if not two_tone(row)]
+    missed += [line for row, line in missed_lines(runs[0]) if two_tone(row)]
+    listed  = ", ".join(f"{code:03b}" for code in sorted(codes))
+
+    lines = [_generated_by(f"{_record_name(crossings)}, but for the IIP3 column, which "
+                           f"comes from {_record_name(runs[0])}"), "",
+             "The main figures at the crossings of the supply, temperature and passive "
+             f"ranges are below, with IIP3 at the default trim code {DEFAULT_CODE:03b}.", "",
+             *rst_table(["Crossing", *(label for _, _, label in columns)], rows)]
     if missed:
-        lines += ["", "Rows missed at the crossings, as recorded:", ""]
+        lines += ["", "Rows missed at the crossings, as recorded; those of IIP3 are the PMOS "
+                  f"sweep's, over codes {listed}:", ""]
         lines += [f"- {line}" for line in missed]
     return lines
 

@@ -241,6 +241,81 @@ def test_sweep_without_its_grid_fails():
         datasheet.trim_part(SimpleNamespace(sections=read_sections(cut)))
 
 
+def _crossings_sections(sweep_codes=(0, 4, 7)) -> dict:
+    """A crossings record whose IIP3 is stale, and a PMOS sweep of two
+    runs, the second at the crossings."""
+    from laor.records import _simple_table
+    crossings  = [["Bench", "Where", "s21_db", "s11_db", "k_min", "nf_db", "iip3_dbm", "gain_db",
+                   "idd_ma", "id_core_ma"]]
+    crossings += [["sparam", corner, "14.9", "-9.02", "1.83", "", "", "", "", ""]
+                  for corner in ("hot_low", "cold_high")]
+    crossings += [["noise", corner, "", "", "", "2.31", "", "", "", ""]
+                  for corner in ("hot_low", "cold_high")]
+    crossings += [["twotone", corner, "", "", "", "", "-3.12", "14.8", "", ""]
+                  for corner in ("hot_low", "cold_high")]
+    crossings += [["function", corner, "", "", "", "", "", "14.85", "3.43", ""]
+                  for corner in ("hot_low", "cold_high")]
+    crossings += [["core_dc", corner, "", "", "", "", "", "", "", "2.91"]
+                  for corner in ("hot_low", "cold_high")]
+    corners = [["Bench", "Where", "iip3_dbm"], ["twotone", "tt trim_code=4.0", "0.50"]]
+    sweep   = [["Bench", "Where", "iip3_dbm", "id_pmos_ua"]]
+    sweep  += [["twotone", f"{corner} trim_code={code}.0", f"{code / 10 - 1:.2f}", ""]
+               for corner in ("hot_low", "cold_high") for code in sweep_codes]
+    sweep  += [["core_dc", f"{corner} trim_code={code}.0", "", "50.0"]
+               for corner in ("hot_low", "cold_high") for code in sweep_codes]
+    mismatch = [["Bench", "Where", "iip3_dbm"], ["twotone", "tt mismatch", "-2.0..1.0(sigma 0.5)"]]
+    text = "\n".join([
+        ".. record mismatch", "", "Run on 2026-12-23 at commit 0000000.", "", "Command::", "",
+        "    signoff sim m", "", "View: extracted.", "", *_simple_table(mismatch), "",
+        ".. end mismatch", "",
+        ".. record crossings", "", "Run on 2026-12-22 at commit 0000000.", "", "Command::", "",
+        "    signoff sim c", "", "View: extracted.", "", *_simple_table(crossings), "",
+        "- row iip3_typical, missed: -3.12 dBm (at least -4) at cold_high",
+        "- row nf, missed: 2.31 dB (at most 2) at cold_high", "", ".. end crossings", "",
+        ".. record pmos_sweep", "", "Run on 2026-12-24 at commit 1111111.", "", "Command::", "",
+        "    signoff sim corners", "", "View: extracted.", "", *_simple_table(corners), "",
+        "- row iip3_drawn, missed: 0.5 dBm (at least 1) at tt trim_code=4.0", "",
+        "Command::", "", "    signoff sim crossings", "", "View: extracted.", "",
+        *_simple_table(sweep), "",
+        "- row iip3_typical, missed: -1 dBm (at least -0.9) at cold_high trim_code=0.0", "",
+        ".. end pmos_sweep", ""])
+    return read_sections(text)
+
+
+CROSSING_ROWS = [_row("iip3_typical", bench="twotone"), _row("iip3_drawn", bench="twotone"),
+                 _row("nf", bench="noise")]
+
+
+def test_crossings_take_iip3_at_the_default_code_from_the_sweep():
+    inputs = SimpleNamespace(sections=_crossings_sections(), rows=CROSSING_ROWS)
+    lines  = datasheet.records_part(inputs)
+    body   = {line.split()[0]: line.split()[1:] for line in lines
+              if line.split()[:1] in (["hot_low"], ["cold_high"])}
+    assert body["cold_high"] == ["14.9", "-9.02", "1.83", "2.31", "-0.6", "3.43", "14.85", "2.91"]
+    assert "-3.12" not in "\n".join(lines)
+    text = " ".join(lines)
+    assert "``signoff sim crossings``" in text and "``signoff sim corners``" not in text
+    assert "``signoff sim c``" in text
+    missed = [line for line in lines if line.startswith("- row")]
+    assert missed == ["- row nf, missed: 2.31 dB (at most 2) at cold_high",
+                      "- row iip3_typical, missed: -1 dBm (at least -0.9) at cold_high "
+                      "trim_code=0.0"]
+    assert "over codes 000, 100, 111" in text
+
+
+def test_crossings_without_the_default_code_in_the_sweep_fail():
+    inputs = SimpleNamespace(sections=_crossings_sections(sweep_codes=(0, 7)),
+                             rows=CROSSING_ROWS)
+    with pytest.raises(ValueError, match="pmos_sweep record: no twotone iip3_dbm at hot_low"):
+        datasheet.records_part(inputs)
+
+
+def test_crossings_with_a_missed_row_of_no_bench_fail():
+    inputs = SimpleNamespace(sections=_crossings_sections(), rows=CROSSING_ROWS[:2])
+    with pytest.raises(ValueError, match="row nf as missed"):
+        datasheet.records_part(inputs)
+
+
 def test_header_without_its_rule_fails():
     lines = ["====  ====", "a     b", "1     2", "====  ===="]
     with pytest.raises(ValueError, match="header"):
