@@ -424,8 +424,8 @@ ff_hot_wcs    14.27     -9.694    1.566  3.361    1.52               3.962     1
 ss_cold_bcs   14.6      -10.12    1.93   2.428    -6.67              3.256     14.53      2.774
 ============  ========  ========  =====  =======  =================  ========  =========  =========
 
-Rows missed at the crossings, as recorded; those of IIP3 are the PMOS sweep's,
-over codes 000, 100, 111:
+Rows missed at the crossings, as recorded; those of the two-tone bench are the
+PMOS sweep's, over codes 000, 100, 111:
 
 - row iip3_typical, missed: -6.67 dBm (at least -4) at ss_cold_bcs trim_code=4.0; 12 values from -6.67 to 3.42, 2 outside
 - row iip3_drawn, missed: -6.67 dBm (at least -2) at ss_cold_bcs trim_code=4.0; 12 values from -6.67 to 3.42, 5 outside

@@ -1008,8 +1008,8 @@ def crossings_lines(inputs: Inputs) -> list[str]:
              f"ranges are below, with IIP3 at the default trim code {DEFAULT_CODE:03b}.", "",
              *rst_table(["Crossing", *(label for _, _, label in columns)], rows)]
     if missed:
-        lines += ["", "Rows missed at the crossings, as recorded; those of IIP3 are the PMOS "
-                  f"sweep's, over codes {listed}:", ""]
+        lines += ["", "Rows missed at the crossings, as recorded; those of the two-tone bench "
+                  f"are the PMOS sweep's, over codes {listed}:", ""]
         lines += [f"- {line}" for line in missed]
     return lines
 

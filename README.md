@@ -6,13 +6,12 @@ gain, and a PMOS in parallel, its source on the output and its gate coupled
 from the input, cancels the NMOS third-order distortion (derivative
 superposition). Replica biases set both devices from a 10 uA reference: the
 NMOS replica is cascoded at the core's own cascode gate VC, so the core
-current holds within 3 % of its 1.2 V value over the supply range. The
-PMOS replica is fed from the output node through the core's damping
-resistor, so that the choke's DC drop moves it and the core PMOS alike,
-and its drain is held near
-VSS, as the core PMOS drain is, by a small amplifier, so that DIBL and the
-supply move both alike; its bias legs mirror a current sent from
-laor_bias, trimmed by TRIM2..0 from a ninth to five thirds of the
+current holds within 3 % of its 1.2 V value over the supply range. The PMOS
+replica is fed from the output node through the core's damping resistor, so
+that the choke's DC drop moves it and the core PMOS alike, and its drain is
+held near VSS, as the core PMOS drain is, by a small amplifier, so that
+DIBL and the supply move both alike; its bias legs mirror a current sent
+from laor_bias, trimmed by TRIM2..0 from a ninth to five thirds of the
 default of code 100. The stage takes 3.6 mA from 1.2 V. CANCEL high (the
 default) runs the canceller; low turns the core PMOS off through the
 pull-up that EN low uses, with the NMOS bias unchanged. laor_amp (core
